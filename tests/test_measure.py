@@ -1,0 +1,215 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gigdrive import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+EXAMPLE = CASES / "sparam.dat"
+Z0 = 50.0
+
+
+def run_sparam(*files, signoff_dir=None):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    command = [sys.executable, "-m", "gigdrive.measure", "sparam", *map(str, files)]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def printed(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+
+
+def example_matrices():
+    frequency, s = measure.read_wrdata(EXAMPLE, measure.SPARAM_VECTORS)
+    return frequency, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"]
+
+
+def ladder(points_per_decade, start=measure.BAND_LOW_HZ, count=41):
+    return start * 10 ** (np.arange(count) / points_per_decade)
+
+
+def as_written(frequency):
+    return np.array([float(f"{value:.7e}") for value in frequency])
+
+
+def test_k_and_delta_against_hand_calculation():
+    # S11 = 0.3 + 0.4j, S12 = 0.1, S21 = 2j, S22 = 0.4 - 0.3j
+    # S11 S22 = 0.12 - 0.09j + 0.16j + 0.12 = 0.24 + 0.07j and S12 S21 = 0.2j
+    # D = 0.24 - 0.13j, |D|^2 = 0.0576 + 0.0169 = 0.0745
+    # |S11|^2 = |S22|^2 = 0.25, |S12 S21| = 0.2
+    # K = (1 - 0.25 - 0.25 + 0.0745) / (2 * 0.2) = 0.5745 / 0.4 = 1.43625
+    k, delta = measure.rollett(np.array([0.3 + 0.4j]), np.array([0.1 + 0j]), np.array([2j]), np.array([0.4 - 0.3j]))
+    assert k[0] == pytest.approx(1.43625, rel=1e-12)
+    assert delta[0] == pytest.approx(math.sqrt(0.0745), rel=1e-12)
+
+
+@pytest.mark.parametrize("k, index", [([0.7, 1.2, 1.5], 0), ([1.5, 1.2, 0.7], 2), ([1.2, 0.7, 1.5], 1)])
+def test_least_k_picks_the_least(k, index):
+    frequency = np.array([0.1e9, 1.9e9, 10e9])
+    assert measure.least_k(frequency, np.array(k)) == (k[index], frequency[index])
+
+
+@pytest.mark.parametrize("delta, greatest", [([0.9, 0.4, 0.2], 0.9), ([0.2, 0.4, 0.9], 0.9), ([0.4, 1.1, 0.2], 1.1)])
+def test_greatest_delta_picks_the_greatest(delta, greatest):
+    assert measure.greatest_delta(np.array(delta)) == greatest
+
+
+def test_example_picks():
+    # the example dips to K = 0.409 at the low edge and peaks near 1.03 mid-band,
+    # while |D| rises from 0.170 at 0.1 GHz to 0.586 at 2.5 GHz
+    figures = measure.sparam_figures(EXAMPLE)
+    assert figures["k_min"] == pytest.approx(0.4091, abs=1e-4)
+    assert figures["f_k_min"] == pytest.approx(0.1)
+    assert figures["delta_max"] == pytest.approx(0.5861, abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "frequency",
+    [ladder(20), as_written(ladder(20)), ladder(20) * 1.0000005, as_written(ladder(20, start=0.01e9, count=81))],
+    ids=["exact", "as_written", "within_rounding", "wider"],
+)
+def test_sweep_at_the_rules_passes(frequency):
+    measure.check_sweep(frequency)
+
+
+@pytest.mark.parametrize(
+    "frequency, words",
+    [
+        (ladder(20) * 1.00001, "starts at"),
+        (ladder(20) * 0.99999, "ends at"),
+        (ladder(19.99), "fewer than 20"),
+        (np.concatenate([[0.05e9], ladder(20)[1:]]), "fewer than 20"),
+    ],
+    ids=["start_short", "end_short", "coarse", "coarse_across_low_edge"],
+)
+def test_sweep_just_past_the_rules_fails(frequency, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.check_sweep(frequency)
+
+
+def test_coarse_steps_outside_the_band_pass():
+    frequency = np.concatenate([[0.001e9, 0.01e9], ladder(20), [100e9]])
+    measure.check_sweep(frequency)
+
+
+def s_to_abcd(s11, s12, s21, s22):
+    a = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21)
+    b = Z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)
+    c = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * Z0)
+    d = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)
+    return a, b, c, d
+
+
+def abcd_to_s(a, b, c, d):
+    total = a + b / Z0 + c * Z0 + d
+    return (a + b / Z0 - c * Z0 - d) / total, 2 * (a * d - b * c) / total, 2 / total, (-a + b / Z0 - c * Z0 + d) / total
+
+
+def test_k_unchanged_by_lossless_embedding():
+    frequency, *s = example_matrices()
+    omega = 2 * np.pi * frequency
+    a, b, c, d = s_to_abcd(*s)
+    np.testing.assert_allclose(abcd_to_s(a, b, c, d), s, atol=1e-12)
+
+    # series 3 nH, then shunt 1 pF, at port 2
+    z = 1j * omega * 3e-9
+    a, b, c, d = a, a * z + b, c, c * z + d
+    y = 1j * omega * 1e-12
+    a, b, c, d = a + b * y, b, c + d * y, d
+    embedded = abcd_to_s(a, b, c, d)
+
+    k, delta = measure.rollett(*s)
+    k_embedded, delta_embedded = measure.rollett(*embedded)
+    np.testing.assert_allclose(k_embedded, k, rtol=1e-9)
+    assert np.max(np.abs(delta_embedded - delta)) > 0.05
+
+
+def test_k_matches_scikit_rf():
+    skrf = pytest.importorskip("skrf", reason="scikit-rf is not importable, so K has no second implementation")
+    frequency, s11, s12, s21, s22 = example_matrices()
+    matrix = np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix)
+    k, _ = measure.rollett(s11, s12, s21, s22)
+    np.testing.assert_allclose(k, network.stability, rtol=1e-12)
+    assert measure.sparam_figures(EXAMPLE)["k_min"] == pytest.approx(network.stability.min(), rel=1e-12)
+
+
+def test_gain_interpolated_at_carrier():
+    lines = EXAMPLE.read_text().splitlines()
+    assert lines[0].split()[3:5] == ["s_2_1", "s_2_1"]
+    rows = [[float(field) for field in line.split()] for line in lines[1:]]
+    below = max((row for row in rows if row[0] <= 1.9e9), key=lambda row: row[0])
+    above = min((row for row in rows if row[0] > 1.9e9), key=lambda row: row[0])
+    weight = (1.9e9 - below[0]) / (above[0] - below[0])
+    real = below[3] + weight * (above[3] - below[3])
+    imaginary = below[4] + weight * (above[4] - below[4])
+    expected = 20 * math.log10(math.hypot(real, imaginary))
+
+    result = run_sparam(EXAMPLE)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["gain_db"] == pytest.approx(expected, rel=1e-12)
+
+
+def test_carrier_interpolation_is_complex():
+    # 4 at 1.8 GHz and 4j at 2.0 GHz give 2 + 2j at 1.9 GHz, 9.03 dB, where
+    # interpolating the magnitude would give 12.04 dB
+    value = measure.at_frequency(np.array([1.8e9, 2.0e9]), np.array([4 + 0j, 4j]), 1.9e9)
+    assert measure.db(value) == pytest.approx(20 * math.log10(math.hypot(2, 2)), rel=1e-12)
+
+
+def test_command_prints_every_figure():
+    result = run_sparam(EXAMPLE)
+    assert result.returncode == 0, result.stderr
+    assert list(printed(result.stdout)) == ["k_min", "f_k_min", "delta_max", "gain_db", "s11_db", "s22_db"]
+
+
+def test_default_file_comes_from_signoff_dir():
+    result = run_sparam(signoff_dir=CASES)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout) == printed(run_sparam(EXAMPLE).stdout)
+
+
+def test_second_embedding_is_suffixed(tmp_path):
+    shutil.copy(EXAMPLE, tmp_path / "sparam_pins.dat")
+    result = run_sparam("sparam.dat", tmp_path / "sparam_pins.dat", signoff_dir=CASES)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert figures["k_min_sparam_pins"] == figures["k_min"]
+    assert figures["delta_max_sparam_pins"] == figures["delta_max"]
+
+
+@pytest.mark.parametrize(
+    "files",
+    [
+        ["absent.dat"],
+        ["missing_column.dat"],
+        ["short_row.dat"],
+        ["garbled_number.dat"],
+        ["nan.dat"],
+        ["repeated_frequency.dat"],
+        ["zero_reverse.dat"],
+        ["ends_below_band.dat"],
+        ["sparam.dat", "nan.dat"],
+    ],
+)
+def test_bad_input_fails_without_figures(files):
+    result = run_sparam(*files, signoff_dir=CASES)
+    assert result.returncode != 0
+    assert "k_min =" not in result.stdout
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+
+
+def test_no_file_and_no_signoff_dir_fails():
+    result = run_sparam()
+    assert result.returncode != 0
+    assert result.stdout == ""
