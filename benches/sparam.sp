@@ -31,6 +31,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
+
+* sweep for the stability picks
 sp dec 20 100meg 10g
 wrdata sparam.dat s_1_1 s_2_1 s_1_2 s_2_2
 let s_1_1 = s_3_3
@@ -43,5 +45,28 @@ let s_2_1 = s_6_5
 let s_1_2 = s_5_6
 let s_2_2 = s_6_6
 wrdata chip.dat s_1_1 s_2_1 s_1_2 s_2_2
+
+* carrier figures at 1.9 GHz exactly, the middle of three points
+sp lin 3 1.8g 2g
+let gain_db = db(s_2_1[1])
+let s11_db = db(s_1_1[1])
+let s22_db = db(s_2_2[1])
+let gain_db_return = db(s_4_3[1])
+let s11_db_return = db(s_3_3[1])
+let s22_db_return = db(s_4_4[1])
+let gain_db_chip = db(s_6_5[1])
+let s11_db_chip = db(s_5_5[1])
+let s22_db_chip = db(s_6_6[1])
+let carrier_ghz = frequency[1] / 1e9
+echo "carrier_ghz = $&carrier_ghz"
+echo "gain_db = $&gain_db"
+echo "s11_db = $&s11_db"
+echo "s22_db = $&s22_db"
+echo "gain_db_return = $&gain_db_return"
+echo "s11_db_return = $&s11_db_return"
+echo "s22_db_return = $&s22_db_return"
+echo "gain_db_chip = $&gain_db_chip"
+echo "s11_db_chip = $&s11_db_chip"
+echo "s22_db_chip = $&s22_db_chip"
 .endc
 .end

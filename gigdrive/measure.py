@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import sys
@@ -9,7 +8,6 @@ import numpy as np
 
 BAND_LOW_HZ = 0.1e9
 BAND_HIGH_HZ = 10e9
-CARRIER_HZ = 1.9e9
 POINTS_PER_DECADE = 20
 
 # ngspice writes eight significant digits with numdgt=7, so a band edge may
@@ -117,16 +115,6 @@ def greatest_delta(delta):
     return float(np.max(delta))
 
 
-def at_frequency(frequency, values, target):
-    if not frequency[0] <= target <= frequency[-1]:
-        raise MeasureError(f"{target / 1e9:g} GHz lies outside the sweep")
-    return complex(np.interp(target, frequency, values.real), np.interp(target, frequency, values.imag))
-
-
-def db(value):
-    return 20 * math.log10(abs(value))
-
-
 def sparam_figures(path):
     frequency, s = read_wrdata(path, SPARAM_VECTORS)
     try:
@@ -143,17 +131,11 @@ def sparam_figures(path):
     k, delta = rollett(s11, s12, s21, s22)
     k_min, f_k_min = least_k(frequency[band], k)
 
-    figures = {
+    return {
         "k_min": k_min,
         "f_k_min": f_k_min / 1e9,
         "delta_max": greatest_delta(delta),
     }
-    for name, vector in (("gain_db", "s_2_1"), ("s11_db", "s_1_1"), ("s22_db", "s_2_2")):
-        value = at_frequency(frequency, s[vector], CARRIER_HZ)
-        if value == 0:
-            raise MeasureError(f"{path}: {vector} is zero at {CARRIER_HZ / 1e9:g} GHz")
-        figures[name] = db(value)
-    return figures
 
 
 def sparam_paths(names):
@@ -184,7 +166,7 @@ def sparam(names):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gigdrive.measure")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("sparam", help=f"K, |D|, gain and return losses from ngspice wrdata (default $SIGNOFF_DIR/{SPARAM_FILE})")
+    command = commands.add_parser("sparam", help=f"least K and greatest |D| from ngspice wrdata (default $SIGNOFF_DIR/{SPARAM_FILE})")
     command.add_argument("files", nargs="*")
     arguments = parser.parse_args(argv)
 

@@ -143,33 +143,10 @@ def test_k_matches_scikit_rf():
     assert measure.sparam_figures(EXAMPLE)["k_min"] == pytest.approx(network.stability.min(), rel=1e-12)
 
 
-def test_gain_interpolated_at_carrier():
-    lines = EXAMPLE.read_text().splitlines()
-    assert lines[0].split()[3:5] == ["s_2_1", "s_2_1"]
-    rows = [[float(field) for field in line.split()] for line in lines[1:]]
-    below = max((row for row in rows if row[0] <= 1.9e9), key=lambda row: row[0])
-    above = min((row for row in rows if row[0] > 1.9e9), key=lambda row: row[0])
-    weight = (1.9e9 - below[0]) / (above[0] - below[0])
-    real = below[3] + weight * (above[3] - below[3])
-    imaginary = below[4] + weight * (above[4] - below[4])
-    expected = 20 * math.log10(math.hypot(real, imaginary))
-
-    result = run_sparam(EXAMPLE)
-    assert result.returncode == 0, result.stderr
-    assert printed(result.stdout)["gain_db"] == pytest.approx(expected, rel=1e-12)
-
-
-def test_carrier_interpolation_is_complex():
-    # 4 at 1.8 GHz and 4j at 2.0 GHz give 2 + 2j at 1.9 GHz, 9.03 dB, where
-    # interpolating the magnitude would give 12.04 dB
-    value = measure.at_frequency(np.array([1.8e9, 2.0e9]), np.array([4 + 0j, 4j]), 1.9e9)
-    assert measure.db(value) == pytest.approx(20 * math.log10(math.hypot(2, 2)), rel=1e-12)
-
-
 def test_command_prints_every_figure():
     result = run_sparam(EXAMPLE)
     assert result.returncode == 0, result.stderr
-    assert list(printed(result.stdout)) == ["k_min", "f_k_min", "delta_max", "gain_db", "s11_db", "s22_db"]
+    assert list(printed(result.stdout)) == ["k_min", "f_k_min", "delta_max"]
 
 
 def test_default_file_comes_from_signoff_dir():

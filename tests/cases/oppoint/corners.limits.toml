@@ -1,0 +1,8 @@
+[[corner]]
+name = "slow_cold"
+process = "ss"
+hbt = "wcs"
+res = "wcs"
+cap = "wcs"
+vdd = 1.14
+temp = -40

@@ -1,0 +1,2 @@
+.subckt outer VCC VSS OUT
+xq_out OUT VCC VSS VSS npn13G2 Nx=5

@@ -1,0 +1,3 @@
+.subckt outer VCC VSS OUT
+xd_clamp OUT VSS dantenna
+.ends

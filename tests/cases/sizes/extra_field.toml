@@ -1,0 +1,116 @@
+# lengths and capacitor plates in um, counts are whole instances
+
+[q1]
+instances = 8
+nx = 5
+
+[r_series]
+w = 4.0
+l = 0.5
+
+[c_in]
+w = 60.0
+l = 60.0
+
+[r_feedback]
+w = 2.0
+l = 7.0
+
+[c_feedback]
+w = 100.0
+l = 100.0
+
+[r_ballast]
+w = 2.0
+l = 0.8
+
+[q_ref]
+instances = 2
+nx = 1
+
+[r_ref_base]
+w = 0.5
+l = 8.0
+
+[c_ref]
+w = 60.0
+l = 60.0
+m = 2
+
+[q_diode]
+instances = 4
+nx = 1
+
+[q_ptat]
+instances = 4
+nx = 8
+
+[r_ptat]
+segments = 4
+w = 0.5
+l = 18.0
+
+[m_source]
+w = 20.0
+l = 1.0
+ng = 4
+
+[m_diode]
+w = 20.0
+l = 1.0
+ng = 4
+
+[m_mirror]
+w = 100.0
+l = 1.0
+ng = 20
+
+[m_sense_source]
+w = 2.5
+l = 1.0
+ng = 1
+
+[m_sense_diode]
+w = 0.5
+l = 0.13
+ng = 1
+
+[m_sense]
+w = 1.0
+l = 0.13
+ng = 1
+
+[m_pullup]
+w = 0.3
+l = 8.0
+ng = 1
+
+[m_clear]
+w = 0.5
+l = 0.13
+ng = 1
+
+[m_start]
+w = 0.5
+l = 0.13
+ng = 1
+
+[m_reference_off]
+w = 1.0
+l = 0.13
+ng = 1
+
+[m_inverter_p]
+w = 1.0
+l = 0.13
+ng = 1
+
+[m_inverter_n]
+w = 0.5
+l = 0.13
+ng = 1
+
+[m_base_off]
+w = 2.0
+l = 0.13
+ng = 1
