@@ -1,0 +1,46 @@
+PYTHON ?= python3
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+KLAYOUT := klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+SIZES := design/driver.toml gigdrive/sizes.py
+
+.PHONY: design test netlist layout picture environment clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --upgrade pip
+	$(VENV_PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+environment: $(VENV)/installed
+
+cells/driver.spice: $(SIZES) gigdrive/netlist.py $(VENV)/installed
+	$(VENV_PYTHON) -m gigdrive.netlist
+
+build/gds/driver.gds: $(SIZES) layout/driver.py
+	$(KLAYOUT) -zz -r layout/driver.py
+
+doc/driver.png: build/gds/driver.gds layout/png.py
+	$(KLAYOUT) -zz -r layout/png.py
+
+netlist: cells/driver.spice
+
+layout: build/gds/driver.gds
+
+picture: doc/driver.png
+
+# main job: netlists, layout and the tt benches on the extracted driver
+design: netlist layout
+	signoff run signoff/driver.toml --only drc,lvs,pex
+	signoff sim signoff/driver.toml sparam --corner tt
+	signoff sim signoff/driver.toml dc --corner tt
+
+# every test, then the sign-off, whose last line decides
+test: netlist layout
+	$(VENV_PYTHON) -m pytest -q tests
+	signoff run signoff/driver.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+driver S-parameters at the chip pins
+* feed and block are large enough to vanish from the band
+vdd supply 0 {vdd}
+ven en 0 {vdd}
+xdut supply 0 rfin rfout en driver
+lfeed supply rfout 1
+cblock rfout pin 1
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 pin 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+
+* sweep for the stability picks
+sp dec 20 100meg 10g
+wrdata sparam.dat s_1_1 s_2_1 s_1_2 s_2_2
+
+* carrier figures at 1.9 GHz exactly, the middle of three points
+sp lin 3 1.8g 2g
+let gain_db = db(s_2_1[1])
+let s11_db = db(s_1_1[1])
+let s22_db = db(s_2_2[1])
+echo "gain_db = $&gain_db"
+echo "s11_db = $&s11_db"
+echo "s22_db = $&s22_db"
+.endc
+.end
