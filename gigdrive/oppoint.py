@@ -324,6 +324,8 @@ def run(corner, vdd, folder):
     spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
     (folder / "run.sp").write_text(deck(corner, vdd, circuit, netlist, devices))
 
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
