@@ -1,4 +1,6 @@
 import argparse
+import csv
+import io
 import os
 import re
 import shutil
@@ -17,11 +19,24 @@ KIT = "ihp-sg13g2"
 # an HBT that is not diode-connected needs this much collector-emitter voltage
 VCE_MIN = 0.3
 
+# an HBT with less than this across its base-emitter junction is taken as off; at fast_hot
+# an npn13G2 emitter carries about 4 nA at 0.4 V, against microamperes in the bias branches
+VBE_ON = 0.4
+
 HBT_MODELS = {"npn13g2": "qnpn13g2"}
 MOS_MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
-PASSIVE_MODELS = {"rppd", "rsil", "rhigh", "cap_cmim"}
+RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
+PASSIVE_MODELS = RESISTOR_MODELS | {"cap_cmim"}
 HBT_PARAMETERS = ("ic", "ib")
 MOS_PARAMETERS = ("ids", "vgs", "vds", "vth", "vdss")
+MOS_CURRENTS = {"d": "ide", "g": "ige", "s": "ise", "b": "ibe"}
+PARAMETERS = {"hbt": HBT_PARAMETERS, "mos": MOS_PARAMETERS, "resistor": ()}
+SUPPLY_PARAMETERS = {"hbt": (), "mos": tuple(MOS_CURRENTS.values()), "resistor": ("r_dc",)}
+TERMINAL_NAMES = {
+    "hbt": {"c": "collector", "b": "base", "e": "emitter", "bn": "substrate"},
+    "mos": {"d": "drain", "g": "gate", "s": "source", "b": "bulk"},
+    "resistor": {"1": "first end", "2": "second end", "bn": "body"},
+}
 
 # intended region with EN high, by instance path below the driver; repeated
 # instances carry a suffix _1, _2 and so on, which the patterns allow
@@ -44,6 +59,58 @@ INTENT = {
     "xm_inverter_n": "triode",
     "xm_base_off": "off",
 }
+
+# intended region with EN low; a switch that EN low turns on sits in triode
+DISABLED_INTENT = {
+    "xq1": "off",
+    "xq_ref": "off",
+    "xreference.xq_diode": "off",
+    "xreference.xq_ptat": "off",
+    "xreference.xm_source": "off",
+    "xreference.xm_diode": "off",
+    "xreference.xm_mirror": "off",
+    "xreference.xm_sense_source": "off",
+    "xreference.xm_sense_diode": "off",
+    "xreference.xm_sense": "off",
+    "xreference.xm_pullup": "off",
+    "xreference.xm_clear": "triode",
+    "xreference.xm_start": "off",
+    "xreference.xm_reference_off": "triode",
+    "xm_inverter_p": "triode",
+    "xm_inverter_n": "off",
+    "xm_base_off": "triode",
+}
+
+# leakage budget at fast_hot, in A
+GROUNDED_BASE = "HBTs with grounded base"
+HELD_OFF = "Switches and gates held off"
+OTHER_PATHS = "Every other path"
+BUDGETS = {GROUNDED_BASE: 0.1e-6, HELD_OFF: 0.2e-6, OTHER_PATHS: 0.7e-6}
+
+# budget heading of each device that draws from VCC or RFOUT with EN low. The EN inverter's
+# pMOS is on and passes the leakage of its nMOS and of the gates on ENB, all held off.
+# xm_reference_off is on and passes what the reference draws from PG, mostly the collectors
+# of q_ptat. A resistor on either net counts as another path.
+BRANCHES = {
+    "xq1": GROUNDED_BASE,
+    "xreference.xm_source": HELD_OFF,
+    "xreference.xm_diode": HELD_OFF,
+    "xreference.xm_mirror": HELD_OFF,
+    "xreference.xm_sense_source": HELD_OFF,
+    "xreference.xm_pullup": HELD_OFF,
+    "xm_inverter_p": HELD_OFF,
+    "xreference.xm_reference_off": OTHER_PATHS,
+}
+
+# the sum of the shares against the dc bench's figure, relative
+SUM_TOLERANCE = 0.01
+
+LEAKAGE_FIGURE = "dc.ileak_ua"
+FIGURES = ROOT / "build" / "signoff" / "driver.sim.dc" / "spec" / "values.csv"
+UNITS = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9}
+SUPPLY_PORT = "vcc"
+CHOKE_PORT = "rfout"
+ENABLE_SOURCE = "ven"
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -74,6 +141,8 @@ class Device:
     nets: dict
 
     def probe(self, parameter):
+        if self.kind == "resistor":
+            return f"@n.{self.path}.nr1[{parameter}]"
         prefix = "q" if self.kind == "hbt" else "n"
         internal = HBT_MODELS.get(self.model) or MOS_MODELS[self.model]
         return f"@{prefix}.{self.path}.{internal}[{parameter}]"
@@ -136,7 +205,7 @@ def parse_netlist(text):
     return subcircuits
 
 
-def flatten(subcircuits, top, top_nets, path):
+def flatten(subcircuits, top, top_nets, path, resistors=False):
     if top not in subcircuits:
         raise OppointError(f"no subcircuit {top}")
     subcircuit = subcircuits[top]
@@ -154,11 +223,13 @@ def flatten(subcircuits, top, top_nets, path):
         nets = [net(node) for node in instance.nodes]
         where = f"{path}.{instance.name}"
         if instance.model in subcircuits:
-            devices += flatten(subcircuits, instance.model, nets, where)
+            devices += flatten(subcircuits, instance.model, nets, where, resistors)
         elif instance.model in HBT_MODELS:
             devices.append(Device(where, "hbt", instance.model, dict(zip(("c", "b", "e", "bn"), nets))))
         elif instance.model in MOS_MODELS:
             devices.append(Device(where, "mos", instance.model, dict(zip(("d", "g", "s", "b"), nets))))
+        elif instance.model in RESISTOR_MODELS and resistors:
+            devices.append(Device(where, "resistor", instance.model, dict(zip(("1", "2", "bn"), nets))))
         elif instance.model not in PASSIVE_MODELS:
             raise OppointError(f"{where}: unknown model {instance.model}")
     return devices
@@ -189,8 +260,8 @@ def dut_nets(circuit, name="xdut"):
     raise OppointError(f"bench has no instance {name}")
 
 
-def read_corners(paths):
-    corners = {}
+def read_configs(paths):
+    tables = []
     seen = set()
 
     def read(path):
@@ -206,6 +277,16 @@ def read_corners(paths):
             raise OppointError(f"{path}: {error}") from None
         if "include" in data:
             read(ROOT / data["include"])
+        tables.append((path, data))
+
+    for path in paths:
+        read(path)
+    return tables
+
+
+def read_corners(paths):
+    corners = {}
+    for path, data in read_configs(paths):
         for entry in data.get("corner", []):
             try:
                 corner = Corner(
@@ -215,13 +296,62 @@ def read_corners(paths):
             except KeyError as error:
                 raise OppointError(f"{path}: corner {entry.get('name', '?')} lacks {error.args[0]}") from None
             corners[corner.name] = corner
-
-    for path in paths:
-        read(path)
     return corners
 
 
-def deck(corner, vdd, circuit, netlist, devices):
+def leakage_rows(paths):
+    rows = {
+        entry.get("name")
+        for path, data in read_configs(paths)
+        for entry in data.get("spec", [])
+        if entry.get("figure") == LEAKAGE_FIGURE and not entry.get("samples")
+    }
+    if not rows:
+        raise OppointError(f"no specification row judges {LEAKAGE_FIGURE}")
+    return rows
+
+
+def bench_leakage(path, corner, rows):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise OppointError(f"cannot read {path}: {error.strerror}; run signoff sim on the dc bench first") from None
+    for source in (NETLIST, BENCH):
+        if Path(path).stat().st_mtime < source.stat().st_mtime:
+            raise OppointError(f"{path} is older than {source.name}; run signoff sim on the dc bench again")
+
+    found = [entry for entry in csv.DictReader(io.StringIO(text)) if entry.get("row") in rows and entry.get("where") == corner]
+    if not found:
+        raise OppointError(f"{path} holds no {LEAKAGE_FIGURE} figure at {corner}; run signoff sim on the dc bench at that corner")
+    if len(found) > 1:
+        raise OppointError(f"{path} holds {len(found)} {LEAKAGE_FIGURE} figures at {corner}")
+    entry = found[0]
+    if entry.get("netlist") != "schematic":
+        raise OppointError(f"{path}: the dc bench ran on the {entry.get('netlist')} netlist, not the schematic")
+    if not NUMBER.fullmatch(entry.get("value") or "") or entry.get("unit") not in UNITS:
+        raise OppointError(f"{path}: {LEAKAGE_FIGURE} at {corner} reads {entry.get('value')!r} {entry.get('unit')!r}")
+    return float(entry["value"]) * UNITS[entry["unit"]]
+
+
+def supply_nets(ports, nodes):
+    pins = dict(zip(ports, nodes))
+    for port in (SUPPLY_PORT, CHOKE_PORT):
+        if port not in pins:
+            raise OppointError(f"the block has no port {port.upper()}")
+    return pins[SUPPLY_PORT], pins[CHOKE_PORT]
+
+
+def printed(devices, supplies=()):
+    names = ["-i(vdd)", "i(vchoke)"]
+    names += sorted({f"v({net})" for device in devices for net in device.nets.values() if net != "0"})
+    for device in devices:
+        names += [device.probe(parameter) for parameter in PARAMETERS[device.kind]]
+        if set(device.nets.values()) & set(supplies):
+            names += [device.probe(parameter) for parameter in SUPPLY_PARAMETERS[device.kind]]
+    return list(dict.fromkeys(names))
+
+
+def deck(corner, vdd, circuit, netlist, devices, supplies=(), disabled=False):
     models = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice" / "models"
     lines = [
         f"operating point at {corner.name}",
@@ -235,15 +365,11 @@ def deck(corner, vdd, circuit, netlist, devices):
         circuit,
         ".control",
         "option numdgt=7",
-        "op",
-        "print -i(vdd)",
-        "print i(vchoke)",
     ]
-    nets = sorted({net for device in devices for net in device.nets.values() if net != "0"})
-    lines += [f"print v({net})" for net in nets]
-    for device in devices:
-        parameters = HBT_PARAMETERS if device.kind == "hbt" else MOS_PARAMETERS
-        lines += [f"print {device.probe(parameter)}" for parameter in parameters]
+    if disabled:
+        lines.append(f"alter {ENABLE_SOURCE} dc = 0")
+    lines.append("op")
+    lines += [f"print {name}" for name in printed(devices, supplies)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -265,7 +391,7 @@ def parse_output(text, names):
 
 
 def hbt_region(vbe, vce, ic, diode_connected):
-    if ic <= 0 or vbe <= 0:
+    if ic <= 0 or vbe < VBE_ON:
         return "off"
     if diode_connected:
         return "diode"
@@ -282,41 +408,120 @@ def base_name(local):
     return re.sub(r"_\d+$", "", local)
 
 
-def intended(local):
+def intended(local, intent=INTENT):
     for name in (local, base_name(local)):
-        if name in INTENT:
-            return INTENT[name]
-    raise OppointError(f"{local} has no intended region in gigdrive.oppoint.INTENT")
+        if name in intent:
+            return intent[name]
+    table = "DISABLED_INTENT" if intent is DISABLED_INTENT else "INTENT"
+    raise OppointError(f"{local} has no intended region in gigdrive.oppoint.{table}")
 
 
-def judge(devices, values):
+def voltage(values, net):
+    return 0.0 if net == "0" else values[f"v({net})"]
+
+
+def judge(devices, values, intent=INTENT):
     rows = []
     for device in devices:
         local = device.path.split(".", 1)[1]
-        intent = intended(local)
-
-        def voltage(net):
-            return 0.0 if net == "0" else values[f"v({net})"]
+        target = intended(local, intent)
 
         if device.kind == "hbt":
             ic = values[device.probe("ic")]
             ib = values[device.probe("ib")]
-            vbe = voltage(device.nets["b"]) - voltage(device.nets["e"])
-            vce = voltage(device.nets["c"]) - voltage(device.nets["e"])
+            vbe = voltage(values, device.nets["b"]) - voltage(values, device.nets["e"])
+            vce = voltage(values, device.nets["c"]) - voltage(values, device.nets["e"])
             region = hbt_region(vbe, vce, ic, device.nets["c"] == device.nets["b"])
-            rows.append(dict(device=local, kind="hbt", nets=device.nets, intent=intent, region=region, ic=ic, ib=ib, vbe=vbe, vce=vce))
+            rows.append(dict(device=local, kind="hbt", nets=device.nets, intent=target, region=region, ic=ic, ib=ib, vbe=vbe, vce=vce))
         else:
             names = {parameter: values[device.probe(parameter)] for parameter in MOS_PARAMETERS}
             region = mos_region(names["vgs"], names["vds"], names["vth"], names["vdss"])
-            rows.append(dict(device=local, kind="mos", nets=device.nets, model=device.model, intent=intent, region=region, **names))
+            rows.append(dict(device=local, kind="mos", nets=device.nets, model=device.model, intent=target, region=region, **names))
     return rows
 
 
-def run(corner, vdd, folder):
+def heading(local, kind):
+    if kind == "resistor":
+        return OTHER_PATHS
+    for name in (local, base_name(local)):
+        if name in BRANCHES:
+            return BRANCHES[name]
+    raise OppointError(f"{local} draws from the supply with EN low and has no heading in gigdrive.oppoint.BRANCHES")
+
+
+def inflow(device, values, net):
+    if device.kind == "resistor":
+        current = (voltage(values, device.nets["1"]) - voltage(values, device.nets["2"])) / values[device.probe("r_dc")]
+        return current * ((device.nets["1"] == net) - (device.nets["2"] == net))
+
+    # PSP reports a pMOS's terminal currents as those of the n-type device, so their sign is turned
+    sign = -1 if device.model.endswith("pmos") else 1
+    return sign * sum(values[device.probe(MOS_CURRENTS[terminal])] for terminal, node in device.nets.items() if node == net)
+
+
+def span(names):
+    return names[0] if len(names) == 1 else f"{names[0]} to {names[-1]}"
+
+
+def shares(devices, values, supply, choke):
+    rows = []
+    collectors = []
+    for device in devices:
+        local = device.path.split(".", 1)[1]
+        for net, pin in ((supply, "VCC"), (choke, "RFOUT")):
+            terminals = [terminal for terminal, node in device.nets.items() if node == net]
+            if not terminals:
+                continue
+            if net == choke and device.kind == "hbt" and terminals == ["c"]:
+                collectors.append(local)
+                continue
+            names = ", ".join(TERMINAL_NAMES[device.kind][terminal] for terminal in terminals)
+            if device.kind == "hbt":
+                raise OppointError(f"{local} has its {names} on {pin}; an HBT's leakage is measured only at collectors on RFOUT, through the choke")
+            rows.append(dict(device=local, pin=pin, terminals=f"{names} on {pin}", heading=heading(local, device.kind), current=inflow(device, values, net)))
+
+    # ngspice's VBIC terminal currents do not add up to zero with EN low (Q1's collector reads 1.4 pA
+    # where the choke carries 10.8 pA per instance at fast_hot), so the collectors take the choke
+    # current less what the other devices on RFOUT draw
+    groups = sorted({base_name(local) for local in collectors})
+    if len(groups) > 1:
+        raise OppointError(f"collectors of {' and '.join(groups)} share RFOUT, and the choke current cannot be split between them")
+    if collectors:
+        current = values["i(vchoke)"] - sum(row["current"] for row in rows if row["pin"] == "RFOUT")
+        rows.append(dict(device=span(collectors), pin="RFOUT", terminals="collectors on RFOUT, through the choke", heading=heading(collectors[0], "hbt"), current=current))
+
+    merged = {}
+    for row in rows:
+        key = (base_name(row["device"]), row["terminals"])
+        if key in merged:
+            merged[key]["members"].append(row["device"])
+            merged[key]["current"] += row["current"]
+        else:
+            merged[key] = dict(row, members=[row["device"]])
+    rows = [dict(row, device=span(row.pop("members"))) for row in merged.values()]
+    return sorted(rows, key=lambda row: list(BUDGETS).index(row["heading"]))
+
+
+def budgets(rows):
+    totals = dict.fromkeys(BUDGETS, 0.0)
+    for row in rows:
+        totals[row["heading"]] += row["current"]
+    return [(name, totals[name], limit, totals[name] <= limit) for name, limit in BUDGETS.items()]
+
+
+def matches(total, bench):
+    return abs(total - bench) <= SUM_TOLERANCE * abs(bench)
+
+
+def simulate(corner, vdd, folder, disabled=False):
     netlist = NETLIST
     circuit = bench_circuit(BENCH.read_text(), ROOT)
     nodes, model = dut_nets(circuit)
-    devices = flatten(parse_netlist(netlist.read_text()), model, nodes, "xdut")
+    if disabled:
+        dut_nets(circuit, ENABLE_SOURCE)
+    subcircuits = parse_netlist(netlist.read_text())
+    devices = flatten(subcircuits, model, nodes, "xdut", resistors=disabled)
+    supplies = supply_nets(subcircuits[model].ports, nodes) if disabled else ()
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -326,7 +531,7 @@ def run(corner, vdd, folder):
     shutil.copy(spiceinit, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as init:
         init.write("\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck(corner, vdd, circuit, netlist, devices))
+    (folder / "run.sp").write_text(deck(corner, vdd, circuit, netlist, devices, supplies, disabled))
 
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
@@ -337,13 +542,18 @@ def run(corner, vdd, folder):
     if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
         raise OppointError(f"ngspice failed at {corner.name}; see {folder / 'run.log'}")
 
-    names = ["-i(vdd)", "i(vchoke)"]
-    names += sorted({f"v({net})" for device in devices for net in device.nets.values() if net != "0"})
-    for device in devices:
-        parameters = HBT_PARAMETERS if device.kind == "hbt" else MOS_PARAMETERS
-        names += [device.probe(parameter) for parameter in parameters]
-    values = parse_output(result.stdout, names)
+    return devices, supplies, parse_output(result.stdout, printed(devices, supplies))
+
+
+def run(corner, vdd, folder):
+    devices, supplies, values = simulate(corner, vdd, folder)
     return values["-i(vdd)"], values["i(vchoke)"], judge(devices, values)
+
+
+def leak(corner, folder):
+    devices, (supply, choke), values = simulate(corner, corner.vdd, folder, disabled=True)
+    active = [device for device in devices if device.kind != "resistor"]
+    return values["-i(vdd)"], shares(devices, values, supply, choke), judge(active, values, DISABLED_INTENT)
 
 
 def parallel(rows):
@@ -371,14 +581,10 @@ def parallel(rows):
     return merged
 
 
-def tables(title, icc, iq1, rows):
+def region_tables(rows):
     rows = parallel(rows)
     held = lambda row: "yes" if row["region"] == row["intent"] else "**no**"
     lines = [
-        f"### {title}",
-        "",
-        f"VCC current {icc * 1e3:.4f} mA, of which {iq1 * 1e3:.4f} mA enters Q1 through the choke.",
-        "",
         "| HBT | Intended | Ic (uA) | Ib (uA) | Vbe (V) | Vce (V) | Region | Holds |",
         "|---|---|---|---|---|---|---|---|",
     ]
@@ -401,7 +607,40 @@ def tables(title, icc, iq1, rows):
                 f"| {row['device']} | {kind} | {row['intent']} | {abs(row['ids']) * 1e6:.4g} | {row['vgs']:.3f} | "
                 f"{row['vds']:.3f} | {row['vth']:.3f} | {row['vdss']:.3f} | {margin:+.3f} | {row['region']} | {held(row)} |"
             )
-    return "\n".join(lines)
+    return lines
+
+
+def tables(title, icc, iq1, rows):
+    lines = [
+        f"### {title}",
+        "",
+        f"VCC current {icc * 1e3:.4f} mA, of which {iq1 * 1e3:.4f} mA enters Q1 through the choke.",
+        "",
+    ]
+    return "\n".join(lines + region_tables(rows))
+
+
+def leakage_tables(title, ileak, bench, branches, rows):
+    total = sum(row["current"] for row in branches)
+    deviation = total / bench - 1 if bench else float("inf")
+    verdict = "within" if matches(total, bench) else "**outside**"
+    lines = [
+        f"### {title}",
+        "",
+        f"The operating point draws {ileak * 1e6:.6f} uA from the supply. The shares add up to {total * 1e6:.6f} uA, "
+        f"against {bench * 1e6:.6f} uA from the dc bench ({LEAKAGE_FIGURE}), {deviation:+.2%} and {verdict} {SUM_TOLERANCE:.0%}.",
+        "",
+        "| Branch | Terminals | Budget heading | Current (nA) | Share |",
+        "|---|---|---|---|---|",
+    ]
+    for row in branches:
+        share = f"{row['current'] / total:.1%}" if total else "-"
+        lines.append(f"| {row['device']} | {row['terminals']} | {row['heading']} | {row['current'] * 1e9:.4g} | {share} |")
+
+    lines += ["", "| Budget heading | Current (uA) | Limit (uA) | Within |", "|---|---|---|---|"]
+    for name, current, limit, held in budgets(branches):
+        lines.append(f"| {name} | {current * 1e6:.6f} | {limit * 1e6:g} | {'yes' if held else '**no**'} |")
+    return "\n".join(lines + [""] + region_tables(rows))
 
 
 def main(argv=None):
@@ -410,27 +649,48 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in place of the corner's")
     parser.add_argument("--config", action="append", type=Path, help="signoff configuration naming the corners")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "bench" / "oppoint")
+    parser.add_argument("--disabled", action="store_true", help="EN low: leakage shares against the dc bench and the regions intended with EN low")
+    parser.add_argument("--figures", type=Path, default=FIGURES, help="values.csv left by signoff sim on the dc bench")
     arguments = parser.parse_args(argv)
 
     try:
-        corners = read_corners(arguments.config or CONFIGS)
+        configs = arguments.config or CONFIGS
+        corners = read_corners(configs)
+        if arguments.disabled and arguments.vdd is not None:
+            raise OppointError("--vdd does not apply with --disabled, as the dc bench runs at the corner's supply")
+        judged = leakage_rows(configs) if arguments.disabled else set()
         sections = []
-        missed = 0
+        failures = []
         for name in arguments.corners:
             if name not in corners:
                 raise OppointError(f"no corner {name}")
             corner = corners[name]
             vdd = corner.vdd if arguments.vdd is None else arguments.vdd
-            icc, iq1, rows = run(corner, vdd, arguments.runs / name)
             title = f"{name}: MOS {corner.process}, HBT {corner.hbt}, RES {corner.res}, CAP {corner.cap}, {vdd:g} V, {corner.temp:g} °C"
-            sections.append(tables(title, icc, iq1, rows))
-            missed += sum(row["region"] != row["intent"] for row in rows)
+
+            if arguments.disabled:
+                bench = bench_leakage(arguments.figures, name, judged)
+                ileak, branches, rows = leak(corner, arguments.runs / f"{name}_disabled")
+                sections.append(leakage_tables(f"{title}, EN low", ileak, bench, branches, rows))
+                total = sum(row["current"] for row in branches)
+                if not matches(total, bench):
+                    failures.append(f"{name}: the shares add up to {total * 1e6:.6f} uA against {bench * 1e6:.6f} uA from the dc bench")
+                for heading_name, current, limit, held in budgets(branches):
+                    if not held:
+                        failures.append(f"{name}: {heading_name} draw {current * 1e6:.6f} uA, over the budget of {limit * 1e6:g} uA")
+            else:
+                icc, iq1, rows = run(corner, vdd, arguments.runs / name)
+                sections.append(tables(title, icc, iq1, rows))
+
+            missed = sum(row["region"] != row["intent"] for row in rows)
+            if missed:
+                failures.append(f"{name}: {missed} device(s) outside the intended region")
     except OppointError as error:
         print(f"oppoint: {error}", file=sys.stderr)
         return 2
     print("\n\n".join(sections))
-    if missed:
-        print(f"\n{missed} device(s) outside the intended region", file=sys.stderr)
+    if failures:
+        print("\n" + "\n".join(failures), file=sys.stderr)
         return 1
     return 0
 
