@@ -70,6 +70,7 @@ def reference_cell(sizes):
         gate("m_clear", "sg13_lv_nmos", ("START", "ENB", "VSS", "VSS"), sizes["m_clear"]),
         gate("m_start", "sg13_lv_nmos", ("PG", "START", "VSS", "VSS"), sizes["m_start"]),
         gate("m_reference_off", "sg13_lv_pmos", ("PG", "EN", "VCC", "VCC"), sizes["m_reference_off"]),
+        gate("m_vbe_off", "sg13_lv_nmos", ("VBE", "ENB", "VSS", "VSS"), sizes["m_vbe_off"]),
     ]
     return Subckt("driver_reference", REFERENCE_PORTS, devices)
 

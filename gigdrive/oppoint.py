@@ -55,6 +55,7 @@ INTENT = {
     "xreference.xm_clear": "off",
     "xreference.xm_start": "off",
     "xreference.xm_reference_off": "off",
+    "xreference.xm_vbe_off": "off",
     "xm_inverter_p": "off",
     "xm_inverter_n": "triode",
     "xm_base_off": "off",
@@ -76,6 +77,7 @@ DISABLED_INTENT = {
     "xreference.xm_clear": "triode",
     "xreference.xm_start": "off",
     "xreference.xm_reference_off": "triode",
+    "xreference.xm_vbe_off": "triode",
     "xm_inverter_p": "triode",
     "xm_inverter_n": "off",
     "xm_base_off": "triode",
@@ -89,8 +91,8 @@ BUDGETS = {GROUNDED_BASE: 0.1e-6, HELD_OFF: 0.2e-6, OTHER_PATHS: 0.7e-6}
 
 # budget heading of each device that draws from VCC or RFOUT with EN low. The EN inverter's
 # pMOS is on and passes the leakage of its nMOS and of the gates on ENB, all held off.
-# xm_reference_off is on and passes what the reference draws from PG, mostly the collectors
-# of q_ptat. A resistor on either net counts as another path.
+# xm_reference_off is on and passes what the reference draws from PG, the collectors of
+# q_ptat, whose base xm_vbe_off holds at VSS. A resistor on either net counts as another path.
 BRANCHES = {
     "xq1": GROUNDED_BASE,
     "xreference.xm_source": HELD_OFF,

@@ -32,6 +32,7 @@ FIELDS = {
     "m_clear": GATE,
     "m_start": GATE,
     "m_reference_off": GATE,
+    "m_vbe_off": GATE,
     "m_inverter_p": GATE,
     "m_inverter_n": GATE,
     "m_base_off": GATE,

@@ -87,7 +87,7 @@ def test_committed_netlist_holds_the_design_sizes():
         "driver_reference": ("VCC", "VSS", "EN", "ENB", "IREF"),
         "driver": ("VCC", "VSS", "RFIN", "RFOUT", "EN"),
     }
-    assert len(parsed.rows) == 43
+    assert len(parsed.rows) == 44
     assert {
         ("driver", "xq1_8", "npn13G2", ("RFOUT", "QB", "VSS", "VSS"), (("Nx", 5.0),)),
         ("driver", "xq_ref_2", "npn13G2", ("REF", "QREF", "VSS", "VSS"), (("Nx", 1.0),)),

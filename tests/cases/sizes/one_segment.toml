@@ -99,6 +99,11 @@ w = 1.0
 l = 0.13
 ng = 1
 
+[m_vbe_off]
+w = 0.5
+l = 0.13
+ng = 1
+
 [m_inverter_p]
 w = 1.0
 l = 0.13
