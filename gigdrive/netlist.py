@@ -78,11 +78,16 @@ def reference_cell(sizes):
 def driver_cell(sizes):
     devices = bipolar("q1", "npn13G2", ("RFOUT", "QB", "VSS", "VSS"), sizes["q1"])
     devices += bipolar("q_ref", "npn13G2", ("REF", "QREF", "VSS", "VSS"), sizes["q_ref"])
+
+    # the kit allows at most 5625 um2 in one MIM, so the feedback capacitor is repeated
+    devices += [
+        plate(f"c_feedback_{index + 1}", "cap_cmim", ("FB", "BASE"), sizes["c_feedback"])
+        for index in range(sizes["c_feedback"]["instances"])
+    ]
     devices += [
         plate("r_series", "rppd", ("BASE", "QB", "VSS"), sizes["r_series"]),
         plate("c_in", "cap_cmim", ("RFIN", "BASE"), sizes["c_in"]),
         plate("r_feedback", "rppd", ("RFOUT", "FB", "VSS"), sizes["r_feedback"]),
-        plate("c_feedback", "cap_cmim", ("FB", "BASE"), sizes["c_feedback"]),
         plate("r_ballast", "rppd", ("REF", "BASE", "VSS"), sizes["r_ballast"]),
         plate("r_ref_base", "rppd", ("REF", "QREF", "VSS"), sizes["r_ref_base"]),
         plate("c_ref", "cap_cmim", ("REF", "VSS"), sizes["c_ref"]),

@@ -6,6 +6,7 @@ SIZES_FILE = Path(__file__).resolve().parent.parent / "design" / "driver.toml"
 
 BIPOLAR = {"instances": int, "nx": int}
 PLATE = {"w": float, "l": float}
+PLATE_ARRAY = {"instances": int, "w": float, "l": float}
 SEGMENTED = {"segments": int, "w": float, "l": float}
 GATE = {"w": float, "l": float, "ng": int}
 
@@ -14,7 +15,7 @@ FIELDS = {
     "r_series": PLATE,
     "c_in": PLATE,
     "r_feedback": PLATE,
-    "c_feedback": PLATE,
+    "c_feedback": PLATE_ARRAY,
     "r_ballast": PLATE,
     "q_ref": BIPOLAR,
     "r_ref_base": PLATE,

@@ -87,12 +87,12 @@ def test_committed_netlist_holds_the_design_sizes():
         "driver_reference": ("VCC", "VSS", "EN", "ENB", "IREF"),
         "driver": ("VCC", "VSS", "RFIN", "RFOUT", "EN"),
     }
-    assert len(parsed.rows) == 44
+    assert len(parsed.rows) == 45
     assert {
         ("driver", "xq1_8", "npn13G2", ("RFOUT", "QB", "VSS", "VSS"), (("Nx", 5.0),)),
         ("driver", "xq_ref_2", "npn13G2", ("REF", "QREF", "VSS", "VSS"), (("Nx", 1.0),)),
         ("driver_reference", "xq_ptat_4", "npn13G2", ("PG", "VBE", "EMB", "VSS"), (("Nx", 8.0),)),
-        ("driver", "xc_feedback", "cap_cmim", ("FB", "BASE"), (("l", 100e-6), ("w", 100e-6))),
+        ("driver", "xc_feedback_2", "cap_cmim", ("FB", "BASE"), (("l", 50e-6), ("w", 100e-6))),
         ("driver", "xreference", "driver_reference", ("VCC", "VSS", "EN", "ENB", "REF"), ()),
         ("driver_reference", "xr_ptat_4", "rsil", ("EMB_3", "VSS", "VSS"), (("l", 18e-6), ("w", 0.5e-6))),
         ("driver_reference", "xm_mirror", "sg13_lv_pmos", ("IREF", "PG", "VCC", "VCC"), (("l", 1e-6), ("ng", 20.0), ("w", 100e-6))),

@@ -17,8 +17,9 @@ w = 2.0
 l = 7.0
 
 [c_feedback]
+instances = 2
 w = 100.0
-l = 100.0
+l = 50.0
 
 [r_ballast]
 w = 2.0
