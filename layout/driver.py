@@ -1,0 +1,656 @@
+import sys
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from gigdrive.sizes import load, SizesError  # noqa: E402
+
+GDS = ROOT / "build" / "gds" / "driver.gds"
+NETLIST = ROOT / "cells" / "driver.spice"
+
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
+    "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
+    "TopVia1": 125, "TopMetal1": 126,
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+GRID = 0.005
+RING = 3.0
+TRACK = 0.5
+TRACK_PITCH = 1.0
+STUB = 0.3
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_netlist(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read the netlist ({error.strerror})") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{path}: continuation before any line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1]
+            subckts[current] = (words[2:], [])
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            subckts[current][1].append(words)
+        elif current is not None:
+            raise NetlistError(f"{path}: cannot read '{line}'")
+    if "driver" not in subckts:
+        raise NetlistError(f"{path}: no subcircuit driver")
+    return subckts
+
+
+def flatten(subckts, name, mapping):
+    for words in subckts[name][1]:
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not nodes:
+            raise NetlistError(f"instance {words[0]} names no model")
+        model, nets = nodes[-1], [mapping.get(net, net) for net in nodes[:-1]]
+        if model in subckts:
+            ports = subckts[model][0]
+            if len(ports) != len(nets):
+                raise NetlistError(f"instance {words[0]} of {model} has {len(nets)} nets for {len(ports)} ports")
+            yield from flatten(subckts, model, dict(zip(ports, nets)))
+        else:
+            yield words[0][1:].lower(), model, nets
+
+
+def transistors(path, sizes):
+    # the MOS rows follow the netlist: (name, gate, drain) with the source and body on the rail
+    rows = {"sg13_lv_nmos": [], "sg13_lv_pmos": []}
+    rails = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VCC"}
+    for name, model, nets in flatten(read_netlist(path), "driver", {}):
+        if model not in rows:
+            continue
+        if len(nets) != 4:
+            raise NetlistError(f"{path}: {name} has {len(nets)} nets, not d g s b")
+        drain, gate, source, body = nets
+        rail = rails[model]
+        if drain == rail and source != rail:
+            drain, source = source, drain
+        if source != rail or body != rail:
+            raise NetlistError(f"{path}: {name} has source {source} and body {body}, the layout puts both on {rail}")
+        if gate in ("VCC", "VSS", "BASE") or drain == "VCC" or (drain == "BASE" and model == "sg13_lv_pmos"):
+            raise NetlistError(f"{path}: {name} has gate {gate} and drain {drain}, which the bias cell has no route for")
+        if name not in sizes:
+            raise NetlistError(f"{path}: {name} has no sizes")
+        rows[model].append((name, gate, drain))
+    return rows["sg13_lv_nmos"], rows["sg13_lv_pmos"]
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("driver")
+        self.stubs = []
+
+    def layer(self, name, purpose=0):
+        return self.layout.layer(LAYERS[name], purpose)
+
+    def box(self, name, x1, y1, x2, y2, purpose=0):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+        self.top.shapes(self.layer(name, purpose)).insert(box)
+        return box
+
+    def cuts(self, name, x1, y1, x2, y2, size, space):
+        count_x = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
+        count_y = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
+        start_x = snap((x1 + x2 - count_x * size - (count_x - 1) * space) / 2)
+        start_y = snap((y1 + y2 - count_y * size - (count_y - 1) * space) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * (size + space)
+                y = start_y + j * (size + space)
+                self.box(name, x, y, x + size, y + size)
+
+    def via(self, lower, x1, y1, x2, y2):
+        # one cut layer between lower and the metal above, metals drawn on both sides
+        index = METALS.index(lower)
+        upper = METALS[index + 1]
+        self.box(lower, x1, y1, x2, y2)
+        self.box(upper, x1, y1, x2, y2)
+        if upper == "TopMetal1":
+            self.cuts("TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, 0.42, 0.42)
+        else:
+            # wide arrays take the larger space of V*.b1
+            self.cuts(CUTS[index], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.29)
+
+    def stack(self, lower, upper, x1, y1, x2, y2):
+        for index in range(METALS.index(lower), METALS.index(upper)):
+            self.via(METALS[index], x1, y1, x2, y2)
+
+    def contacts(self, x1, y1, x2, y2):
+        self.cuts("Cont", x1, y1, x2, y2, 0.16, 0.2)
+
+    def ptap(self, x1, y1, x2, y2):
+        # substrate tie strip under Metal1
+        self.box("Activ", x1, y1, x2, y2)
+        self.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        self.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+        self.box("Metal1", x1, y1, x2, y2)
+
+    def ntap(self, x1, y1, x2, y2):
+        self.box("Activ", x1, y1, x2, y2)
+        self.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+        self.box("Metal1", x1, y1, x2, y2)
+
+    def pin(self, metal, net, x1, y1, x2, y2):
+        self.box(metal, x1, y1, x2, y2, 2)
+        text = pya.DText(net, pya.DTrans(pya.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+        self.top.shapes(self.layer(metal, 25)).insert(text)
+
+    def variant(self, pcell, params):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"SG13_dev has no PCell {pcell}")
+        return cell
+
+    def place(self, pcell, params, x, y, rotation=0):
+        cell = self.variant(pcell, params)
+        trans = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return Device(self, cell, trans)
+
+    def stub(self, net, x, y_from, y_to):
+        # Metal3 riser from a Metal2 pad at y_from to a Metal2 track at y_to
+        half = STUB / 2
+        self.box("Metal3", x - half, min(y_from, y_to) - 0.2, x + half, max(y_from, y_to) + 0.2)
+        for y in (y_from, y_to):
+            self.via("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.stubs.append((net, x, min(y_from, y_to) - 0.2, max(y_from, y_to) + 0.2))
+
+    def check_stubs(self):
+        for i, (net, x, low, high) in enumerate(self.stubs):
+            for other, x2, low2, high2 in self.stubs[i + 1:]:
+                if net != other and abs(x - x2) < STUB + 0.5 and low < high2 + 0.3 and low2 < high + 0.3:
+                    raise RuntimeError(f"risers of {net} and {other} collide at x {x:.2f} and {x2:.2f}")
+
+
+class Device:
+    def __init__(self, drawing, cell, trans):
+        self.drawing = drawing
+        self.cell = cell
+        self.trans = trans
+
+    def boxes(self, name, purpose=0):
+        layout = self.drawing.layout
+        region = pya.Region(self.cell.begin_shapes_rec(layout.layer(LAYERS[name], purpose)))
+        region.merge()
+        found = [polygon.bbox().to_dtype(layout.dbu).transformed(self.trans) for polygon in region.each()]
+        return sorted(found, key=lambda box: (box.left, box.bottom))
+
+    def bbox(self):
+        return self.cell.dbbox().transformed(self.trans)
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def mos_params(size):
+    return {"w": um(size["w"]), "l": um(size["l"]), "ng": size["ng"]}
+
+
+def mos(drawing, kind, size, x, y):
+    return drawing.place(kind, mos_params(size), x, y)
+
+
+def npn(drawing, nx, x, y):
+    return drawing.place("npn13G2", {"Nx": nx}, x, y)
+
+
+def npn_terminals(device):
+    strips = sorted(device.boxes("Metal1"), key=lambda box: box.center().y)
+    emitter = device.boxes("Metal2")[0]
+    return strips[0], emitter, strips[-1]
+
+
+def resistor(drawing, kind, size, x, y, rotation=0):
+    return drawing.place(kind, {"w": um(size["w"]), "l": um(size["l"])}, x, y, rotation)
+
+
+def cmim(drawing, size, x, y):
+    return drawing.place("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y)
+
+
+def channel(tracks, bottom):
+    return {net: bottom + index * TRACK_PITCH + TRACK / 2 for index, net in enumerate(tracks)}
+
+
+def row(drawing, size, x, y):
+    devices = []
+    for _ in range(size["instances"]):
+        device = npn(drawing, size["nx"], x, y)
+        devices.append(device)
+        x += device.bbox().width() + 1.0
+    return devices
+
+
+def emitter_fingers(devices):
+    # Metal2 fingers stay under 10 um so that Mn.f does not treat them as wide metal
+    fingers = []
+    for device in devices:
+        _, emitter, _ = npn_terminals(device)
+        left = emitter.left
+        while left < emitter.right - 0.5:
+            right = min(left + 7.5, emitter.right)
+            if emitter.right - right < 2.0:
+                right = emitter.right
+            fingers.append((left, right, emitter.top))
+            left = right + 0.6
+    return fingers
+
+
+def draw(sizes, nmos_rows, pmos_rows):
+    drawing = Drawing()
+    c_in, c_fb, c_ref = sizes["c_in"], sizes["c_feedback"], sizes["c_ref"]
+
+    # floorplan
+    gap = 6.0
+    column = max(c_in["w"], c_ref["w"])
+    x_left = RING + 3.0
+    x_gap = x_left + column + gap / 2
+    x_fb = x_left + column + gap
+    y_caps = 40.0
+    y_q = 20.0
+    strap_top = 8.0
+
+    # input, feedback and reference capacitors
+    cap_in = cmim(drawing, c_in, x_left, y_caps)
+    caps_fb = []
+    for index in range(c_fb["instances"]):
+        caps_fb.append(cmim(drawing, c_fb, x_fb, y_caps + index * (c_fb["l"] + gap)))
+    cap_ref = cmim(drawing, c_ref, x_left, y_caps + c_in["l"] + gap)
+    plate_in = cap_in.boxes("Metal5")[0]
+    plates_fb = [cap.boxes("Metal5")[0] for cap in caps_fb]
+    tops_fb = [cap.boxes("TopMetal1")[0] for cap in caps_fb]
+    plate_fb = plates_fb[0] + plates_fb[-1]
+
+    # feedback capacitors stacked, bottom plates joined at the left and top plates at the right
+    for lower, upper in zip(plates_fb, plates_fb[1:]):
+        drawing.box("Metal5", lower.left, lower.top - 1.0, lower.left + 10.0, upper.bottom + 1.0)
+    for lower, upper in zip(tops_fb, tops_fb[1:]):
+        drawing.box("TopMetal1", lower.right - 10.0, lower.top - 1.0, lower.right, upper.bottom + 1.0)
+    plate_ref = cap_ref.boxes("Metal5")[0]
+
+    # bottom plates of c_in and c_feedback joined as BASE
+    bridge_top = y_caps + min(c_in["l"], c_fb["l"]) - 5.0
+    drawing.box("Metal5", plate_in.right - 1.0, y_caps + 5.0, plate_fb.left + 1.0, bridge_top)
+
+    # reference transistors beside Q1, all in one row and one orientation
+    q_ref = row(drawing, sizes["q_ref"], x_fb, y_q)
+    margin = x_fb - q_ref[0].bbox().left
+    q1 = row(drawing, sizes["q1"], q_ref[-1].bbox().right + 1.3 + margin, y_q)
+
+    # emitters to the VSS strap on Metal2 and Metal3 fingers
+    for device in q1 + q_ref:
+        _, emitter, _ = npn_terminals(device)
+        drawing.box("Metal1", emitter.left, emitter.bottom, emitter.right, emitter.top)
+    for left, right, top in emitter_fingers(q1 + q_ref):
+        drawing.box("Metal2", left, strap_top - 1.0, right, top)
+        drawing.box("Metal3", left, strap_top - 1.0, right, y_q + 0.55)
+        drawing.cuts("Via2", left + 0.06, strap_top - 0.94, right - 0.06, y_q + 0.49, 0.19, 0.29)
+
+    # Q1 bases down to the base bus QB, kept short and narrow under the emitter fingers
+    # because all of it adds to the base-emitter capacitance
+    bus_low, bus_high = y_q - 6.0, y_q - 4.8
+    for device in q1:
+        base, _, _ = npn_terminals(device)
+        for x in (base.left, base.center().x - 0.25, base.right - 0.5):
+            drawing.box("Metal1", x, bus_low, x + 0.5, base.top)
+
+    # Q1 collectors up to the RFOUT bar
+    for device in q1:
+        _, _, collector = npn_terminals(device)
+        y = collector.center().y
+        drawing.cuts("Via1", collector.left + 0.05, y - 0.095, collector.right - 0.05, y + 0.095, 0.19, 0.22)
+    first_collector = npn_terminals(q1[0])[2]
+    rfout_low = first_collector.center().y - 0.1
+    rfout_top = y_q + 7.0
+
+    # feedback resistor right of c_feedback, on the RFOUT bar
+    r_fb = resistor(drawing, "rppd", sizes["r_feedback"], plate_fb.right + 2.0, rfout_top + 1.0)
+    rfb_low, rfb_high = sorted(r_fb.boxes("Metal1"), key=lambda box: box.bottom)
+
+    width = max(plate_fb.right + 2.4, q1[-1].bbox().right + 3.0, rfb_low.right + 4.0) + RING
+    drawing.box("Metal2", first_collector.left, rfout_low, width, rfout_top)
+    drawing.box("Metal3", first_collector.left, rfout_low + 0.16, width, rfout_top)
+    drawing.cuts("Via2", first_collector.left + 0.06, y_q + 1.6, width - 0.5, rfout_top - 0.06, 0.19, 0.29)
+    drawing.pin("Metal3", "RFOUT", width - 2.0, rfout_low + 0.16, width, rfout_top)
+
+    # feedback resistor: RFOUT below, FB stack up to the top plate of c_feedback
+    drawing.box("Metal1", rfb_low.left, rfout_top - 2.5, rfb_low.right, rfb_low.top)
+    drawing.via("Metal1", rfb_low.left, rfout_top - 2.5, rfb_low.right, rfout_top - 0.5)
+    fb_x1, fb_x2 = rfb_high.left - 1.0, rfb_high.right + 1.0
+    fb_y1, fb_y2 = rfb_high.bottom, rfb_high.top + 3.0
+    drawing.stack("Metal1", "TopMetal1", fb_x1, fb_y1, fb_x2, fb_y2)
+    top_fb = tops_fb[0]
+    drawing.box("TopMetal1", top_fb.right - 4.0, fb_y1, fb_x2, max(fb_y2, top_fb.bottom + 4.0))
+
+    # base resistor between the BASE stack and the base bus
+    r_series = resistor(drawing, "rppd", sizes["r_series"], x_fb - 8.0, 9.75, 90)
+    series_base, series_qb = sorted(r_series.boxes("Metal1"), key=lambda box: box.left)
+    drawing.box("Metal1", series_qb.left, series_qb.bottom, series_qb.right, bus_high)
+    drawing.box("Metal1", series_qb.left, bus_low, npn_terminals(q1[-1])[0].right, bus_high)
+    base_x1, base_x2 = series_base.left - 6.0, series_base.right
+    base_y1, base_y2 = 9.5, 15.8
+    drawing.box("Metal1", base_x1, base_y1, base_x2, base_y2)
+    drawing.stack("Metal1", "Metal5", base_x1, base_y1, series_base.left - 0.3, base_y2 - 0.3)
+    drawing.box("Metal5", base_x1, base_y1, series_base.left - 0.3, plate_in.bottom + 1.0)
+
+    # ballast resistor from the BASE stack up to REF
+    r_ballast = resistor(drawing, "rppd", sizes["r_ballast"], base_x1 + 2.0, 16.0)
+    _, ballast_ref = sorted(r_ballast.boxes("Metal1"), key=lambda box: box.bottom)
+    ref_high = 27.6
+    drawing.box("Metal1", ballast_ref.left, ballast_ref.bottom, ballast_ref.right, ref_high)
+
+    # reference base resistor, QREF joins the bases of the reference transistors
+    r_ref_base = resistor(drawing, "rppd", sizes["r_ref_base"], x_fb - 6.0, 18.5)
+    qref_pad, ref_pad = sorted(r_ref_base.boxes("Metal1"), key=lambda box: box.bottom)
+    ref_terminals = [npn_terminals(device) for device in q_ref]
+    first_base, last_base = ref_terminals[0][0], ref_terminals[-1][0]
+    drawing.box("Metal1", qref_pad.left, qref_pad.bottom, first_base.left + 0.2, qref_pad.top)
+    drawing.box("Metal1", first_base.left - 0.3, qref_pad.bottom, first_base.left + 0.2, first_base.top)
+    drawing.box("Metal1", first_base.left, first_base.bottom, last_base.right, first_base.top)
+
+    # REF line joins the ballast, r_ref_base and the reference collectors
+    ref_low = ref_pad.bottom
+    last_collector = ref_terminals[-1][2]
+    drawing.box("Metal1", ballast_ref.left, ref_low, last_collector.center().x + 0.3, ref_high)
+    for _, _, collector in ref_terminals:
+        x = collector.center().x
+        drawing.box("Metal1", x - 0.3, collector.bottom, x + 0.3, ref_high)
+
+    # REF riser in the gap between the capacitor columns, tapped to the top plate of c_ref
+    riser_x = x_gap
+    drawing.stack("Metal1", "Metal3", riser_x - 0.8, ref_low, riser_x + 0.8, ref_high)
+    ref_plate = cap_ref.boxes("TopMetal1")[0]
+    tap_y = ref_plate.center().y
+    drawing.stack("Metal3", "TopMetal1", riser_x - 1.2, tap_y - 1.2, riser_x + 1.2, tap_y + 1.2)
+    drawing.box("TopMetal1", ref_plate.right - 4.0, tap_y - 3.0, riser_x + 1.2, tap_y + 3.0)
+
+    # RFIN on the top plate of c_in
+    in_plate = cap_in.boxes("TopMetal1")[0]
+    in_y = in_plate.center().y
+    drawing.box("TopMetal1", 0.0, in_y - 6.0, in_plate.left + 4.0, in_y + 6.0)
+    drawing.pin("TopMetal1", "RFIN", 0.0, in_y - 6.0, 2.0, in_y + 6.0)
+
+    # bottom plate of c_ref to the VSS ring
+    drawing.stack("Metal1", "Metal5", 0.5, plate_ref.bottom + 5.0, plate_ref.left + 1.0, plate_ref.top - 5.0)
+
+    # bias cell over c_ref, the linearizer's room over c_feedback at the right
+    linearizer = pya.DBox(width - RING - 63.0, plate_fb.top + 3.4, width - RING - 3.0, plate_fb.top + 63.4)
+    bx = RING + 1.5
+    by = max(plate_ref.top, plate_fb.top) + 2.4
+    bias = draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, (riser_x, ref_low), plate_fb)
+    if bias["right"] > linearizer.left - 2.0:
+        raise RuntimeError(f"the bias cell reaches x {bias['right']:.1f}, into the linearizer's room")
+    height = max(bias["top"] + 2.0, linearizer.top + 2.0) + RING
+
+    # VSS strap and the substrate ring
+    drawing.box("Metal1", 0.0, 0.0, width, strap_top)
+    drawing.stack("Metal1", "Metal3", 0.0, 0.0, width, strap_top - 1.0)
+    drawing.ptap(1.0, 3.5, width - 1.0, 4.5)
+    drawing.pin("Metal2", "VSS", 0.0, 0.0, width, 3.0)
+    for x1, y1, x2, y2 in ((0, 0, RING, height), (width - RING, 0, width, height), (0, height - RING, width, height)):
+        drawing.box("Metal1", x1, y1, x2, y2)
+    drawing.ptap(1.0, 4.5, 2.0, height - 1.0)
+    drawing.ptap(width - 2.0, 4.5, width - 1.0, height - 1.0)
+    drawing.ptap(2.0, height - 2.0, width - 2.0, height - 1.0)
+
+    # VCC and EN leave the bias cell at the left and top edges
+    drawing.box("Metal2", 0.0, bias["vcc"][0], bx + 2.0, bias["vcc"][1])
+    drawing.pin("Metal2", "VCC", 0.0, bias["vcc"][0], 2.0, bias["vcc"][1])
+    en_x, en_y = bias["en"]
+    drawing.box("Metal3", en_x - 0.4, en_y, en_x + 0.4, height)
+    drawing.pin("Metal3", "EN", en_x - 0.4, height - 2.0, en_x + 0.4, height)
+
+    drawing.check_stubs()
+    return drawing, linearizer
+
+
+def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
+    riser_x, riser_low = riser
+    # REF lowest for its riser from below, EN highest for the pin riser above
+    nets = ["REF", "VBE", "PG"]
+    for _, gate, drain in nmos_rows + pmos_rows:
+        nets += [net for net in (gate, drain) if net not in nets + ["EN", "BASE"]]
+    tracks = channel(nets + ["EN"], by + 19.5)
+    vss_high = by + 1.5
+    ya = max(tracks.values()) + 2.75
+
+    # diode transistors in the lower row, PTAT transistors above them
+    diodes = row(drawing, sizes["q_diode"], bx + 4.5, by + 5.6)
+    ptats = row(drawing, sizes["q_ptat"], bx + 4.5, by + 14.1)
+    diode_ends = [npn_terminals(device) for device in diodes]
+    ptat_ends = [npn_terminals(device) for device in ptats]
+
+    # VBE: diode bases and collectors and the PTAT bases, joined on the left
+    loop = diode_ends[0][0].left - 0.8
+    drawing.box("Metal1", loop, diode_ends[0][0].bottom, diode_ends[-1][0].right, diode_ends[0][0].top)
+    drawing.box("Metal1", loop, diode_ends[0][2].bottom, diode_ends[-1][2].right, diode_ends[0][2].top)
+    drawing.box("Metal1", loop, ptat_ends[0][0].bottom, ptat_ends[-1][0].right, ptat_ends[0][0].top)
+    drawing.box("Metal1", loop, diode_ends[0][0].bottom, loop + 0.4, ptat_ends[0][0].top)
+    between = (diodes[0].bbox().top + ptats[0].bbox().bottom) / 2
+    drawing.via("Metal1", loop - 0.05, between - 0.25, loop + 0.45, between + 0.25)
+    drawing.stub("VBE", loop + 0.2, between, tracks["VBE"])
+    for _, emitter, _ in diode_ends:
+        drawing.box("Metal2", emitter.left, by + 0.2, emitter.right, emitter.top)
+
+    # PTAT collectors to PG, emitters joined as EMB
+    first_collector = ptat_ends[0][2]
+    drawing.box("Metal1", first_collector.left, first_collector.bottom, ptat_ends[-1][2].right, first_collector.top)
+    pg_x = first_collector.left + 2.0
+    pad_y = ptats[0].bbox().top + 0.6
+    drawing.box("Metal1", pg_x - 0.25, first_collector.bottom, pg_x + 0.25, pad_y + 0.25)
+    drawing.via("Metal1", pg_x - 0.25, pad_y - 0.25, pg_x + 0.25, pad_y + 0.25)
+    drawing.stub("PG", pg_x, pad_y, tracks["PG"])
+    first_emitter = ptat_ends[0][1]
+    drawing.box("Metal2", first_emitter.left, first_emitter.bottom, ptat_ends[-1][1].right, first_emitter.top)
+
+    # r_ptat segments in series beside the diodes, EMB at the top one and VSS at the bottom one
+    r_ptat = sizes["r_ptat"]
+    seg_right = diodes[-1].bbox().right + 1.2 + r_ptat["l"] + 0.53
+    segments = []
+    for index in range(r_ptat["segments"]):
+        y = by + 2.3 + (r_ptat["segments"] - 1 - index) * 1.6
+        segment = resistor(drawing, "rsil", r_ptat, seg_right, y, 90)
+        segments.append(sorted(segment.boxes("Metal1"), key=lambda box: box.left))
+    for index in range(len(segments) - 1):
+        side = 1 if index % 2 == 0 else 0
+        upper, lower = segments[index][side], segments[index + 1][side]
+        drawing.box("Metal1", lower.left, lower.bottom, lower.right, upper.top)
+    emb = segments[0][0]
+    drawing.box("Metal2", emb.left, emb.bottom, emb.right, first_emitter.top)
+    drawing.via("Metal1", emb.left, emb.bottom, emb.right, emb.top)
+    # the free end of the last segment is the side its upper jumper left open
+    last = segments[-1][len(segments) % 2]
+    drawing.box("Metal1", last.left, by, last.right, last.top)
+
+    # nMOS row right of the REF riser and of the PTAT row
+    yn = by + 4.0
+    x = max(riser_x + 4.0, ptats[-1].bbox().right + 3.0)
+    nmos_right = x
+    # a drain on BASE goes last, where its Metal5 drop to c_feedback crosses no riser
+    for name, gate, drain in sorted(nmos_rows, key=lambda entry: entry[2] == "BASE"):
+        device = mos(drawing, "nmos", sizes[name], x, yn)
+        strips = device.boxes("Metal1")
+        poly = device.boxes("GatPoly")[0]
+        active = device.boxes("Activ")[0]
+        source, drain_strip = strips[0], strips[-1]
+        # source down to the VSS bus
+        drawing.box("Metal1", source.left, by, source.right, source.top)
+        # gate contact above the channel, then left
+        gate_y = active.top + 0.48
+        gate_x = poly.center().x
+        drawing.box("GatPoly", poly.left, poly.top - 0.1, poly.right, gate_y + 0.18)
+        drawing.box("GatPoly", gate_x - 0.18, gate_y - 0.18, gate_x + 0.18, gate_y + 0.18)
+        drawing.contacts(gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+        gate_pad_x = active.left - 1.0
+        drawing.box("Metal1", gate_pad_x - 0.25, gate_y - 0.13, gate_x + 0.13, gate_y + 0.13)
+        drawing.via("Metal1", gate_pad_x - 0.25, gate_y - 0.25, gate_pad_x + 0.25, gate_y + 0.25)
+        drawing.stub(gate, gate_pad_x, gate_y, tracks[gate])
+        # drain down, then right
+        drain_y = active.bottom - 1.0
+        drain_x = active.right + 1.0
+        drawing.box("Metal1", drain_strip.left, drain_y - 0.13, drain_strip.right, drain_strip.top)
+        drawing.box("Metal1", drain_strip.left, drain_y - 0.25, drain_x + 0.25, drain_y + 0.25)
+        if drain == "BASE":
+            # this drain reaches the bottom plate of c_feedback on Metal5
+            drawing.stack("Metal1", "Metal5", drain_x - 0.5, drain_y - 0.75, drain_x + 1.0, drain_y + 0.25)
+            drawing.box("Metal5", drain_x - 0.5, plate_fb.top - 1.0, drain_x + 1.0, drain_y + 0.25)
+        else:
+            drawing.via("Metal1", drain_x - 0.25, drain_y - 0.25, drain_x + 0.25, drain_y + 0.25)
+            drawing.stub(drain, drain_x, drain_y, tracks[drain])
+        nmos_right = max(nmos_right, drain_x + 1.0)
+        x = drain_x + 3.0
+
+    # pMOS row: the common-gate group on PG, then the EN pair and the pull-up
+    # devices that share a gate sit together on one gate bar
+    order = list(dict.fromkeys(gate for _, gate, _ in pmos_rows))
+    pmos_rows = sorted(pmos_rows, key=lambda entry: order.index(entry[1]))
+    finger_high = max(sizes[name]["w"] / sizes[name]["ng"] for name, _, _ in pmos_rows)
+    vcc_low = ya + finger_high + 0.8
+    x = bx + 1.5
+    gates = {}
+    busy = [stub[1] for stub in drawing.stubs] + [riser_x]
+    pmos_left = x
+    for name, gate, drain in pmos_rows:
+        # the REF riser climbs between two devices, never through one
+        span = drawing.variant("pmos", mos_params(sizes[name])).dbbox().width() + 2.5
+        if x < riser_x + 2.0 and x + span > riser_x - 2.0:
+            x = riser_x + 2.0
+        device = mos(drawing, "pmos", sizes[name], x, ya)
+        strips = device.boxes("Metal1")
+        active = device.boxes("Activ")[0]
+        # gate fingers down to the gate bar below the channel
+        for poly in device.boxes("GatPoly"):
+            drawing.box("GatPoly", poly.left, ya - 0.78, poly.right, poly.bottom + 0.1)
+            gates.setdefault(gate, []).append(poly)
+        # sources up to the VCC bus, drains on a Metal2 bar
+        drains = []
+        for index, strip in enumerate(strips):
+            if index % 2 == 0:
+                drawing.box("Metal1", strip.left, strip.top - 0.1, strip.right, vcc_low + 0.2)
+            else:
+                drains.append(strip)
+        mid = ya + min(active.height() / 2, 1.0)
+        for strip in drains:
+            centre = strip.center().x
+            drawing.box("Metal1", centre - 0.13, mid - 0.2, centre + 0.13, mid + 0.2)
+            drawing.box("Via1", centre - 0.095, mid - 0.095, centre + 0.095, mid + 0.095)
+        left = drains[0].center().x - 0.15
+        spot = drains[-1].center().x + 0.65
+        while any(abs(spot - other) < 1.2 for other in busy):
+            spot += 0.5
+        drawing.box("Metal2", left, mid - 0.2, spot + 0.2, mid + 0.2)
+        drawing.stub(drain, spot, mid, tracks[drain])
+        busy.append(spot)
+        x = max(active.right + 2.0, spot + 1.2)
+    pmos_right = x
+
+    # gate bars and their Metal1 buses, each to its track
+    for gate, polys in gates.items():
+        left = min(poly.left for poly in polys) - 0.2
+        right = max(poly.right for poly in polys) + 0.2
+        drawing.box("GatPoly", left, ya - 0.78, right, ya - 0.40)
+        for poly in polys:
+            drawing.contacts(poly.center().x - 0.08, ya - 0.67, poly.center().x + 0.08, ya - 0.51)
+        drawing.box("Metal1", left, ya - 0.72, right, ya - 0.46)
+        spot = left + 0.3
+        while any(abs(spot - other) < 0.9 for other in busy):
+            spot += 0.25
+        if spot > right - 0.3:
+            raise RuntimeError(f"no room for the {gate} riser on its gate bus")
+        drawing.box("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 0.46)
+        drawing.via("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 1.1)
+        drawing.stub(gate, spot, ya - 1.35, tracks[gate])
+        busy.append(spot)
+
+    # n-well with its VCC tie strip
+    vcc_high = vcc_low + 3.0
+    drawing.box("NWell", pmos_left - 1.0, ya - 0.5, pmos_right, vcc_high + 0.4)
+    drawing.box("Metal1", pmos_left - 0.5, vcc_low, pmos_right - 0.5, vcc_high)
+    drawing.ntap(pmos_left, vcc_low + 0.4, pmos_right - 1.0, vcc_high - 0.4)
+    drawing.stack("Metal1", "Metal2", bx, vcc_low, pmos_right - 0.5, vcc_high)
+
+    # VSS bus of the bias cell, tied to the left ring
+    right = max(nmos_right, segments[0][1].right) + 1.0
+    drawing.box("Metal1", 0.0, by, right, vss_high)
+    drawing.box("Metal2", 0.0, by, right, vss_high)
+    drawing.cuts("Via1", 0.06, by + 0.06, right - 0.06, vss_high - 0.06, 0.19, 0.29)
+    drawing.ptap(RING + 0.5, by + 0.35, right - 0.5, by + 1.15)
+
+    # EN climbs from its track to the top edge right of both rows
+    en_x = max(nmos_right, pmos_right) + 1.0
+    drawing.stub("EN", en_x, tracks["EN"], tracks["EN"])
+    drawing.stubs.append(("EN", en_x, tracks["EN"], 1e6))
+
+    # REF riser from the REF line to its track
+    drawing.box("Metal3", riser_x - 0.8, riser_low, riser_x + 0.8, tracks["REF"] + 0.2)
+    drawing.via("Metal2", riser_x - 0.25, tracks["REF"] - 0.25, riser_x + 0.25, tracks["REF"] + 0.25)
+    drawing.stubs.append(("REF", riser_x, riser_low, tracks["REF"] + 0.2))
+
+    # tracks
+    for net, y in tracks.items():
+        xs = [stub[1] for stub in drawing.stubs if stub[0] == net]
+        if xs:
+            drawing.box("Metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+
+    return {"top": vcc_high + 0.4, "right": en_x + 0.4, "vcc": (vcc_low, vcc_high), "en": (en_x, tracks["EN"])}
+
+
+def main():
+    try:
+        sizes = load()
+    except SizesError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
+    try:
+        nmos_rows, pmos_rows = transistors(NETLIST, sizes)
+    except NetlistError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
+    drawing, linearizer = draw(sizes, nmos_rows, pmos_rows)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    # no time stamps, so that a rebuild of the same sizes gives the same file
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    drawing.layout.write(str(GDS), options)
+    box = drawing.top.dbbox()
+    print(f"{GDS.relative_to(ROOT)}: driver {box.width():.1f} x {box.height():.1f} um, "
+          f"linearizer room {linearizer.width():.0f} x {linearizer.height():.0f} um at ({linearizer.left:.1f}, {linearizer.bottom:.1f})")
+
+
+main()
