@@ -19,13 +19,18 @@ environment: $(VENV)/installed
 cells/driver.spice: $(SIZES) gigdrive/netlist.py $(VENV)/installed
 	$(VENV_PYTHON) -m gigdrive.netlist
 
-build/gds/driver.gds: $(SIZES) layout/driver.py
+# a fresh copy that sign-off compares with the committed netlist
+build/cells/driver.spice: $(SIZES) gigdrive/netlist.py $(VENV)/installed
+	mkdir -p build/cells
+	$(VENV_PYTHON) -m gigdrive.netlist --output $@
+
+build/gds/driver.gds: $(SIZES) layout/driver.py cells/driver.spice
 	$(KLAYOUT) -zz -r layout/driver.py
 
 doc/driver.png: build/gds/driver.gds layout/png.py
 	$(KLAYOUT) -zz -r layout/png.py
 
-netlist: cells/driver.spice
+netlist: cells/driver.spice build/cells/driver.spice
 
 layout: build/gds/driver.gds
 
@@ -38,7 +43,7 @@ design: netlist layout
 	signoff sim signoff/driver.toml dc --corner tt
 
 # every test, then the sign-off, whose last line decides
-test: netlist layout
+test: build/cells/driver.spice layout
 	$(VENV_PYTHON) -m pytest -q tests
 	signoff run signoff/driver.toml
 
