@@ -24,7 +24,7 @@ build/cells/driver.spice: $(SIZES) gigdrive/netlist.py $(VENV)/installed
 	mkdir -p build/cells
 	$(VENV_PYTHON) -m gigdrive.netlist --output $@
 
-build/gds/driver.gds: $(SIZES) layout/driver.py cells/driver.spice
+build/gds/driver.gds: $(SIZES) layout/driver.py
 	$(KLAYOUT) -zz -r layout/driver.py
 
 doc/driver.png: build/gds/driver.gds layout/png.py
