@@ -6,7 +6,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZES := design/driver.toml gigdrive/sizes.py
 
-.PHONY: design test netlist layout picture environment clean
+.PHONY: design test netlist layout picture environment datasheet clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -46,6 +46,14 @@ design: netlist layout
 test: build/cells/driver.spice layout
 	$(VENV_PYTHON) -m pytest -q tests
 	signoff run signoff/driver.toml
+
+# row tables of the datasheet, after both sign-off runs at a clean commit
+datasheet:
+	$(VENV_PYTHON) -m gigdrive.datasheet --document doc/driver.md \
+		--run "commit $$(git rev-parse --short HEAD), \`signoff run signoff/driver.toml\`"
+	$(VENV_PYTHON) -m gigdrive.datasheet --document doc/driver.md --heading "## Crossings" \
+		--values build/signoff/driver_crossings/spec/values.csv --config signoff/driver_crossings.toml \
+		--run "commit $$(git rev-parse --short HEAD), \`signoff run signoff/driver_crossings.toml\`"
 
 clean:
 	rm -rf build

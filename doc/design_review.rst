@@ -36,7 +36,7 @@ The table carries the findings against the driver plan and the cases found in a 
      - Low-band stability was left to lossless board parts, which cannot change K.
      - medium
      - K is closed on chip by the feedback branch and r_series. The board's L and C stay ideal and lossless. The determinant is read with the board and at the chip pins.
-     - sparam and sparam_chip benches at every CI corner (stability_k, stability_delta, stability_delta_chip). The unit test of K under a lossless embedding waits for gigdrive.stability.
+     - sparam and sparam_chip benches at every CI corner (stability_k, stability_delta, stability_delta_chip), and the unit test test_k_unchanged_by_lossless_embedding of gigdrive.measure, in which a series L and shunt C leave K unchanged and move the determinant.
    * - 6
      - The load line breaks the 1.6 V collector limit at the high supply.
      - medium
@@ -45,7 +45,7 @@ The table carries the findings against the driver plan and the cases found in a 
    * - 7
      - The leakage budget held only for short switches, since a longer sg13_lv_nmos leaks more when off.
      - medium
-     - Every sg13_lv_nmos that is off with EN low is 0.13 um long, 2.5 um wide in total. The reference is turned off at its pMOS gates.
+     - Every sg13_lv_nmos that is off with EN low is 0.13 um long, 2.5 um wide in total. The reference is turned off at its pMOS gates, and its PTAT transistors' base is held at VSS so that the gate switch passes no current.
      - dc bench at fast_hot (leakage), with the share of each branch in the datasheet.
    * - 8
      - The linearity bench could not meet its time budget on a driver-size netlist.
@@ -56,7 +56,7 @@ The table carries the findings against the driver plan and the cases found in a 
      - No corner ran fast process cold, slow process hot, or the MOS skews sf and fs, where gm and gain reach their extremes.
      - medium
      - Crossings fast_cold, slow_hot and the MOS skews at both temperature extremes were added to the crossings configuration.
-     - sparam, sparam_return, sparam_chip, dc and startup at every crossing, tabulated in the datasheet.
+     - signoff run of the crossings configuration, which runs sparam, sparam_return, sparam_chip, dc and startup at every crossing on the extracted netlist, tabulated in the datasheet.
    * - 10
      - No bench restarted the self-biased reference with EN while VCC stayed on, so a start-up that only kicks on a supply ramp would pass.
      - high

@@ -13,6 +13,8 @@ The two commands, run from a clone:
 
 Hdl21 and ihp-hdl21 pin an old pydantic, so the package runs in a virtual environment, .venv, that `make` creates. The commands expect the IHP SG13G2 kit under `$PDK_ROOT`, with ngspice, KLayout, Magic and netgen on the path. `.ci/run` installs what is missing and runs both.
 
+The row tables of doc/driver.md are written by `make datasheet` from the last `signoff run signoff/driver.toml` and `signoff run signoff/driver_crossings.toml`, made at a clean commit, which the tables then name. The crossings run is not part of CI.
+
 ## Tools the project needs
 
 | Tool | Use |
