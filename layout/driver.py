@@ -5,9 +5,11 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from gigdrive.sizes import load, SizesError  # noqa: E402
+from gigdrive.sizes import SIZES_FILE, load, SizesError  # noqa: E402
 
-GDS = ROOT / "build" / "gds" / "driver.gds"
+# klayout -rd sizes=FILE -rd gds=FILE names other files, as the tests do
+SIZES = Path(globals().get("sizes", SIZES_FILE))
+GDS = Path(globals().get("gds", ROOT / "build" / "gds" / "driver.gds"))
 NETLIST = ROOT / "cells" / "driver.spice"
 
 LAYERS = {
@@ -633,7 +635,7 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
 
 def main():
     try:
-        sizes = load()
+        sizes = load(SIZES)
     except SizesError as error:
         print(error, file=sys.stderr)
         sys.exit(1)
@@ -649,7 +651,7 @@ def main():
     options.gds2_write_timestamps = False
     drawing.layout.write(str(GDS), options)
     box = drawing.top.dbbox()
-    print(f"{GDS.relative_to(ROOT)}: driver {box.width():.1f} x {box.height():.1f} um, "
+    print(f"{GDS}: driver {box.width():.1f} x {box.height():.1f} um, "
           f"linearizer room {linearizer.width():.0f} x {linearizer.height():.0f} um at ({linearizer.left:.1f}, {linearizer.bottom:.1f})")
 
 
