@@ -15,7 +15,7 @@ The table carries the findings against the driver plan and the cases found in a 
    * - 1
      - A reference-node capacitor large enough to hold the node at the 10 MHz two-tone beat (166 pF to 660 pF) filters the linearizer, so OP1dB rises while OIP3 does not.
      - high
-     - c_ref shorts 1.9 GHz only. It is 60 x 60 um, about 5.4 pF, which puts the pole of the reference node above 300 MHz.
+     - c_ref shorts 1.9 GHz only. It is 60 x 60 um, about 5 pF, which a hand estimate from the q_ref pair's 1/gm of about 100 ohm puts at a pole near 300 MHz, ten times the 30 MHz bound.
      - Waits for the linearizer: the AC run of the envelope path and the two-tone runs at 10 MHz and 1 MHz spacing.
    * - 2
      - The current budget had no workable nominal once the driven rise and the linearizer's lift were counted.
