@@ -138,41 +138,32 @@ def sparam_figures(path):
     }
 
 
-def sparam_paths(names):
+def sparam_path(name):
     folder = os.environ.get("SIGNOFF_DIR")
-    if not names:
+    if name is None:
         if not folder:
             raise MeasureError(f"no file named and SIGNOFF_DIR is not set to find {SPARAM_FILE}")
-        return [Path(folder) / SPARAM_FILE]
-    # The post script starts in the project root, so relative names are
+        return Path(folder) / SPARAM_FILE
+    # The post script starts in the project root, so a relative name is
     # taken from the run folder whenever SIGNOFF_DIR is set.
-    return [Path(folder or ".") / name for name in names]
+    return Path(folder or ".") / name
 
 
-def sparam(names):
-    lines = []
-    suffixes = set()
-    for position, path in enumerate(sparam_paths(names)):
-        # Only the first file's figures carry the names that the spec rows
-        # judge. A further embedding is printed with its file stem appended.
-        suffix = "" if position == 0 else "_" + re.sub(r"\W", "_", path.stem)
-        if suffix in suffixes:
-            raise MeasureError(f"{path}: a second file with the stem {path.stem!r}")
-        suffixes.add(suffix)
-        lines += [f"{name}{suffix} = {value!r}" for name, value in sparam_figures(path).items()]
-    print("\n".join(lines))
+def sparam(name):
+    figures = sparam_figures(sparam_path(name))
+    print("\n".join(f"{key} = {value!r}" for key, value in figures.items()))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gigdrive.measure")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("sparam", help=f"least K and greatest |D| from ngspice wrdata (default $SIGNOFF_DIR/{SPARAM_FILE})")
-    command.add_argument("files", nargs="*")
+    command.add_argument("file", nargs="?")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "sparam":
-            sparam(arguments.files)
+            sparam(arguments.file)
     except MeasureError as error:
         print(f"measure {arguments.command}: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from gigdrive.netlist import NetlistError, cards  # noqa: E402
 from gigdrive.sizes import SIZES_FILE, load, SizesError  # noqa: E402
 
 # klayout -rd sizes=FILE -rd gds=FILE names other files, as the tests do
@@ -31,26 +32,15 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-class NetlistError(Exception):
-    pass
-
-
 def read_netlist(path):
     try:
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"{path}: cannot read the netlist ({error.strerror})") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}: continuation before any line")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    try:
+        lines = [" ".join(tokens) for _, tokens in cards(text)]
+    except NetlistError as error:
+        raise NetlistError(f"{path}: {error}") from None
     subckts, current = {}, None
     for line in lines:
         words = line.split()

@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -155,15 +154,6 @@ def test_default_file_comes_from_signoff_dir():
     assert printed(result.stdout) == printed(run_sparam(EXAMPLE).stdout)
 
 
-def test_second_embedding_is_suffixed(tmp_path):
-    shutil.copy(EXAMPLE, tmp_path / "sparam_pins.dat")
-    result = run_sparam("sparam.dat", tmp_path / "sparam_pins.dat", signoff_dir=CASES)
-    assert result.returncode == 0, result.stderr
-    figures = printed(result.stdout)
-    assert figures["k_min_sparam_pins"] == figures["k_min"]
-    assert figures["delta_max_sparam_pins"] == figures["delta_max"]
-
-
 @pytest.mark.parametrize(
     "files",
     [
@@ -175,7 +165,6 @@ def test_second_embedding_is_suffixed(tmp_path):
         ["repeated_frequency.dat"],
         ["zero_reverse.dat"],
         ["ends_below_band.dat"],
-        ["sparam.dat", "nan.dat"],
     ],
 )
 def test_bad_input_fails_without_figures(files):

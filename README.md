@@ -11,7 +11,7 @@ The two commands, run from a clone:
 | `make design` | creates the Python environment, writes the netlists and the layout, extracts the layout and simulates the sparam and dc benches at tt |
 | `make test` | runs every unit test, then `signoff run signoff/driver.toml` |
 
-Hdl21 and ihp-hdl21 pin an old pydantic, so the package runs in a virtual environment, .venv, that `make` creates. The commands expect the IHP SG13G2 kit under `$PDK_ROOT`, with ngspice, KLayout, Magic and netgen on the path. `.ci/run` installs what is missing and runs both.
+Hdl21 and ihp-hdl21 pin an old pydantic, so the package runs in a virtual environment, .venv, that `make` creates. The commands expect the IHP SG13G2 kit under `$PDK_ROOT`, with ngspice, KLayout, Magic and netgen on the path. `.ci/run` installs what is missing, builds the netlist and the layout from the sizes and runs `make test`.
 
 The row tables of doc/driver.md are written by `make datasheet` from the last `signoff run signoff/driver.toml` and `signoff run signoff/driver_crossings.toml`, made at a clean commit, which the tables then name. The crossings run is not part of CI.
 
