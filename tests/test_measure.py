@@ -179,3 +179,169 @@ def test_no_file_and_no_signoff_dir_fails():
     result = run_sparam()
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+WIDE = CASES / "sparam_wide.dat"
+WIDE_BAND = (1e6, 50e9)
+
+# S11 = 0.6j, S12 = 0.1j, S21 = 2, S22 = 0.3j, K = 1.556 and |D| = 0.269
+STABLE = (0.6j, 0.1j, 2 + 0j, 0.3j)
+
+# S11 = 0, S12 = 0.1, S21 = 1, S22 = 0.8, K = 1.85 and mu = 1 / 0.9
+UNILATERAL_LIKE = (0j, 0.1 + 0j, 1 + 0j, 0.8 + 0j)
+
+
+def point(*s):
+    return [np.array([value]) for value in s]
+
+
+def test_mu_against_hand_calculation():
+    # S11 S22 = -0.18 and S12 S21 = 0.2j, so D = -0.18 - 0.2j
+    # D conj(S11) = (-0.18 - 0.2j)(-0.6j) = -0.12 + 0.108j
+    # |S22 - D conj(S11)| = |0.12 + 0.192j| = sqrt(0.051264), |S12 S21| = 0.2
+    # mu = (1 - 0.36) / (sqrt(0.051264) + 0.2) = 1.500883
+    # Swapping the ports gives 1.2145 and doubling |S12 S21| gives 1.0217.
+    mu = measure.edwards_sinsky(*point(*STABLE))
+    assert mu[0] == pytest.approx(0.64 / (math.sqrt(0.051264) + 0.2), rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "s, stable",
+    [
+        (STABLE, True),
+        (UNILATERAL_LIKE, True),
+        # K = (1 + 4) / 4 = 1.25 but |D| = 2, mu = 1 / 2
+        ((0j, 1 + 0j, 2 + 0j, 0j), False),
+        # K = 0.72 / 1.2 = 0.6 with |D| = 0.6, mu = 1 / 1.4
+        ((0j, 0.6 + 0j, 1 + 0j, 0.8 + 0j), False),
+    ],
+    ids=["stable", "unilateral_like", "determinant_above_one", "k_below_one"],
+)
+def test_mu_above_one_exactly_when_k_and_delta_say_stable(s, stable):
+    k, delta = measure.rollett(*point(*s))
+    mu = measure.edwards_sinsky(*point(*s))
+    assert bool(k[0] > 1 and delta[0] < 1) == stable
+    assert bool(mu[0] > 1) == stable
+
+
+@pytest.mark.parametrize("path", [EXAMPLE, WIDE], ids=["in_band", "wide"])
+def test_mu_agrees_with_k_and_delta_at_every_point(path):
+    frequency, s = measure.read_wrdata(path, measure.SPARAM_VECTORS)
+    s11, s12, s21, s22 = (s[name] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
+    k, delta = measure.rollett(s11, s12, s21, s22)
+    mu = measure.edwards_sinsky(s11, s12, s21, s22)
+    stable = (k > 1) & (delta < 1)
+    assert stable.any() and not stable.all()
+    np.testing.assert_array_equal(mu > 1, stable)
+
+
+@pytest.mark.parametrize("mu, index", [([0.7, 1.2, 1.5], 0), ([1.5, 1.2, 0.7], 2), ([1.2, 0.7, 1.5], 1)])
+def test_least_mu_picks_the_least(mu, index):
+    frequency = np.array([0.001e9, 1.9e9, 50e9])
+    assert measure.least_mu(frequency, np.array(mu)) == (mu[index], frequency[index])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["stable_first", "stable_last"])
+def test_least_k_and_least_mu_fall_apart(order):
+    # K is least at STABLE (1.556 against 1.85), mu at UNILATERAL_LIKE (1.111 against 1.501)
+    points = [STABLE, UNILATERAL_LIKE]
+    frequency = np.array([1e9, 2e9])
+    s = [np.array([points[index][port] for index in order]) for port in range(4)]
+    figures = measure.stability_figures(frequency, *s)
+    assert figures["k_min"] == pytest.approx(1.556, rel=1e-12)
+    assert figures["f_k_min"] == frequency[order.index(0)] / 1e9
+    assert figures["mu_min"] == pytest.approx(1 / 0.9, rel=1e-12)
+    assert figures["f_mu_min"] == frequency[order.index(1)] / 1e9
+
+
+def test_wide_example_picks():
+    # the tt schematic at the chip pins: K falls to -0.010 at 1 MHz and mu to 0.687 at 5 MHz,
+    # while from 0.1 GHz to 10 GHz the least K is 1.033 at 1.88 GHz
+    figures = measure.sparam_figures(WIDE, *WIDE_BAND)
+    assert figures["k_min"] == pytest.approx(-0.0100, abs=1e-4)
+    assert figures["f_k_min"] == pytest.approx(0.001)
+    assert figures["mu_min"] == pytest.approx(0.6872, abs=1e-4)
+    assert figures["f_mu_min"] == pytest.approx(0.0050119, rel=1e-4)
+    assert measure.sparam_figures(WIDE)["k_min"] == pytest.approx(1.0332, abs=1e-4)
+
+
+def wide_sweep(low=WIDE_BAND[0], high=WIDE_BAND[1]):
+    return np.geomspace(low, high, 100)
+
+
+@pytest.mark.parametrize(
+    "frequency",
+    [wide_sweep(), wide_sweep(low=1e6 * (1 + 5e-7)), wide_sweep(high=50e9 * (1 - 5e-7))],
+    ids=["exact", "low_within_rounding", "high_within_rounding"],
+)
+def test_wide_band_edges_just_covered(frequency):
+    measure.check_sweep(frequency, *WIDE_BAND)
+
+
+@pytest.mark.parametrize(
+    "frequency, words",
+    [(wide_sweep(low=1e6 * (1 + 1e-5)), "starts at"), (wide_sweep(high=50e9 * (1 - 1e-5)), "ends at")],
+    ids=["low_missed", "high_missed"],
+)
+def test_wide_band_edges_just_missed(frequency, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.check_sweep(frequency, *WIDE_BAND)
+
+
+def test_points_just_inside_the_band_count():
+    frequency = np.array([1e6 * (1 - 1e-5), 1e6 * (1 - 5e-7), 50e9 * (1 + 5e-7), 50e9 * (1 + 1e-5)])
+    np.testing.assert_array_equal(measure.in_band(frequency, *WIDE_BAND), [False, True, True, False])
+
+
+def test_band_between_two_points_fails():
+    with pytest.raises(measure.MeasureError, match="no point of the sweep"):
+        measure.sparam_figures(EXAMPLE, 1.01e9, 1.05e9)
+
+
+def test_command_with_a_band_prints_mu():
+    result = run_sparam(WIDE, "--band", *WIDE_BAND)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert list(figures) == ["k_min", "f_k_min", "mu_min", "f_mu_min", "delta_max"]
+    assert figures == measure.sparam_figures(WIDE, *WIDE_BAND)
+
+
+def test_command_with_the_default_band_given_keeps_k_and_delta():
+    given = printed(run_sparam(EXAMPLE, "--band", "1e8", "1e10").stdout)
+    default = printed(run_sparam(EXAMPLE).stdout)
+    assert {name: given[name] for name in default} == default
+
+
+@pytest.mark.parametrize(
+    "band",
+    [
+        ["1e6", "fifty"],
+        ["50e9", "1e6"],
+        ["1e9", "1e9"],
+        ["1e6"],
+        ["0", "50e9"],
+        ["-1e6", "50e9"],
+        ["nan", "50e9"],
+        ["1e6", "1e999"],
+    ],
+    ids=["garbled", "reversed", "empty", "one_edge", "zero", "negative", "nan", "overflow"],
+)
+def test_bad_band_fails_in_one_line(band):
+    result = run_sparam(WIDE, "--band", *band)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert "--band" in result.stderr
+
+
+@pytest.mark.parametrize(
+    "band, words",
+    [(["1e6", "50e9"], "starts at"), (["1e8", "1.0001e10"], "ends at"), (["1.01e9", "1.05e9"], "no point")],
+    ids=["low_missed", "high_missed", "between_points"],
+)
+def test_band_outside_the_sweep_fails_without_figures(band, words):
+    result = run_sparam(EXAMPLE, "--band", *band)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert str(EXAMPLE) in result.stderr and words in result.stderr
