@@ -1,8 +1,11 @@
 driver supply and leakage currents on the evaluation board
 .include $ROOT/benches/board.inc
 
+* EN as a share of VCC, stepped through the levels of the pin table
+.param en_level = 1
+
 vdd supply 0 {vdd}
-ven en 0 {vdd}
+ven en 0 {en_level * vdd}
 
 * board, no drive
 xdut supply 0 rfin rfout en driver
@@ -17,15 +20,32 @@ vchoke supply choke 0
 .control
 option numdgt=7
 
-* enabled
+* enabled, EN at VCC
 op
 let icc_ma = -i(vdd) * 1e3
 let iq1_ma = i(vchoke) * 1e3
 let ibias_ma = icc_ma - iq1_ma
 print icc_ma iq1_ma ibias_ma
 
-* powered down
-alter ven dc = 0
+* EN at the high level, 0.7 VCC
+alterparam en_level = 0.7
+reset
+op
+let iq1_high_level_ratio = i(vchoke) * 1e3 / op1.iq1_ma
+let enable_high_level_ratio = v(xdut.eni) / v(supply)
+print iq1_high_level_ratio enable_high_level_ratio
+
+* EN at the low level, 0.3 VCC
+alterparam en_level = 0.3
+reset
+op
+let ileak_low_level_ua = -i(vdd) * 1e6
+let enable_low_level_ratio = v(xdut.eni) / v(supply)
+print ileak_low_level_ua enable_low_level_ratio
+
+* powered down, EN at VSS
+alterparam en_level = 0
+reset
 op
 let ileak_ua = -i(vdd) * 1e6
 print ileak_ua

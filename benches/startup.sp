@@ -35,8 +35,9 @@ print icc_dc_ma
 * slow supply ramp from discharged nodes
 tran 10n 12u 0 10n uic
 meas tran icc_slow_a avg i(vdd) from=11.8u to=12u
-let startup_slow_ratio = -icc_slow_a * 1e3 / op1.icc_dc_ma
-print startup_slow_ratio
+let startup_slow_ma = -icc_slow_a * 1e3
+let startup_slow_ratio = startup_slow_ma / op1.icc_dc_ma
+print startup_slow_ma startup_slow_ratio
 wrdata startup_slow.dat i(vdd) v(supply) v(xdut.xreference.pg) v(xdut.xreference.start) v(xdut.xreference.sense) v(xdut.xreference.emb) v(xdut.ref)
 
 * fast supply ramp from discharged nodes
@@ -44,8 +45,9 @@ alterparam t_ramp = 1n
 reset
 tran 1n 2u 0 2n uic
 meas tran icc_fast_a avg i(vdd) from=1.8u to=2u
-let startup_fast_ratio = -icc_fast_a * 1e3 / op1.icc_dc_ma
-print startup_fast_ratio
+let startup_fast_ma = -icc_fast_a * 1e3
+let startup_fast_ratio = startup_fast_ma / op1.icc_dc_ma
+print startup_fast_ma startup_fast_ratio
 wrdata startup_fast.dat i(vdd) v(supply) v(xdut.xreference.pg) v(xdut.xreference.start) v(xdut.xreference.sense) v(xdut.xreference.emb) v(xdut.ref)
 
 * steady supply, EN low from 0.1 us to 2.1 us
@@ -60,8 +62,9 @@ meas tran emb_off_v avg v(xdut.xreference.emb) from=2u to=2.1u
 meas tran icc_restart_a avg i(vdd) from=3.8u to=4u
 let restart_off_ua = -icc_off_a * 1e6
 let restart_reference_off_ratio = emb_off_v / op1.emb_dc_v
-let restart_ratio = -icc_restart_a * 1e3 / op1.icc_dc_ma
-print restart_off_ua restart_reference_off_ratio restart_ratio
+let restart_ma = -icc_restart_a * 1e3
+let restart_ratio = restart_ma / op1.icc_dc_ma
+print restart_off_ua restart_reference_off_ratio restart_ma restart_ratio
 wrdata restart.dat i(vdd) v(en) v(xdut.xreference.pg) v(xdut.xreference.start) v(xdut.xreference.sense) v(xdut.xreference.emb) v(xdut.ref)
 .endc
 .end

@@ -19,7 +19,7 @@ Device = namedtuple("Device", "name model nets params")
 Netlist = namedtuple("Netlist", "ports rows")
 
 DRIVER_PORTS = ("VCC", "VSS", "RFIN", "RFOUT", "EN")
-REFERENCE_PORTS = ("VCC", "VSS", "EN", "ENB", "IREF")
+REFERENCE_PORTS = ("VCC", "VSS", "ENI", "ENB", "IREF")
 
 # Hdl21 writes every field of the ihp-hdl21 parameter classes. The design
 # sets neither of these, so they are dropped when they hold the kit default.
@@ -69,10 +69,30 @@ def reference_cell(sizes):
         gate("m_pullup", "sg13_lv_pmos", ("START", "ENB", "VCC", "VCC"), sizes["m_pullup"]),
         gate("m_clear", "sg13_lv_nmos", ("START", "ENB", "VSS", "VSS"), sizes["m_clear"]),
         gate("m_start", "sg13_lv_nmos", ("PG", "START", "VSS", "VSS"), sizes["m_start"]),
-        gate("m_reference_off", "sg13_lv_pmos", ("PG", "EN", "VCC", "VCC"), sizes["m_reference_off"]),
+        gate("m_reference_off", "sg13_lv_pmos", ("PG", "ENI", "VCC", "VCC"), sizes["m_reference_off"]),
         gate("m_vbe_off", "sg13_lv_nmos", ("VBE", "ENB", "VSS", "VSS"), sizes["m_vbe_off"]),
     ]
     return Subckt("driver_reference", REFERENCE_PORTS, devices)
+
+
+def input_stage(sizes):
+    # The pull-down is a stack of minimal 0.13 um devices, so that EN at 0.3 VCC
+    # draws almost nothing at fast_hot, and the long pull-up bounds what it draws.
+    stack = sizes["m_input_stack"]
+    chain = ["EN_INPUT"] + [f"EN_STACK_{index}" for index in range(1, stack["devices"])] + ["VSS"]
+    devices = [gate("m_input_p", "sg13_lv_pmos", ("EN_INPUT", "EN", "VCC", "VCC"), sizes["m_input_p"])]
+    for index in range(stack["devices"]):
+        size = {"w": stack["w"], "l": stack["l"], "ng": 1}
+        devices.append(gate(f"m_input_stack_{index + 1}", "sg13_lv_nmos", (chain[index], "EN", chain[index + 1], "VSS"), size))
+
+    # restored enable, true and inverted, for every switch
+    devices += [
+        gate("m_enable_p", "sg13_lv_pmos", ("ENI", "EN_INPUT", "VCC", "VCC"), sizes["m_enable_p"]),
+        gate("m_enable_n", "sg13_lv_nmos", ("ENI", "EN_INPUT", "VSS", "VSS"), sizes["m_enable_n"]),
+        gate("m_inverter_p", "sg13_lv_pmos", ("ENB", "ENI", "VCC", "VCC"), sizes["m_inverter_p"]),
+        gate("m_inverter_n", "sg13_lv_nmos", ("ENB", "ENI", "VSS", "VSS"), sizes["m_inverter_n"]),
+    ]
+    return devices
 
 
 def driver_cell(sizes):
@@ -87,15 +107,18 @@ def driver_cell(sizes):
     devices += [
         plate("r_series", "rppd", ("BASE", "QB", "VSS"), sizes["r_series"]),
         plate("c_in", "cap_cmim", ("RFIN", "BASE"), sizes["c_in"]),
+
+        # input port loss below the band, where c_in cuts the base off
+        plate("r_input_shunt", "rppd", ("RFIN", "VSS", "VSS"), sizes["r_input_shunt"]),
+
         plate("r_feedback", "rppd", ("RFOUT", "FB", "VSS"), sizes["r_feedback"]),
         plate("r_ballast", "rppd", ("REF", "BASE", "VSS"), sizes["r_ballast"]),
         plate("r_ref_base", "rppd", ("REF", "QREF", "VSS"), sizes["r_ref_base"]),
         plate("c_ref", "cap_cmim", ("REF", "VSS"), sizes["c_ref"]),
-        Device("reference", "driver_reference", ("VCC", "VSS", "EN", "ENB", "REF"), ()),
-        gate("m_inverter_p", "sg13_lv_pmos", ("ENB", "EN", "VCC", "VCC"), sizes["m_inverter_p"]),
-        gate("m_inverter_n", "sg13_lv_nmos", ("ENB", "EN", "VSS", "VSS"), sizes["m_inverter_n"]),
+        Device("reference", "driver_reference", ("VCC", "VSS", "ENI", "ENB", "REF"), ()),
         gate("m_base_off", "sg13_lv_nmos", ("BASE", "ENB", "VSS", "VSS"), sizes["m_base_off"]),
     ]
+    devices += input_stage(sizes)
     return Subckt("driver", DRIVER_PORTS, devices)
 
 

@@ -56,6 +56,10 @@ INTENT = {
     "xreference.xm_start": "off",
     "xreference.xm_reference_off": "off",
     "xreference.xm_vbe_off": "off",
+    "xm_input_p": "off",
+    "xm_input_stack": "triode",
+    "xm_enable_p": "triode",
+    "xm_enable_n": "off",
     "xm_inverter_p": "off",
     "xm_inverter_n": "triode",
     "xm_base_off": "off",
@@ -78,6 +82,10 @@ DISABLED_INTENT = {
     "xreference.xm_start": "off",
     "xreference.xm_reference_off": "triode",
     "xreference.xm_vbe_off": "triode",
+    "xm_input_p": "triode",
+    "xm_input_stack": "off",
+    "xm_enable_p": "off",
+    "xm_enable_n": "triode",
     "xm_inverter_p": "triode",
     "xm_inverter_n": "off",
     "xm_base_off": "triode",
@@ -86,11 +94,13 @@ DISABLED_INTENT = {
 # leakage budget at fast_hot, in A
 GROUNDED_BASE = "HBTs with grounded base"
 HELD_OFF = "Switches and gates held off"
+INPUT_STAGE = "EN input stage"
 OTHER_PATHS = "Every other path"
-BUDGETS = {GROUNDED_BASE: 0.1e-6, HELD_OFF: 0.2e-6, OTHER_PATHS: 0.7e-6}
+BUDGETS = {GROUNDED_BASE: 0.1e-6, HELD_OFF: 0.2e-6, INPUT_STAGE: 0.2e-6, OTHER_PATHS: 0.5e-6}
 
-# budget heading of each device that draws from VCC or RFOUT with EN low. The EN inverter's
-# pMOS is on and passes the leakage of its nMOS and of the gates on ENB, all held off.
+# budget heading of each device that draws from VCC or RFOUT with EN low. The input stage's
+# pull-up is on and passes the leakage of the nMOS stack. The ENB inverter's pMOS is on and
+# passes the leakage of its nMOS and of the gates on ENB, all held off.
 # xm_reference_off is on and passes what the reference draws from PG, the collectors of
 # q_ptat, whose base xm_vbe_off holds at VSS. A resistor on either net counts as another path.
 BRANCHES = {
@@ -100,6 +110,8 @@ BRANCHES = {
     "xreference.xm_mirror": HELD_OFF,
     "xreference.xm_sense_source": HELD_OFF,
     "xreference.xm_pullup": HELD_OFF,
+    "xm_input_p": INPUT_STAGE,
+    "xm_enable_p": HELD_OFF,
     "xm_inverter_p": HELD_OFF,
     "xreference.xm_reference_off": OTHER_PATHS,
 }

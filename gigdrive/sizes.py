@@ -9,11 +9,13 @@ PLATE = {"w": float, "l": float}
 PLATE_ARRAY = {"instances": int, "w": float, "l": float}
 SEGMENTED = {"segments": int, "w": float, "l": float}
 GATE = {"w": float, "l": float, "ng": int}
+STACK = {"devices": int, "w": float, "l": float}
 
 FIELDS = {
     "q1": BIPOLAR,
     "r_series": PLATE,
     "c_in": PLATE,
+    "r_input_shunt": PLATE,
     "r_feedback": PLATE,
     "c_feedback": PLATE_ARRAY,
     "r_ballast": PLATE,
@@ -34,6 +36,10 @@ FIELDS = {
     "m_start": GATE,
     "m_reference_off": GATE,
     "m_vbe_off": GATE,
+    "m_input_p": GATE,
+    "m_input_stack": STACK,
+    "m_enable_p": GATE,
+    "m_enable_n": GATE,
     "m_inverter_p": GATE,
     "m_inverter_n": GATE,
     "m_base_off": GATE,

@@ -166,7 +166,7 @@ def test_document_needs_the_run(tmp_path):
 
 def test_every_spec_row_of_the_driver_appears():
     names = []
-    for name in ("driver.spec.toml", "driver.toml"):
+    for name in ("driver.spec.toml", "driver.limits.toml", "driver.toml"):
         names += [entry["name"] for entry in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])]
     rows = rows_of("header_only.csv", datasheet.CONFIG)
     assert list(rows) == names

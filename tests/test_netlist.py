@@ -84,20 +84,34 @@ def test_committed_netlist_is_current(tmp_path):
 def test_committed_netlist_holds_the_design_sizes():
     parsed = netlist.parse(COMMITTED.read_text())
     assert parsed.ports == {
-        "driver_reference": ("VCC", "VSS", "EN", "ENB", "IREF"),
+        "driver_reference": ("VCC", "VSS", "ENI", "ENB", "IREF"),
         "driver": ("VCC", "VSS", "RFIN", "RFOUT", "EN"),
     }
-    assert len(parsed.rows) == 45
+    assert len(parsed.rows) == 70
     assert {
-        ("driver", "xq1_8", "npn13G2", ("RFOUT", "QB", "VSS", "VSS"), (("Nx", 5.0),)),
-        ("driver", "xq_ref_2", "npn13G2", ("REF", "QREF", "VSS", "VSS"), (("Nx", 1.0),)),
+        ("driver", "xq1_20", "npn13G2", ("RFOUT", "QB", "VSS", "VSS"), (("Nx", 2.0),)),
+        ("driver", "xq_ref_3", "npn13G2", ("REF", "QREF", "VSS", "VSS"), (("Nx", 1.0),)),
         ("driver_reference", "xq_ptat_4", "npn13G2", ("PG", "VBE", "EMB", "VSS"), (("Nx", 8.0),)),
         ("driver", "xc_feedback_2", "cap_cmim", ("FB", "BASE"), (("l", 50e-6), ("w", 100e-6))),
-        ("driver", "xreference", "driver_reference", ("VCC", "VSS", "EN", "ENB", "REF"), ()),
+        ("driver", "xr_input_shunt", "rppd", ("RFIN", "VSS", "VSS"), (("l", 19e-6), ("w", 0.5e-6))),
+        ("driver", "xreference", "driver_reference", ("VCC", "VSS", "ENI", "ENB", "REF"), ()),
         ("driver_reference", "xr_ptat_4", "rsil", ("EMB_3", "VSS", "VSS"), (("l", 18e-6), ("w", 0.5e-6))),
-        ("driver_reference", "xm_mirror", "sg13_lv_pmos", ("IREF", "PG", "VCC", "VCC"), (("l", 1e-6), ("ng", 20.0), ("w", 100e-6))),
+        ("driver_reference", "xm_mirror", "sg13_lv_pmos", ("IREF", "PG", "VCC", "VCC"), (("l", 1e-6), ("ng", 30.0), ("w", 150e-6))),
         ("driver_reference", "xm_pullup", "sg13_lv_pmos", ("START", "ENB", "VCC", "VCC"), (("l", 8e-6), ("ng", 1.0), ("w", 0.3e-6))),
+        ("driver_reference", "xm_reference_off", "sg13_lv_pmos", ("PG", "ENI", "VCC", "VCC"), (("l", 0.13e-6), ("ng", 1.0), ("w", 1e-6))),
+        ("driver", "xm_input_stack_1", "sg13_lv_nmos", ("EN_INPUT", "EN", "EN_STACK_1", "VSS"), (("l", 0.13e-6), ("ng", 1.0), ("w", 0.15e-6))),
+        ("driver", "xm_input_stack_8", "sg13_lv_nmos", ("EN_STACK_7", "EN", "VSS", "VSS"), (("l", 0.13e-6), ("ng", 1.0), ("w", 0.15e-6))),
+        ("driver", "xm_inverter_p", "sg13_lv_pmos", ("ENB", "ENI", "VCC", "VCC"), (("l", 0.13e-6), ("ng", 1.0), ("w", 1e-6))),
     } <= parsed.rows
+
+
+def test_input_stack_of_one_returns_to_vss(tmp_path):
+    text = (sizes.SIZES_FILE.read_text()).replace("[m_input_stack]\ndevices = 8", "[m_input_stack]\ndevices = 1")
+    path = tmp_path / "driver.toml"
+    path.write_text(text)
+    parsed = netlist.parse(netlist.plain_text(netlist.cells(sizes.load(path)), path))
+    stack = instances(parsed, "driver", "xm_input_stack_")
+    assert [row[3] for row in stack] == [("EN_INPUT", "EN", "VSS", "VSS")]
 
 
 @pytest.mark.parametrize("writer", [0, 1], ids=["hdl21", "plain"])

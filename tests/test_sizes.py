@@ -19,10 +19,10 @@ def refused(path):
 
 def test_design_sizes_load():
     loaded = sizes.load()
-    assert loaded["q1"] == {"instances": 8, "nx": 5}
-    assert loaded["q_ref"] == {"instances": 2, "nx": 1}
+    assert loaded["q1"] == {"instances": 20, "nx": 2}
+    assert loaded["q_ref"] == {"instances": 3, "nx": 1}
     assert loaded["r_ptat"] == {"segments": 4, "w": 0.5, "l": 18.0}
-    assert loaded["m_mirror"] == {"w": 100.0, "l": 1.0, "ng": 20}
+    assert loaded["m_mirror"] == {"w": 150.0, "l": 1.0, "ng": 30}
     assert isinstance(loaded["r_series"]["w"], float)
     assert set(loaded) == set(sizes.FIELDS)
 

@@ -12,6 +12,10 @@ l = 0.5
 w = 60.0
 l = 60.0
 
+[r_input_shunt]
+w = 0.5
+l = 19.0
+
 [r_feedback]
 w = 2.0
 l = 7.0
@@ -103,6 +107,26 @@ ng = 1
 
 [m_vbe_off]
 w = 0.5
+l = 0.13
+ng = 1
+
+[m_input_p]
+w = 0.15
+l = 1.0
+ng = 1
+
+[m_input_stack]
+devices = 8
+w = 0.15
+l = 0.13
+
+[m_enable_p]
+w = 0.3
+l = 0.13
+ng = 1
+
+[m_enable_n]
+w = 0.15
 l = 0.13
 ng = 1
 
