@@ -1,10 +1,10 @@
 # driver
 
-The driver is a 1.9 GHz linear common-emitter stage on IHP SG13G2. Q1 is eight npn13G2 instances of Nx=5 whose emitters go straight to VSS. RFIN reaches the base through c_in and r_series, and a shunt branch of r_feedback and c_feedback from collector to base sets the gain and the stability. The collector is the RFOUT pin, fed from VCC through the off-chip choke.
+The driver is a 1.9 GHz linear common-emitter stage on IHP SG13G2. Q1 is twenty npn13G2 instances of Nx=2 whose emitters go straight to VSS. RFIN reaches the base through c_in and r_series, and a shunt branch of r_feedback and c_feedback from collector to base sets the gain and the stability. r_input_shunt, about 10 kohm from RFIN to VSS, gives the input port the loss that keeps the chip stable below the band, where c_in cuts the base off. The collector is the RFOUT pin, fed from VCC through the off-chip choke.
 
-Q1's base is held by a current mirror. Two npn13G2 instances of Nx=1 (q_ref, the same emitter density as Q1) carry a twentieth of Q1's current, and Q1's base is fed from their collector node REF through r_ballast. c_ref shorts REF at 1.9 GHz only. The mirror is fed by a self-biased delta-Vbe reference with an sg13_lv_pmos mirror and an rsil resistor, whose temperature coefficient nearly cancels the PTAT slope. A start-up path senses the reference's own current and pulls the pMOS gates low while no current flows.
+Q1's base is held by a current mirror. Three npn13G2 instances of Nx=1 (q_ref, the same emitter density as Q1) carry 3/40 of Q1's current, and Q1's base is fed from their collector node REF through r_ballast. Q1 and q_ref are split into that many instances because the kit gives every npn13G2 instance a 10 % sigma of area mismatch whatever its Nx, so the mirror ratio's sigma is 10 % times the square root of 1/3 + 1/20, 6.2 %. c_ref shorts REF at 1.9 GHz only. The mirror is fed by a self-biased delta-Vbe reference with an sg13_lv_pmos mirror and an rsil resistor, whose temperature coefficient nearly cancels the PTAT slope. A start-up path senses the reference's own current and pulls the pMOS gates low while no current flows.
 
-With EN low the reference's pMOS gates are pulled to VCC, the start-up is cleared and Q1's base is pulled to VSS.
+EN is restored on chip before it drives any switch. With EN low the reference's pMOS gates are pulled to VCC, the start-up is cleared and Q1's base is pulled to VSS.
 
 ![layout](driver.png)
 
@@ -16,7 +16,7 @@ With EN low the reference's pMOS gates are pulled to VCC, the start-up is cleare
 | VSS | ground | emitters, substrate ties, bias return |
 | RFIN | input | RF input, DC-blocked on chip |
 | RFOUT | output | Q1 collector, fed from VCC through the off-chip choke |
-| EN | input | CMOS level, high enables the block |
+| EN | input | CMOS level, high at least 0.7 VCC enables the block, low at most 0.3 VCC powers it down |
 
 ## Operating range
 
@@ -24,25 +24,26 @@ With EN low the reference's pMOS gates are pulled to VCC, the start-up is cleare
 |---|---|
 | Supply VCC | 1.14 V to 1.26 V |
 | Temperature | -40 °C to 85 °C |
-| Carrier | 1.9 GHz, stability from 0.1 GHz to 10 GHz |
+| Carrier | 1.9 GHz, stability from 0.1 GHz to 10 GHz, and from 1 MHz to 50 GHz at the chip pins as a stretch row |
+| EN levels | low at most 0.3 VCC, high at least 0.7 VCC |
 | System impedance | 50 ohm at both ports |
 | VSS return inductance | 0 nH to 0.1 nH |
 
 ## Corners
 
-Every row holds at the three CI corners on the extracted netlist, and every mismatch row over 30 samples at tt. The crossings are run once outside CI from signoff/driver_crossings.toml. They add the supply and passive crossings of the plan, fast process cold (fast_cold), slow process hot (slow_hot), and the MOS skews sf and fs at both temperature extremes, at 1.14 V when cold and 1.26 V when hot.
+The rows are judged at the four CI corners on the rc-extracted netlist. A mismatch row runs 30 samples at tt, and the gain rows under mismatch run 30 samples at slow_hot too, where Q1's current is least. slow_hot became a CI corner after it missed gain under mismatch as a crossing. The crossings are run once outside CI from signoff/driver_crossings.toml. They add the supply and passive crossings of the plan, fast process cold (fast_cold), and the MOS skews sf and fs at both temperature extremes, at 1.14 V when cold and 1.26 V when hot, and they repeat slow_hot with its mismatch rows.
 
 | Corner | MOS | HBT, RES, CAP | VCC | Temperature | Where |
 |---|---|---|---|---|---|
 | tt | tt | typ | 1.20 V | 27 °C | CI |
 | slow_cold | ss | wcs | 1.14 V | -40 °C | CI |
 | fast_hot | ff | bcs | 1.26 V | 85 °C | CI |
+| slow_hot | ss | wcs | 1.14 V | 85 °C | CI and crossings |
 | fast_hot_low | ff | bcs | 1.14 V | 85 °C | crossings |
 | slow_cold_high | ss | wcs | 1.26 V | -40 °C | crossings |
 | hbt_slow_passive_fast | tt | HBT wcs, RES and CAP bcs | 1.20 V | 27 °C | crossings |
 | hbt_fast_passive_slow | tt | HBT bcs, RES and CAP wcs | 1.20 V | 27 °C | crossings |
 | fast_cold | ff | bcs | 1.26 V | -40 °C | crossings |
-| slow_hot | ss | wcs | 1.14 V | 85 °C | crossings |
 | mos_sf_cold, mos_fs_cold | sf, fs | typ | 1.14 V | -40 °C | crossings |
 | mos_sf_hot, mos_fs_hot | sf, fs | typ | 1.26 V | 85 °C | crossings |
 
@@ -108,36 +109,38 @@ The table below was generated by `python -m gigdrive.datasheet` from signoff's v
 
 ## Evaluation board
 
-Every bench includes benches/board.inc unchanged, at every corner and mismatch sample. Its parts are ideal. The match is the simultaneous conjugate match at 1.9 GHz of the chip at tt, mounted with half of the greatest VSS return inductance, rounded to three digits.
+The sparam, sparam_return, dc and startup benches include benches/board.inc unchanged, at every corner and mismatch sample. The sparam_chip and sparam_wide benches read the chip at its pins instead, with a feed and a block large enough to vanish from their bands. The board's parts are ideal and lossless. The match is the simultaneous conjugate match at 1.9 GHz of the schematic at tt, mounted with half of the greatest VSS return inductance, with the choke and the DC block taken into the output network, rounded to three digits. It was worked out from one ngspice run of the chip's S-parameters by the equations of the fundamentals tutorial (Fundamentals of RF amplifier design, chapter 1, equations 3 and 4). The project has no generator for it yet.
 
 | Part | Value | Place |
 |---|---|---|
 | l_choke | 100 nH | VCC to RFOUT |
 | c_block | 100 pF | RFOUT to the output match |
-| l_output | 7.06 nH | series, output match |
-| c_output | 1.19 pF | shunt at the 50 ohm output port |
-| c_input | 1.52 pF | shunt at the 50 ohm input port |
-| l_input | 5.21 nH | series, input port to RFIN |
+| l_output | 7.22 nH | series, output match |
+| c_output | 1.15 pF | shunt at the 50 ohm output port |
+| c_input | 1.56 pF | shunt at the 50 ohm input port |
+| l_input | 5.33 nH | series, input port to RFIN |
 | l_return_max | 0.1 nH | VSS to board ground, in the sparam_return bench |
 
 ## Supply current
 
 Q1's current enters at RFOUT through l_choke, so every bench feeds the VCC pin and the choke from one {vdd} source, and the supply rows read that source. The dc bench prints icc_ma together with iq1_ma, the current in the choke, and ibias_ma, the rest.
 
-The figure was checked once by hand at slow_cold against the operating point below. The eight Q1 collectors carry 4284.40 uA. The devices with a terminal on VCC carry 43.24 uA (xm_source), 44.74 uA (xm_diode), 213.8 uA (xm_mirror), 5.72 uA (xm_sense_source) and 1.24 uA (xm_pullup), 308.74 uA in all, while the switches that are off add less than 0.1 nA. The sum, 4593.14 uA, agrees with icc_ma of 4.5932 mA to 0.1 uA. xm_mirror's 213.8 uA is also the sum of the q_ref collectors (208.54 uA), their base current (0.25 uA) and Q1's base current (5.04 uA). Q1 carries 20.5 times the q_ref current against an emitter ratio of 20. No run has separated the causes of the excess, of which Q1's self-heating at 4.9 mW is the likely one.
+The figure was checked once by hand at slow_cold against the operating point below. The twenty Q1 collectors carry 4391.79 uA. The devices with a terminal on VCC carry 43.24 uA (xm_source), 44.74 uA (xm_diode), 320.7 uA (xm_mirror), 5.72 uA (xm_sense_source) and 1.24 uA (xm_pullup), 415.64 uA in all, while the switches that are off add less than 0.1 nA. The sum, 4807.43 uA, agrees with icc_ma of 4.8074 mA to 0.1 uA. xm_mirror's 320.7 uA is also the sum of the q_ref collectors (315.14 uA), their base current (0.37 uA) and Q1's base current (5.16 uA).
+
+Q1 carries 13.94 times the q_ref current against an emitter ratio of 13.33, 4.5 % more. A hand estimate puts most of it on the base resistors. r_ref_base (about 4.2 kohm) drops 1.55 mV with the q_ref base current, while r_ballast and r_series (about 140 ohm) drop 0.72 mV with Q1's, so Q1's base-emitter voltage is about 0.8 mV higher than q_ref's, which is 4 % at -40 °C. r_ref_base was sized for two q_ref instances. The excess raises Q1's current at every corner alike and leaves the spread over the corners unchanged.
 
 ## Operating points
 
-Every bias branch holds one junction between VCC and VSS. The tables give each device's region at the lowest supply and at the highest, both at the coldest and slowest corner, where the headroom is least. An HBT that is not diode-connected is in forward operation when Vce exceeds 0.3 V. A MOS device is saturated when Vds exceeds the greater of Vgs - Vth and Vdsat, and the margin column is that difference. They were made by `.venv/bin/python -m gigdrive.oppoint slow_cold slow_cold_high` on the schematic of commit a1e09a9.
+Every bias branch holds one junction between VCC and VSS. The tables give each device's region at the lowest supply and at the highest, both at the coldest and slowest corner, where the headroom is least. An HBT that is not diode-connected is in forward operation when Vce exceeds 0.3 V. A MOS device is saturated when Vds exceeds the greater of Vgs - Vth and Vdsat, and the margin column is that difference. They were made by `.venv/bin/python -m gigdrive.oppoint slow_cold slow_cold_high` on the schematic of commit 66696e1.
 
 ### slow_cold: MOS ss, HBT wcs, RES wcs, CAP wcs, 1.14 V, -40 °C
 
-VCC current 4.5932 mA, of which 4.2844 mA enters Q1 through the choke.
+VCC current 4.8074 mA, of which 4.3918 mA enters Q1 through the choke.
 
 | HBT | Intended | Ic (uA) | Ib (uA) | Vbe (V) | Vce (V) | Region | Holds |
 |---|---|---|---|---|---|---|---|
-| xq1_1 to xq1_8 | forward active | 4284.40 | 5.0437 | 0.862 | 1.140 | forward active | yes |
-| xq_ref_1 to xq_ref_2 | forward active | 208.54 | 0.2461 | 0.862 | 0.863 | forward active | yes |
+| xq1_1 to xq1_20 | forward active | 4391.79 | 5.1635 | 0.862 | 1.140 | forward active | yes |
+| xq_ref_1 to xq_ref_3 | forward active | 315.14 | 0.3720 | 0.862 | 0.863 | forward active | yes |
 | xreference.xq_diode_1 to xreference.xq_diode_4 | diode | 43.13 | 0.0550 | 0.812 | 0.812 | diode | yes |
 | xreference.xq_ptat_1 to xreference.xq_ptat_4 | forward active | 44.74 | 0.0636 | 0.770 | 0.466 | forward active | yes |
 
@@ -145,7 +148,7 @@ VCC current 4.5932 mA, of which 4.2844 mA enters Q1 through the choke.
 |---|---|---|---|---|---|---|---|---|---|---|
 | xreference.xm_source | p | saturation | 43.24 | 0.632 | 0.328 | 0.429 | 0.187 | +0.125 | saturation | yes |
 | xreference.xm_diode | p | saturation | 44.74 | 0.632 | 0.632 | 0.429 | 0.187 | +0.429 | saturation | yes |
-| xreference.xm_mirror | p | saturation | 213.8 | 0.632 | 0.277 | 0.429 | 0.187 | +0.074 | saturation | yes |
+| xreference.xm_mirror | p | saturation | 320.7 | 0.632 | 0.277 | 0.429 | 0.187 | +0.074 | saturation | yes |
 | xreference.xm_sense_source | p | saturation | 5.719 | 0.632 | 0.478 | 0.429 | 0.188 | +0.275 | saturation | yes |
 | xreference.xm_sense_diode | n | saturation | 5.719 | 0.662 | 0.662 | 0.535 | 0.146 | +0.515 | saturation | yes |
 | xreference.xm_sense | n | triode | 1.24 | 0.662 | 0.008 | 0.529 | 0.149 | -0.141 | triode | yes |
@@ -154,18 +157,29 @@ VCC current 4.5932 mA, of which 4.2844 mA enters Q1 through the choke.
 | xreference.xm_start | n | off | 1.697e-09 | 0.008 | 0.508 | 0.535 | 0.091 | +0.416 | off | yes |
 | xreference.xm_reference_off | p | off | 1.159e-08 | 0.000 | 0.632 | 0.520 | 0.096 | +0.536 | off | yes |
 | xreference.xm_vbe_off | n | off | 1.72e-09 | 0.000 | 0.812 | 0.535 | 0.091 | +0.720 | off | yes |
+| xm_base_off | n | off | 1.495e-08 | 0.000 | 0.863 | 0.519 | 0.091 | +0.771 | off | yes |
+| xm_input_p | p | off | 1.543e-10 | 0.000 | 1.140 | 0.458 | 0.082 | +1.058 | off | yes |
+| xm_input_stack_1 | n | triode | 7.058e-07 | 1.140 | 0.000 | 0.544 | 0.329 | -0.596 | triode | yes |
+| xm_input_stack_2 | n | triode | 8.324e-07 | 1.140 | 0.000 | 0.544 | 0.329 | -0.596 | triode | yes |
+| xm_input_stack_3 | n | triode | 9.59e-07 | 1.140 | 0.000 | 0.544 | 0.329 | -0.596 | triode | yes |
+| xm_input_stack_4 | n | triode | 1.086e-06 | 1.140 | 0.000 | 0.544 | 0.329 | -0.596 | triode | yes |
+| xm_input_stack_5 | n | triode | 1.212e-06 | 1.140 | 0.000 | 0.544 | 0.329 | -0.596 | triode | yes |
+| xm_input_stack_6 | n | triode | 1.339e-06 | 1.140 | 0.000 | 0.544 | 0.329 | -0.596 | triode | yes |
+| xm_input_stack_7 | n | triode | 1.466e-06 | 1.140 | 0.000 | 0.544 | 0.329 | -0.596 | triode | yes |
+| xm_input_stack_8 | n | triode | 1.592e-06 | 1.140 | 0.000 | 0.544 | 0.329 | -0.596 | triode | yes |
+| xm_enable_p | p | triode | 1.878e-06 | 1.140 | 0.000 | 0.568 | 0.460 | -0.572 | triode | yes |
+| xm_enable_n | n | off | 3.008e-10 | 0.000 | 1.140 | 0.544 | 0.088 | +1.052 | off | yes |
 | xm_inverter_p | p | off | 2.159e-08 | 0.000 | 1.140 | 0.502 | 0.096 | +1.044 | off | yes |
 | xm_inverter_n | n | triode | 1.98e-05 | 1.140 | 0.000 | 0.536 | 0.396 | -0.604 | triode | yes |
-| xm_base_off | n | off | 1.494e-08 | 0.000 | 0.862 | 0.519 | 0.091 | +0.770 | off | yes |
 
 ### slow_cold_high: MOS ss, HBT wcs, RES wcs, CAP wcs, 1.26 V, -40 °C
 
-VCC current 4.7741 mA, of which 4.4566 mA enters Q1 through the choke.
+VCC current 4.9959 mA, of which 4.5681 mA enters Q1 through the choke.
 
 | HBT | Intended | Ic (uA) | Ib (uA) | Vbe (V) | Vce (V) | Region | Holds |
 |---|---|---|---|---|---|---|---|
-| xq1_1 to xq1_8 | forward active | 4456.60 | 5.1495 | 0.862 | 1.260 | forward active | yes |
-| xq_ref_1 to xq_ref_2 | forward active | 215.13 | 0.2539 | 0.862 | 0.863 | forward active | yes |
+| xq1_1 to xq1_20 | forward active | 4568.14 | 5.2719 | 0.863 | 1.260 | forward active | yes |
+| xq_ref_1 to xq_ref_3 | forward active | 325.11 | 0.3837 | 0.862 | 0.864 | forward active | yes |
 | xreference.xq_diode_1 to xreference.xq_diode_4 | diode | 44.27 | 0.0564 | 0.812 | 0.812 | diode | yes |
 | xreference.xq_ptat_1 to xreference.xq_ptat_4 | forward active | 45.14 | 0.0641 | 0.770 | 0.585 | forward active | yes |
 
@@ -173,45 +187,71 @@ VCC current 4.7741 mA, of which 4.4566 mA enters Q1 through the choke.
 |---|---|---|---|---|---|---|---|---|---|---|
 | xreference.xm_source | p | saturation | 44.39 | 0.633 | 0.448 | 0.429 | 0.188 | +0.244 | saturation | yes |
 | xreference.xm_diode | p | saturation | 45.14 | 0.633 | 0.633 | 0.429 | 0.188 | +0.429 | saturation | yes |
-| xreference.xm_mirror | p | saturation | 220.5 | 0.633 | 0.397 | 0.429 | 0.188 | +0.193 | saturation | yes |
+| xreference.xm_mirror | p | saturation | 330.8 | 0.633 | 0.396 | 0.429 | 0.188 | +0.192 | saturation | yes |
 | xreference.xm_sense_source | p | saturation | 5.831 | 0.633 | 0.597 | 0.429 | 0.188 | +0.392 | saturation | yes |
 | xreference.xm_sense_diode | n | saturation | 5.831 | 0.663 | 0.663 | 0.535 | 0.147 | +0.516 | saturation | yes |
 | xreference.xm_sense | n | triode | 1.65 | 0.663 | 0.011 | 0.529 | 0.150 | -0.139 | triode | yes |
 | xreference.xm_pullup | p | saturation | 1.65 | 1.260 | 1.249 | 0.427 | 0.636 | +0.416 | saturation | yes |
-| xreference.xm_clear | n | off | 2.211e-10 | 0.000 | 0.011 | 0.536 | 0.091 | -0.081 | off | yes |
+| xreference.xm_clear | n | off | 2.212e-10 | 0.000 | 0.011 | 0.536 | 0.091 | -0.081 | off | yes |
 | xreference.xm_start | n | off | 2.157e-09 | 0.011 | 0.627 | 0.535 | 0.091 | +0.535 | off | yes |
 | xreference.xm_reference_off | p | off | 1.161e-08 | 0.000 | 0.633 | 0.520 | 0.096 | +0.537 | off | yes |
 | xreference.xm_vbe_off | n | off | 1.721e-09 | 0.000 | 0.812 | 0.535 | 0.091 | +0.721 | off | yes |
+| xm_base_off | n | off | 1.496e-08 | 0.000 | 0.863 | 0.519 | 0.091 | +0.772 | off | yes |
+| xm_input_p | p | off | 1.543e-10 | 0.000 | 1.260 | 0.458 | 0.082 | +1.178 | off | yes |
+| xm_input_stack_1 | n | triode | 1.076e-06 | 1.260 | 0.000 | 0.544 | 0.367 | -0.716 | triode | yes |
+| xm_input_stack_2 | n | triode | 1.345e-06 | 1.260 | 0.000 | 0.544 | 0.367 | -0.716 | triode | yes |
+| xm_input_stack_3 | n | triode | 1.614e-06 | 1.260 | 0.000 | 0.544 | 0.367 | -0.716 | triode | yes |
+| xm_input_stack_4 | n | triode | 1.884e-06 | 1.260 | 0.000 | 0.544 | 0.367 | -0.716 | triode | yes |
+| xm_input_stack_5 | n | triode | 2.153e-06 | 1.260 | 0.000 | 0.544 | 0.367 | -0.716 | triode | yes |
+| xm_input_stack_6 | n | triode | 2.422e-06 | 1.260 | 0.000 | 0.544 | 0.367 | -0.716 | triode | yes |
+| xm_input_stack_7 | n | triode | 2.691e-06 | 1.260 | 0.000 | 0.544 | 0.367 | -0.716 | triode | yes |
+| xm_input_stack_8 | n | triode | 2.961e-06 | 1.260 | 0.000 | 0.544 | 0.367 | -0.716 | triode | yes |
+| xm_enable_p | p | triode | 3.436e-06 | 1.260 | 0.000 | 0.569 | 0.549 | -0.691 | triode | yes |
+| xm_enable_n | n | off | 3.16e-10 | 0.000 | 1.260 | 0.544 | 0.088 | +1.172 | off | yes |
 | xm_inverter_p | p | off | 2.5e-08 | 0.000 | 1.260 | 0.498 | 0.096 | +1.164 | off | yes |
 | xm_inverter_n | n | triode | 2.946e-05 | 1.260 | 0.000 | 0.536 | 0.447 | -0.724 | triode | yes |
-| xm_base_off | n | off | 1.495e-08 | 0.000 | 0.863 | 0.519 | 0.091 | +0.771 | off | yes |
 
 The least saturation margin is that of xm_mirror, the pMOS source above the reference HBTs, at +0.074 V at slow_cold.
 
 ## Power-down
 
-With EN low, xm_reference_off pulls the reference's pMOS gates to VCC, xm_clear holds the start-up node at VSS, xm_vbe_off holds the PTAT transistors' base at VSS and xm_base_off pulls Q1's base to VSS. Every sg13_lv_nmos that is off with EN low is 0.13 um long. The table gives each branch's share of the leakage at fast_hot, made by `signoff sim signoff/driver.toml dc --corner fast_hot --schematic` followed by `.venv/bin/python -m gigdrive.oppoint fast_hot --disabled` at commit a1e09a9. The shares add up to dc.ileak_ua.
+EN is restored before it drives any switch. The input stage is a long sg13_lv_pmos pull-up (0.15/1 um) over a stack of eight minimal sg13_lv_nmos (0.15/0.13 um each) in series, and its output EN_INPUT drives an inverter to the internal enable ENI and a second one to its complement ENB. Nothing feeds back from ENI or ENB, so the stage has no hysteresis and a single state at each EN level.
+
+| Net | High when | Drives |
+|---|---|---|
+| EN_INPUT | EN is low | the ENI inverter |
+| ENI | EN is high | xm_reference_off, the ENB inverter |
+| ENB | EN is low | xm_clear, xm_pullup, xm_vbe_off, xm_base_off |
+
+The stack is what keeps EN at 0.3 VCC from drawing current. At fast_hot 0.3 VCC is 0.378 V, where a single 0.13 um sg13_lv_nmos already conducts. A schematic study of the stage alone, with ngspice decks outside the project, gave 1.6 uA at that level for one narrow device, 0.34 uA for three in series and 0.115 uA for eight, and put the switching point between 0.45 VCC and 0.56 VCC over the CI corners and crossings. The stage draws at most 5 nA with EN at VCC. The dc bench holds both levels as rows at every corner (enable_low_level, enable_low_level_internal and enable_high_level).
+
+With EN low, xm_reference_off pulls the reference's pMOS gates to VCC, xm_clear holds the start-up node at VSS, xm_vbe_off holds the PTAT transistors' base at VSS and xm_base_off pulls Q1's base to VSS. Every sg13_lv_nmos that is off with EN low is 0.13 um long, 3.7 um wide in total. The table gives each branch's share of the leakage at fast_hot, made by `signoff sim signoff/driver.toml dc --corner fast_hot --schematic` followed by `.venv/bin/python -m gigdrive.oppoint fast_hot --disabled` at commit 66696e1. The shares add up to dc.ileak_ua.
 
 | Branch | Terminals | Budget heading | Current (nA) | Share |
 |---|---|---|---|---|
-| xq1_1 to xq1_8 | collectors on RFOUT, through the choke | HBTs with grounded base | 0.08609 | 0.4% |
-| xreference.xm_source | source, bulk on VCC | Switches and gates held off | 2.928 | 13.8% |
-| xreference.xm_diode | source, bulk on VCC | Switches and gates held off | 0.0002083 | 0.0% |
-| xreference.xm_mirror | source, bulk on VCC | Switches and gates held off | 14.64 | 68.9% |
-| xreference.xm_sense_source | source, bulk on VCC | Switches and gates held off | 0.3907 | 1.8% |
-| xreference.xm_pullup | source, bulk on VCC | Switches and gates held off | 0.01341 | 0.1% |
-| xm_inverter_p | source, bulk on VCC | Switches and gates held off | 1.587 | 7.5% |
+| xq1_1 to xq1_20 | collectors on RFOUT, through the choke | HBTs with grounded base | 0.1432 | 0.5% |
+| xreference.xm_source | source, bulk on VCC | Switches and gates held off | 2.928 | 9.6% |
+| xreference.xm_diode | source, bulk on VCC | Switches and gates held off | 0.0002428 | 0.0% |
+| xreference.xm_mirror | source, bulk on VCC | Switches and gates held off | 21.96 | 72.0% |
+| xreference.xm_sense_source | source, bulk on VCC | Switches and gates held off | 0.3907 | 1.3% |
+| xreference.xm_pullup | source, bulk on VCC | Switches and gates held off | 0.01341 | 0.0% |
+| xm_enable_p | source, bulk on VCC | Switches and gates held off | 1.53 | 5.0% |
+| xm_inverter_p | source, bulk on VCC | Switches and gates held off | 1.587 | 5.2% |
+| xm_input_p | source, bulk on VCC | EN input stage | 0.07581 | 0.2% |
 | xr_feedback | first end on RFOUT | Every other path | 0 | 0.0% |
-| xreference.xm_reference_off | source, bulk on VCC | Every other path | 1.609 | 7.6% |
+| xreference.xm_reference_off | source, bulk on VCC | Every other path | 1.869 | 6.1% |
 
 | Budget heading | Current (uA) | Limit (uA) | Within |
 |---|---|---|---|
-| HBTs with grounded base | 0.000086 | 0.1 | yes |
-| Switches and gates held off | 0.019560 | 0.2 | yes |
-| Every other path | 0.001609 | 0.7 | yes |
+| HBTs with grounded base | 0.000143 | 0.1 | yes |
+| Switches and gates held off | 0.028411 | 0.2 | yes |
+| EN input stage | 0.000076 | 0.2 | yes |
+| Every other path | 0.001869 | 0.5 | yes |
+
+The input stage's line in the plan's budget holds at 0.3 VCC, where the stack conducts. The same dc run drew 0.1424 uA with EN at 0.3 VCC against 0.0305 uA with EN low, so the stage adds 0.112 uA at that level against its 0.2 uA line.
 
 ## Start-up
 
 The reference has a state with no current. Its start-up senses the reference current through xm_sense_source and xm_sense_diode. While no current flows, xm_pullup lifts START and xm_start pulls the pMOS gates low, and once the reference runs xm_sense holds START low. With EN low, xm_clear holds START at VSS, so the start-up draws nothing.
 
-The startup bench runs three transients at every corner from discharged nodes: a 10 us supply ramp and a 1 ns supply ramp with EN tied to VCC, and a steady supply with EN low for 2 us and high again. Each row is the VCC current at the end of the run over the operating-point current.
+The startup bench runs three transients at every corner from discharged nodes: a 10 us supply ramp and a 1 ns supply ramp with EN tied to VCC, and a steady supply with EN low for 2 us and high again. Each ratio row is the VCC current at the end of the run over the operating-point current. A deck whose operating point itself settled in the state with no current would still read a ratio of 1, so each end current is also held against a floor of 4.3 mA, 90 % of the dc bench's least supply current (4.81 mA at slow_cold on the schematic), in the rows startup_slow_current, startup_fast_current and restart_current.
