@@ -26,6 +26,9 @@ RING = 3.0
 TRACK = 0.5
 TRACK_PITCH = 1.0
 STUB = 0.3
+FEED_GAP = 7.0
+BASE_BAR = 1.2
+EMITTER_FINGER = 1.6
 
 
 def snap(value):
@@ -240,9 +243,9 @@ def channel(tracks, bottom):
     return {net: bottom + index * TRACK_PITCH + TRACK / 2 for index, net in enumerate(tracks)}
 
 
-def row(drawing, size, x, y):
+def row(drawing, size, x, y, count=None):
     devices = []
-    for _ in range(size["instances"]):
+    for _ in range(size["instances"] if count is None else count):
         device = npn(drawing, size["nx"], x, y)
         devices.append(device)
         x += device.bbox().width() + 1.0
@@ -250,7 +253,7 @@ def row(drawing, size, x, y):
 
 
 def emitter_fingers(devices):
-    # Metal2 fingers stay under 10 um so that Mn.f does not treat them as wide metal
+    # one narrow finger for each 7.5 um of emitter, centred on its share
     fingers = []
     for device in devices:
         _, emitter, _ = npn_terminals(device)
@@ -259,7 +262,9 @@ def emitter_fingers(devices):
             right = min(left + 7.5, emitter.right)
             if emitter.right - right < 2.0:
                 right = emitter.right
-            fingers.append((left, right, emitter.top))
+            centre = (left + right) / 2
+            half = min(EMITTER_FINGER, right - left) / 2
+            fingers.append((centre - half, centre + half, emitter.top))
             left = right + 0.6
     return fingers
 
@@ -303,24 +308,26 @@ def draw(sizes, nmos_rows, pmos_rows):
     # reference transistors beside Q1, all in one row and one orientation
     q_ref = row(drawing, sizes["q_ref"], x_fb, y_q)
     margin = x_fb - q_ref[0].bbox().left
-    q1 = row(drawing, sizes["q1"], q_ref[-1].bbox().right + 1.3 + margin, y_q)
 
-    # emitters to the VSS strap on Metal2 and Metal3 fingers
+    # Q1 in two halves with the base feed in the gap between them
+    count = sizes["q1"]["instances"]
+    if count < 2:
+        raise RuntimeError(f"Q1 has {count} instance, and the base feed needs one on each side of it")
+    left = row(drawing, sizes["q1"], q_ref[-1].bbox().right + 1.3 + margin, y_q, (count + 1) // 2)
+    gap_left = left[-1].bbox().right
+    gap_right = gap_left + max(FEED_GAP, sizes["r_series"]["w"] + 3.0)
+    right = row(drawing, sizes["q1"], gap_right + margin, y_q, count // 2)
+    q1 = left + right
+
+    # emitters to the VSS strap on narrow Metal2 and Metal3 fingers, which keep
+    # their overlap with the base bar small
     for device in q1 + q_ref:
         _, emitter, _ = npn_terminals(device)
         drawing.box("Metal1", emitter.left, emitter.bottom, emitter.right, emitter.top)
-    for left, right, top in emitter_fingers(q1 + q_ref):
-        drawing.box("Metal2", left, strap_top - 1.0, right, top)
-        drawing.box("Metal3", left, strap_top - 1.0, right, y_q + 0.55)
-        drawing.cuts("Via2", left + 0.06, strap_top - 0.94, right - 0.06, y_q + 0.49, 0.19, 0.29)
-
-    # Q1 bases down to the base bus QB, kept short and narrow under the emitter fingers
-    # because all of it adds to the base-emitter capacitance
-    bus_low, bus_high = y_q - 6.0, y_q - 4.8
-    for device in q1:
-        base, _, _ = npn_terminals(device)
-        for x in (base.left, base.center().x - 0.25, base.right - 0.5):
-            drawing.box("Metal1", x, bus_low, x + 0.5, base.top)
+    for finger_left, finger_right, top in emitter_fingers(q1 + q_ref):
+        drawing.box("Metal2", finger_left, strap_top - 1.0, finger_right, top)
+        drawing.box("Metal3", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
+        drawing.cuts("Via2", finger_left + 0.06, strap_top - 0.94, finger_right - 0.06, y_q + 0.49, 0.19, 0.29)
 
     # Q1 collectors up to the RFOUT bar
     for device in q1:
@@ -331,9 +338,29 @@ def draw(sizes, nmos_rows, pmos_rows):
     rfout_low = first_collector.center().y - 0.1
     rfout_top = y_q + 7.0
 
-    # feedback resistor right of c_feedback, on the RFOUT bar
-    r_fb = resistor(drawing, "rppd", sizes["r_feedback"], plate_fb.right + 2.0, rfout_top + 1.0)
+    # Q1 bases on one Metal1 bar just under the base strips, fed in the gap.
+    # Straps down to a bus under the emitter fingers cost more base-emitter
+    # capacitance than the bar's resistance costs gain.
+    bar_high = npn_terminals(q1[0])[0].top
+    bar_low = bar_high - BASE_BAR
+    drawing.box("Metal1", npn_terminals(q1[0])[0].left, bar_low, npn_terminals(q1[-1])[0].right, bar_high)
+
+    # base resistor in the gap, QB at the top on the bar and BASE at the bottom
+    # on a stack up to Metal5 that fills the gap
+    r_series = resistor(drawing, "rppd", sizes["r_series"], (gap_left + gap_right) / 2 - sizes["r_series"]["w"] / 2,
+                        bar_low - 0.53)
+    series_base = sorted(r_series.boxes("Metal1"), key=lambda box: box.bottom)[0]
+    feed_x1 = npn_terminals(left[-1])[1].right + 0.9
+    feed_x2 = npn_terminals(right[0])[1].left - 0.9
+    feed_low = strap_top + 1.0
+    drawing.box("Metal1", feed_x1, feed_low, feed_x2, series_base.top)
+    drawing.stack("Metal1", "Metal5", feed_x1, feed_low, feed_x2, series_base.bottom - 0.3)
+
+    # feedback resistor right of the gap, on the RFOUT bar
+    r_fb = resistor(drawing, "rppd", sizes["r_feedback"], gap_right + 5.0, rfout_top + 1.0)
     rfb_low, rfb_high = sorted(r_fb.boxes("Metal1"), key=lambda box: box.bottom)
+    fb_x1, fb_x2 = rfb_high.left - 1.0, rfb_high.right + 1.0
+    fb_y1, fb_y2 = rfb_high.bottom, rfb_high.top + 3.0
 
     width = max(plate_fb.right + 2.4, q1[-1].bbox().right + 3.0, rfb_low.right + 4.0) + RING
     drawing.box("Metal2", first_collector.left, rfout_low, width, rfout_top)
@@ -341,25 +368,25 @@ def draw(sizes, nmos_rows, pmos_rows):
     drawing.cuts("Via2", first_collector.left + 0.06, y_q + 1.6, width - 0.5, rfout_top - 0.06, 0.19, 0.29)
     drawing.pin("Metal3", "RFOUT", width - 2.0, rfout_low + 0.16, width, rfout_top)
 
+    # BASE up on Metal5 over the bar and the RFOUT bar, then left under c_feedback
+    # to its bottom plate, wide because every ohm ahead of r_series costs gain
+    run_low, run_high = rfout_top + 1.0, plate_fb.bottom + 1.0
+    drawing.box("Metal5", feed_x1, feed_low, feed_x2, run_high)
+    drawing.box("Metal5", plate_fb.right - 30.0, run_low, feed_x2, run_high)
+
     # feedback resistor: RFOUT below, FB stack up to the top plate of c_feedback
     drawing.box("Metal1", rfb_low.left, rfout_top - 2.5, rfb_low.right, rfb_low.top)
     drawing.via("Metal1", rfb_low.left, rfout_top - 2.5, rfb_low.right, rfout_top - 0.5)
-    fb_x1, fb_x2 = rfb_high.left - 1.0, rfb_high.right + 1.0
-    fb_y1, fb_y2 = rfb_high.bottom, rfb_high.top + 3.0
     drawing.stack("Metal1", "TopMetal1", fb_x1, fb_y1, fb_x2, fb_y2)
     top_fb = tops_fb[0]
     drawing.box("TopMetal1", top_fb.right - 4.0, fb_y1, fb_x2, max(fb_y2, top_fb.bottom + 4.0))
 
-    # base resistor between the BASE stack and the base bus
-    r_series = resistor(drawing, "rppd", sizes["r_series"], x_fb - 8.0, 9.75, 90)
-    series_base, series_qb = sorted(r_series.boxes("Metal1"), key=lambda box: box.left)
-    drawing.box("Metal1", series_qb.left, series_qb.bottom, series_qb.right, bus_high)
-    drawing.box("Metal1", series_qb.left, bus_low, npn_terminals(q1[-1])[0].right, bus_high)
-    base_x1, base_x2 = series_base.left - 6.0, series_base.right
+    # BASE stack under c_in for the ballast resistor
+    base_x1, base_x2 = x_fb - 14.95, x_fb - 8.65
     base_y1, base_y2 = 9.5, 15.8
     drawing.box("Metal1", base_x1, base_y1, base_x2, base_y2)
-    drawing.stack("Metal1", "Metal5", base_x1, base_y1, series_base.left - 0.3, base_y2 - 0.3)
-    drawing.box("Metal5", base_x1, base_y1, series_base.left - 0.3, plate_in.bottom + 1.0)
+    drawing.stack("Metal1", "Metal5", base_x1, base_y1, base_x2 - 0.6, base_y2 - 0.3)
+    drawing.box("Metal5", base_x1, base_y1, base_x2 - 0.6, plate_in.bottom + 1.0)
 
     # ballast resistor from the BASE stack up to REF
     r_ballast = resistor(drawing, "rppd", sizes["r_ballast"], base_x1 + 2.0, 16.0)
