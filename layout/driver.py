@@ -8,10 +8,10 @@ sys.path.insert(0, str(ROOT))
 from gigdrive.netlist import NetlistError, cards  # noqa: E402
 from gigdrive.sizes import SIZES_FILE, load, SizesError  # noqa: E402
 
-# klayout -rd sizes=FILE -rd gds=FILE names other files, as the tests do
+# klayout -rd sizes=FILE -rd gds=FILE -rd netlist=FILE names other files, as the tests do
 SIZES = Path(globals().get("sizes", SIZES_FILE))
 GDS = Path(globals().get("gds", ROOT / "build" / "gds" / "driver.gds"))
-NETLIST = ROOT / "cells" / "driver.spice"
+NETLIST = Path(globals().get("netlist", ROOT / "cells" / "driver.spice"))
 
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
@@ -78,11 +78,12 @@ def flatten(subckts, name, mapping):
 
 
 def transistors(path, sizes):
-    # the MOS rows follow the netlist: (name, gate, drain) with the source and body on the rail
-    rows = {"sg13_lv_nmos": [], "sg13_lv_pmos": []}
+    # the MOS rows follow the netlist, nMOS as (name, gate, drain, source) and
+    # pMOS as (name, gate, drain) with the source on VCC, every body on its rail
+    nmos_rows, pmos_rows = [], []
     rails = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VCC"}
     for name, model, nets in flatten(read_netlist(path), "driver", {}):
-        if model not in rows:
+        if model not in rails:
             continue
         if len(nets) != 4:
             raise NetlistError(f"{path}: {name} has {len(nets)} nets, not d g s b")
@@ -90,14 +91,23 @@ def transistors(path, sizes):
         rail = rails[model]
         if drain == rail and source != rail:
             drain, source = source, drain
-        if source != rail or body != rail:
-            raise NetlistError(f"{path}: {name} has source {source} and body {body}, the layout puts both on {rail}")
+        if body != rail:
+            raise NetlistError(f"{path}: {name} has body {body}, the layout puts it on {rail}")
+        if model == "sg13_lv_pmos" and source != rail:
+            raise NetlistError(f"{path}: {name} has source {source}, the pMOS row puts every source on {rail}")
+        if model == "sg13_lv_nmos" and source in ("VCC", "BASE"):
+            raise NetlistError(f"{path}: {name} has source {source}, which the nMOS row has no route for")
         if gate in ("VCC", "VSS", "BASE") or drain == "VCC" or (drain == "BASE" and model == "sg13_lv_pmos"):
             raise NetlistError(f"{path}: {name} has gate {gate} and drain {drain}, which the bias cell has no route for")
         if name not in sizes:
             raise NetlistError(f"{path}: {name} has no sizes")
-        rows[model].append((name, gate, drain))
-    return rows["sg13_lv_nmos"], rows["sg13_lv_pmos"]
+        if model == "sg13_lv_nmos":
+            if sizes[name]["ng"] != 1:
+                raise NetlistError(f"{path}: {name} has {sizes[name]['ng']} fingers, the nMOS row draws one")
+            nmos_rows.append((name, gate, drain, source))
+        else:
+            pmos_rows.append((name, gate, drain))
+    return nmos_rows, pmos_rows
 
 
 class Drawing:
@@ -463,8 +473,9 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     riser_x, riser_low = riser
     # REF lowest for its riser from below, EN highest for the pin riser above
     nets = ["REF", "VBE", "PG"]
-    for _, gate, drain in nmos_rows + pmos_rows:
-        nets += [net for net in (gate, drain) if net not in nets + ["EN", "BASE"]]
+    ends = [(gate, drain, source) for _, gate, drain, source in nmos_rows] + [(gate, drain) for _, gate, drain in pmos_rows]
+    for names in ends:
+        nets += [net for net in names if net not in nets + ["EN", "BASE", "VSS", "VCC"]]
     tracks = channel(nets + ["EN"], by + 19.5)
     vss_high = by + 1.5
     ya = max(tracks.values()) + 2.75
@@ -522,14 +533,24 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     x = max(riser_x + 4.0, ptats[-1].bbox().right + 3.0)
     nmos_right = x
     # a drain on BASE goes last, where its Metal5 drop to c_feedback crosses no riser
-    for name, gate, drain in sorted(nmos_rows, key=lambda entry: entry[2] == "BASE"):
+    for name, gate, drain, source in sorted(nmos_rows, key=lambda entry: entry[2] == "BASE"):
+        if source != "VSS":
+            x += 1.0
         device = mos(drawing, "nmos", sizes[name], x, yn)
         strips = device.boxes("Metal1")
         poly = device.boxes("GatPoly")[0]
         active = device.boxes("Activ")[0]
-        source, drain_strip = strips[0], strips[-1]
-        # source down to the VSS bus
-        drawing.box("Metal1", source.left, by, source.right, source.top)
+        source_strip, drain_strip = strips[0], strips[-1]
+        drain_y = active.bottom - 1.0
+        if source == "VSS":
+            drawing.box("Metal1", source_strip.left, by, source_strip.right, source_strip.top)
+        else:
+            # a source off the rail goes down, then left of the gate riser, to its track
+            source_x = active.left - 2.0
+            drawing.box("Metal1", source_strip.left, drain_y - 0.13, source_strip.right, source_strip.top)
+            drawing.box("Metal1", source_x - 0.25, drain_y - 0.25, source_strip.right, drain_y + 0.25)
+            drawing.via("Metal1", source_x - 0.25, drain_y - 0.25, source_x + 0.25, drain_y + 0.25)
+            drawing.stub(source, source_x, drain_y, tracks[source])
         # gate contact above the channel, then left
         gate_y = active.top + 0.48
         gate_x = poly.center().x
@@ -541,7 +562,6 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
         drawing.via("Metal1", gate_pad_x - 0.25, gate_y - 0.25, gate_pad_x + 0.25, gate_y + 0.25)
         drawing.stub(gate, gate_pad_x, gate_y, tracks[gate])
         # drain down, then right
-        drain_y = active.bottom - 1.0
         drain_x = active.right + 1.0
         drawing.box("Metal1", drain_strip.left, drain_y - 0.13, drain_strip.right, drain_strip.top)
         drawing.box("Metal1", drain_strip.left, drain_y - 0.25, drain_x + 0.25, drain_y + 0.25)
@@ -600,18 +620,18 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     pmos_right = x
 
     # gate bars and their Metal1 buses, each to its track
+    spans = {gate: (min(poly.left for poly in polys) - 0.2, max(poly.right for poly in polys) + 0.2)
+             for gate, polys in gates.items()}
     for gate, polys in gates.items():
-        left = min(poly.left for poly in polys) - 0.2
-        right = max(poly.right for poly in polys) + 0.2
+        left, right = spans[gate]
         drawing.box("GatPoly", left, ya - 0.78, right, ya - 0.40)
         for poly in polys:
             drawing.contacts(poly.center().x - 0.08, ya - 0.67, poly.center().x + 0.08, ya - 0.51)
-        drawing.box("Metal1", left, ya - 0.72, right, ya - 0.46)
-        spot = left + 0.3
-        while any(abs(spot - other) < 0.9 for other in busy):
-            spot += 0.25
-        if spot > right - 0.3:
+        spot = riser_spot(left, right, busy, [span for other, span in spans.items() if other != gate])
+        if spot is None:
             raise RuntimeError(f"no room for the {gate} riser on its gate bus")
+        spans[gate] = (min(left, spot - 0.25), max(right, spot + 0.25))
+        drawing.box("Metal1", spans[gate][0], ya - 0.72, spans[gate][1], ya - 0.46)
         drawing.box("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 0.46)
         drawing.via("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 1.1)
         drawing.stub(gate, spot, ya - 1.35, tracks[gate])
@@ -648,6 +668,18 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
             drawing.box("Metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
 
     return {"top": vcc_high + 0.4, "right": en_x + 0.4, "vcc": (vcc_low, vcc_high), "en": (en_x, tracks["EN"])}
+
+
+def riser_spot(left, right, busy, others):
+    # on the gate bus first, then past either end of it for a bar too short to hold the riser
+    steps = int((right - left - 0.6) / 0.25 + 1e-6) + 1 if right - left > 0.6 - 1e-6 else 0
+    inside = [left + 0.3 + 0.25 * step for step in range(steps)]
+    beyond = [right - 0.3 + 0.25 * step for step in range(1, 8)] + [left + 0.3 - 0.25 * step for step in range(1, 8)]
+    for spot in inside + beyond:
+        clear = all(abs(spot - other) >= 0.9 for other in busy)
+        if clear and all(spot + 0.55 <= low or spot - 0.55 >= high for low, high in others):
+            return spot
+    return None
 
 
 def main():
