@@ -8,10 +8,10 @@ sys.path.insert(0, str(ROOT))
 from gigdrive.netlist import NetlistError, cards  # noqa: E402
 from gigdrive.sizes import SIZES_FILE, load, SizesError  # noqa: E402
 
-# klayout -rd sizes=FILE -rd gds=FILE names other files, as the tests do
+# klayout -rd sizes=FILE -rd gds=FILE -rd netlist=FILE names other files, as the tests do
 SIZES = Path(globals().get("sizes", SIZES_FILE))
 GDS = Path(globals().get("gds", ROOT / "build" / "gds" / "driver.gds"))
-NETLIST = ROOT / "cells" / "driver.spice"
+NETLIST = Path(globals().get("netlist", ROOT / "cells" / "driver.spice"))
 
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
@@ -26,6 +26,9 @@ RING = 3.0
 TRACK = 0.5
 TRACK_PITCH = 1.0
 STUB = 0.3
+FEED_GAP = 7.0
+BASE_BAR = 1.2
+EMITTER_FINGER = 1.6
 
 
 def snap(value):
@@ -75,11 +78,12 @@ def flatten(subckts, name, mapping):
 
 
 def transistors(path, sizes):
-    # the MOS rows follow the netlist: (name, gate, drain) with the source and body on the rail
-    rows = {"sg13_lv_nmos": [], "sg13_lv_pmos": []}
+    # the MOS rows follow the netlist, nMOS as (name, gate, drain, source) and
+    # pMOS as (name, gate, drain) with the source on VCC, every body on its rail
+    nmos_rows, pmos_rows = [], []
     rails = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VCC"}
     for name, model, nets in flatten(read_netlist(path), "driver", {}):
-        if model not in rows:
+        if model not in rails:
             continue
         if len(nets) != 4:
             raise NetlistError(f"{path}: {name} has {len(nets)} nets, not d g s b")
@@ -87,14 +91,23 @@ def transistors(path, sizes):
         rail = rails[model]
         if drain == rail and source != rail:
             drain, source = source, drain
-        if source != rail or body != rail:
-            raise NetlistError(f"{path}: {name} has source {source} and body {body}, the layout puts both on {rail}")
+        if body != rail:
+            raise NetlistError(f"{path}: {name} has body {body}, the layout puts it on {rail}")
+        if model == "sg13_lv_pmos" and source != rail:
+            raise NetlistError(f"{path}: {name} has source {source}, the pMOS row puts every source on {rail}")
+        if model == "sg13_lv_nmos" and source in ("VCC", "BASE"):
+            raise NetlistError(f"{path}: {name} has source {source}, which the nMOS row has no route for")
         if gate in ("VCC", "VSS", "BASE") or drain == "VCC" or (drain == "BASE" and model == "sg13_lv_pmos"):
             raise NetlistError(f"{path}: {name} has gate {gate} and drain {drain}, which the bias cell has no route for")
         if name not in sizes:
             raise NetlistError(f"{path}: {name} has no sizes")
-        rows[model].append((name, gate, drain))
-    return rows["sg13_lv_nmos"], rows["sg13_lv_pmos"]
+        if model == "sg13_lv_nmos":
+            if sizes[name]["ng"] != 1:
+                raise NetlistError(f"{path}: {name} has {sizes[name]['ng']} fingers, the nMOS row draws one")
+            nmos_rows.append((name, gate, drain, source))
+        else:
+            pmos_rows.append((name, gate, drain))
+    return nmos_rows, pmos_rows
 
 
 class Drawing:
@@ -240,9 +253,9 @@ def channel(tracks, bottom):
     return {net: bottom + index * TRACK_PITCH + TRACK / 2 for index, net in enumerate(tracks)}
 
 
-def row(drawing, size, x, y):
+def row(drawing, size, x, y, count=None):
     devices = []
-    for _ in range(size["instances"]):
+    for _ in range(size["instances"] if count is None else count):
         device = npn(drawing, size["nx"], x, y)
         devices.append(device)
         x += device.bbox().width() + 1.0
@@ -250,7 +263,7 @@ def row(drawing, size, x, y):
 
 
 def emitter_fingers(devices):
-    # Metal2 fingers stay under 10 um so that Mn.f does not treat them as wide metal
+    # one narrow finger for each 7.5 um of emitter, centred on its share
     fingers = []
     for device in devices:
         _, emitter, _ = npn_terminals(device)
@@ -259,7 +272,9 @@ def emitter_fingers(devices):
             right = min(left + 7.5, emitter.right)
             if emitter.right - right < 2.0:
                 right = emitter.right
-            fingers.append((left, right, emitter.top))
+            centre = (left + right) / 2
+            half = min(EMITTER_FINGER, right - left) / 2
+            fingers.append((centre - half, centre + half, emitter.top))
             left = right + 0.6
     return fingers
 
@@ -303,24 +318,26 @@ def draw(sizes, nmos_rows, pmos_rows):
     # reference transistors beside Q1, all in one row and one orientation
     q_ref = row(drawing, sizes["q_ref"], x_fb, y_q)
     margin = x_fb - q_ref[0].bbox().left
-    q1 = row(drawing, sizes["q1"], q_ref[-1].bbox().right + 1.3 + margin, y_q)
 
-    # emitters to the VSS strap on Metal2 and Metal3 fingers
+    # Q1 in two halves with the base feed in the gap between them
+    count = sizes["q1"]["instances"]
+    if count < 2:
+        raise RuntimeError(f"Q1 has {count} instance, and the base feed needs one on each side of it")
+    left = row(drawing, sizes["q1"], q_ref[-1].bbox().right + 1.3 + margin, y_q, (count + 1) // 2)
+    gap_left = left[-1].bbox().right
+    gap_right = gap_left + max(FEED_GAP, sizes["r_series"]["w"] + 3.0)
+    right = row(drawing, sizes["q1"], gap_right + margin, y_q, count // 2)
+    q1 = left + right
+
+    # emitters to the VSS strap on narrow Metal2 and Metal3 fingers, which keep
+    # their overlap with the base bar small
     for device in q1 + q_ref:
         _, emitter, _ = npn_terminals(device)
         drawing.box("Metal1", emitter.left, emitter.bottom, emitter.right, emitter.top)
-    for left, right, top in emitter_fingers(q1 + q_ref):
-        drawing.box("Metal2", left, strap_top - 1.0, right, top)
-        drawing.box("Metal3", left, strap_top - 1.0, right, y_q + 0.55)
-        drawing.cuts("Via2", left + 0.06, strap_top - 0.94, right - 0.06, y_q + 0.49, 0.19, 0.29)
-
-    # Q1 bases down to the base bus QB, kept short and narrow under the emitter fingers
-    # because all of it adds to the base-emitter capacitance
-    bus_low, bus_high = y_q - 6.0, y_q - 4.8
-    for device in q1:
-        base, _, _ = npn_terminals(device)
-        for x in (base.left, base.center().x - 0.25, base.right - 0.5):
-            drawing.box("Metal1", x, bus_low, x + 0.5, base.top)
+    for finger_left, finger_right, top in emitter_fingers(q1 + q_ref):
+        drawing.box("Metal2", finger_left, strap_top - 1.0, finger_right, top)
+        drawing.box("Metal3", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
+        drawing.cuts("Via2", finger_left + 0.06, strap_top - 0.94, finger_right - 0.06, y_q + 0.49, 0.19, 0.29)
 
     # Q1 collectors up to the RFOUT bar
     for device in q1:
@@ -331,9 +348,29 @@ def draw(sizes, nmos_rows, pmos_rows):
     rfout_low = first_collector.center().y - 0.1
     rfout_top = y_q + 7.0
 
-    # feedback resistor right of c_feedback, on the RFOUT bar
-    r_fb = resistor(drawing, "rppd", sizes["r_feedback"], plate_fb.right + 2.0, rfout_top + 1.0)
+    # Q1 bases on one Metal1 bar just under the base strips, fed in the gap.
+    # Straps down to a bus under the emitter fingers cost more base-emitter
+    # capacitance than the bar's resistance costs gain.
+    bar_high = npn_terminals(q1[0])[0].top
+    bar_low = bar_high - BASE_BAR
+    drawing.box("Metal1", npn_terminals(q1[0])[0].left, bar_low, npn_terminals(q1[-1])[0].right, bar_high)
+
+    # base resistor in the gap, QB at the top on the bar and BASE at the bottom
+    # on a stack up to Metal5 that fills the gap
+    r_series = resistor(drawing, "rppd", sizes["r_series"], (gap_left + gap_right) / 2 - sizes["r_series"]["w"] / 2,
+                        bar_low - 0.53)
+    series_base = sorted(r_series.boxes("Metal1"), key=lambda box: box.bottom)[0]
+    feed_x1 = npn_terminals(left[-1])[1].right + 0.9
+    feed_x2 = npn_terminals(right[0])[1].left - 0.9
+    feed_low = strap_top + 1.0
+    drawing.box("Metal1", feed_x1, feed_low, feed_x2, series_base.top)
+    drawing.stack("Metal1", "Metal5", feed_x1, feed_low, feed_x2, series_base.bottom - 0.3)
+
+    # feedback resistor right of the gap, on the RFOUT bar
+    r_fb = resistor(drawing, "rppd", sizes["r_feedback"], gap_right + 5.0, rfout_top + 1.0)
     rfb_low, rfb_high = sorted(r_fb.boxes("Metal1"), key=lambda box: box.bottom)
+    fb_x1, fb_x2 = rfb_high.left - 1.0, rfb_high.right + 1.0
+    fb_y1, fb_y2 = rfb_high.bottom, rfb_high.top + 3.0
 
     width = max(plate_fb.right + 2.4, q1[-1].bbox().right + 3.0, rfb_low.right + 4.0) + RING
     drawing.box("Metal2", first_collector.left, rfout_low, width, rfout_top)
@@ -341,25 +378,25 @@ def draw(sizes, nmos_rows, pmos_rows):
     drawing.cuts("Via2", first_collector.left + 0.06, y_q + 1.6, width - 0.5, rfout_top - 0.06, 0.19, 0.29)
     drawing.pin("Metal3", "RFOUT", width - 2.0, rfout_low + 0.16, width, rfout_top)
 
+    # BASE up on Metal5 over the bar and the RFOUT bar, then left under c_feedback
+    # to its bottom plate, wide because every ohm ahead of r_series costs gain
+    run_low, run_high = rfout_top + 1.0, plate_fb.bottom + 1.0
+    drawing.box("Metal5", feed_x1, feed_low, feed_x2, run_high)
+    drawing.box("Metal5", plate_fb.right - 30.0, run_low, feed_x2, run_high)
+
     # feedback resistor: RFOUT below, FB stack up to the top plate of c_feedback
     drawing.box("Metal1", rfb_low.left, rfout_top - 2.5, rfb_low.right, rfb_low.top)
     drawing.via("Metal1", rfb_low.left, rfout_top - 2.5, rfb_low.right, rfout_top - 0.5)
-    fb_x1, fb_x2 = rfb_high.left - 1.0, rfb_high.right + 1.0
-    fb_y1, fb_y2 = rfb_high.bottom, rfb_high.top + 3.0
     drawing.stack("Metal1", "TopMetal1", fb_x1, fb_y1, fb_x2, fb_y2)
     top_fb = tops_fb[0]
     drawing.box("TopMetal1", top_fb.right - 4.0, fb_y1, fb_x2, max(fb_y2, top_fb.bottom + 4.0))
 
-    # base resistor between the BASE stack and the base bus
-    r_series = resistor(drawing, "rppd", sizes["r_series"], x_fb - 8.0, 9.75, 90)
-    series_base, series_qb = sorted(r_series.boxes("Metal1"), key=lambda box: box.left)
-    drawing.box("Metal1", series_qb.left, series_qb.bottom, series_qb.right, bus_high)
-    drawing.box("Metal1", series_qb.left, bus_low, npn_terminals(q1[-1])[0].right, bus_high)
-    base_x1, base_x2 = series_base.left - 6.0, series_base.right
+    # BASE stack under c_in for the ballast resistor
+    base_x1, base_x2 = x_fb - 14.95, x_fb - 8.65
     base_y1, base_y2 = 9.5, 15.8
     drawing.box("Metal1", base_x1, base_y1, base_x2, base_y2)
-    drawing.stack("Metal1", "Metal5", base_x1, base_y1, series_base.left - 0.3, base_y2 - 0.3)
-    drawing.box("Metal5", base_x1, base_y1, series_base.left - 0.3, plate_in.bottom + 1.0)
+    drawing.stack("Metal1", "Metal5", base_x1, base_y1, base_x2 - 0.6, base_y2 - 0.3)
+    drawing.box("Metal5", base_x1, base_y1, base_x2 - 0.6, plate_in.bottom + 1.0)
 
     # ballast resistor from the BASE stack up to REF
     r_ballast = resistor(drawing, "rppd", sizes["r_ballast"], base_x1 + 2.0, 16.0)
@@ -436,8 +473,9 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     riser_x, riser_low = riser
     # REF lowest for its riser from below, EN highest for the pin riser above
     nets = ["REF", "VBE", "PG"]
-    for _, gate, drain in nmos_rows + pmos_rows:
-        nets += [net for net in (gate, drain) if net not in nets + ["EN", "BASE"]]
+    ends = [(gate, drain, source) for _, gate, drain, source in nmos_rows] + [(gate, drain) for _, gate, drain in pmos_rows]
+    for names in ends:
+        nets += [net for net in names if net not in nets + ["EN", "BASE", "VSS", "VCC"]]
     tracks = channel(nets + ["EN"], by + 19.5)
     vss_high = by + 1.5
     ya = max(tracks.values()) + 2.75
@@ -495,14 +533,24 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     x = max(riser_x + 4.0, ptats[-1].bbox().right + 3.0)
     nmos_right = x
     # a drain on BASE goes last, where its Metal5 drop to c_feedback crosses no riser
-    for name, gate, drain in sorted(nmos_rows, key=lambda entry: entry[2] == "BASE"):
+    for name, gate, drain, source in sorted(nmos_rows, key=lambda entry: entry[2] == "BASE"):
+        if source != "VSS":
+            x += 1.0
         device = mos(drawing, "nmos", sizes[name], x, yn)
         strips = device.boxes("Metal1")
         poly = device.boxes("GatPoly")[0]
         active = device.boxes("Activ")[0]
-        source, drain_strip = strips[0], strips[-1]
-        # source down to the VSS bus
-        drawing.box("Metal1", source.left, by, source.right, source.top)
+        source_strip, drain_strip = strips[0], strips[-1]
+        drain_y = active.bottom - 1.0
+        if source == "VSS":
+            drawing.box("Metal1", source_strip.left, by, source_strip.right, source_strip.top)
+        else:
+            # a source off the rail goes down, then left of the gate riser, to its track
+            source_x = active.left - 2.0
+            drawing.box("Metal1", source_strip.left, drain_y - 0.13, source_strip.right, source_strip.top)
+            drawing.box("Metal1", source_x - 0.25, drain_y - 0.25, source_strip.right, drain_y + 0.25)
+            drawing.via("Metal1", source_x - 0.25, drain_y - 0.25, source_x + 0.25, drain_y + 0.25)
+            drawing.stub(source, source_x, drain_y, tracks[source])
         # gate contact above the channel, then left
         gate_y = active.top + 0.48
         gate_x = poly.center().x
@@ -514,7 +562,6 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
         drawing.via("Metal1", gate_pad_x - 0.25, gate_y - 0.25, gate_pad_x + 0.25, gate_y + 0.25)
         drawing.stub(gate, gate_pad_x, gate_y, tracks[gate])
         # drain down, then right
-        drain_y = active.bottom - 1.0
         drain_x = active.right + 1.0
         drawing.box("Metal1", drain_strip.left, drain_y - 0.13, drain_strip.right, drain_strip.top)
         drawing.box("Metal1", drain_strip.left, drain_y - 0.25, drain_x + 0.25, drain_y + 0.25)
@@ -573,18 +620,18 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     pmos_right = x
 
     # gate bars and their Metal1 buses, each to its track
+    spans = {gate: (min(poly.left for poly in polys) - 0.2, max(poly.right for poly in polys) + 0.2)
+             for gate, polys in gates.items()}
     for gate, polys in gates.items():
-        left = min(poly.left for poly in polys) - 0.2
-        right = max(poly.right for poly in polys) + 0.2
+        left, right = spans[gate]
         drawing.box("GatPoly", left, ya - 0.78, right, ya - 0.40)
         for poly in polys:
             drawing.contacts(poly.center().x - 0.08, ya - 0.67, poly.center().x + 0.08, ya - 0.51)
-        drawing.box("Metal1", left, ya - 0.72, right, ya - 0.46)
-        spot = left + 0.3
-        while any(abs(spot - other) < 0.9 for other in busy):
-            spot += 0.25
-        if spot > right - 0.3:
+        spot = riser_spot(left, right, busy, [span for other, span in spans.items() if other != gate])
+        if spot is None:
             raise RuntimeError(f"no room for the {gate} riser on its gate bus")
+        spans[gate] = (min(left, spot - 0.25), max(right, spot + 0.25))
+        drawing.box("Metal1", spans[gate][0], ya - 0.72, spans[gate][1], ya - 0.46)
         drawing.box("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 0.46)
         drawing.via("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 1.1)
         drawing.stub(gate, spot, ya - 1.35, tracks[gate])
@@ -621,6 +668,18 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
             drawing.box("Metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
 
     return {"top": vcc_high + 0.4, "right": en_x + 0.4, "vcc": (vcc_low, vcc_high), "en": (en_x, tracks["EN"])}
+
+
+def riser_spot(left, right, busy, others):
+    # on the gate bus first, then past either end of it for a bar too short to hold the riser
+    steps = int((right - left - 0.6) / 0.25 + 1e-6) + 1 if right - left > 0.6 - 1e-6 else 0
+    inside = [left + 0.3 + 0.25 * step for step in range(steps)]
+    beyond = [right - 0.3 + 0.25 * step for step in range(1, 8)] + [left + 0.3 - 0.25 * step for step in range(1, 8)]
+    for spot in inside + beyond:
+        clear = all(abs(spot - other) >= 0.9 for other in busy)
+        if clear and all(spot + 0.55 <= low or spot - 0.55 >= high for low, high in others):
+            return spot
+    return None
 
 
 def main():
