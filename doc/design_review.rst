@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings against the driver plan and the cases found in a second reading of it. Each row names the failing case, its severity, the fix in the design and the test or run that covers it. A row whose covering run needs a part that is not built yet names that part, and the part stands in signoff/pending.
+The table carries the findings against the driver plan, the cases found in a second reading of it, and the cases found when the first core was run again on its extracted netlist. Rows 13 to 17 answer findings 11, 12 and 13 of the review of the linearity changes (Design review of the driver plan, section Review of the linearity changes). Each row names the failing case, its severity, the fix in the design and the test or run that covers it. A row whose covering run needs a part that is not built yet names that part, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The table carries the findings against the driver plan and the cases found in a 
    * - 7
      - The leakage budget held only for short switches, since a longer sg13_lv_nmos leaks more when off.
      - medium
-     - Every sg13_lv_nmos that is off with EN low is 0.13 um long, 2.5 um wide in total. The reference is turned off at its pMOS gates, and its PTAT transistors' base is held at VSS so that the gate switch passes no current.
+     - Every sg13_lv_nmos that is off with EN low is 0.13 um long, 3.7 um wide in total. The reference is turned off at its pMOS gates, and its PTAT transistors' base is held at VSS so that the gate switch passes no current.
      - dc bench at fast_hot (leakage), with the share of each branch in the datasheet.
    * - 8
      - The linearity bench could not meet its time budget on a driver-size netlist.
@@ -72,3 +72,28 @@ The table carries the findings against the driver plan and the cases found in a 
      - medium
      - The greatest VSS return inductance is 0.1 nH, covering the emitter bar and the chip's connection. The board's match is computed at half of it.
      - sparam_return bench at every corner (gain_return, gain_mismatch_return, stability_k_return, stability_delta_return). The linearity bench will carry it too.
+   * - 13
+     - Gain under mismatch at slow_hot. On the first core's extracted netlist, 100 samples of sparam_return at slow_hot put 10 below 15 dB (least 14.54 dB against 15.64 dB nominal), and the fixed 30 samples put 2 below. Q1's current sets the gain (0.875 dB per mA there), and the mirror ratio's sigma was 10 % times the square root of 1/2 + 1/8, 7.9 %, since the kit gives every npn13G2 instance a 10 % sigma of area whatever its Nx. Finding 12.
+     - high
+     - Q1 is twenty instances of Nx=2 and q_ref three instances of Nx=1, a mirror sigma of 6.2 % at the same emitter area and about 0.4 mA of reference current. r_feedback went from 7 um to 7.5 um and the board was matched again. On the schematic, sparam_return at slow_hot rose from 15.96 dB to 16.49 dB with a least sample of 15.94 dB of 30. The plan's example of sixteen Q1 instances of Nx=5 and six reference instances cut the gain sigma further but doubled Q1's emitter area at the same current, and MAG at tt fell from 18.2 dB to 16.4 dB, so it was not taken. slow_hot is a CI corner.
+     - gain_mismatch_slow_hot (locked) and gain_mismatch_return_slow_hot at slow_hot on the extracted netlist, and a 100-sample draw at slow_hot recorded in the datasheet as a score.
+   * - 14
+     - Sign-off extracted capacitance only. Q1's base bus, 1.1 um of Metal1 over 138 um fed from one end, put 2.4 ohm to 12.9 ohm ahead of the Q1 instances and cost 0.25 dB of gain that the extraction did not show.
+     - medium
+     - Sign-off extracts resistance too (parasitics = "rc"). Q1 is split into two halves of ten with r_series in the gap between them, and the bases sit on one Metal1 bar fed from its middle. A resistor ladder added by hand to the extracted netlist puts 0.7 ohm to 8.6 ohm ahead of the instances and 0.08 dB of gain on the bar, against 0.40 dB for the one-end bus. An equal feed through a TopMetal1 trunk cost 0.39 dB more gain in added base-emitter capacitance and was not taken. Magic ties the npn13G2 terminals straight to their nets, so the bar's own resistance is left out of the signed-off figures.
+     - Every row of signoff run on the rc-extracted netlist at the CI corners.
+   * - 15
+     - The EN inverter crowbarred. At fast_hot the VCC current passed 1 uA from EN = 0.32 V, and 0.3 VCC is 0.378 V there. xm_reference_off took the pin itself as its gate, so Q1's current at fast_hot was 18 % low with EN at 0.65 VCC. Finding 13.
+     - medium
+     - EN drives a long pMOS pull-up over eight minimal 0.13 um nMOS in series, then an inverter pair restores ENI and ENB, which drive every switch. A study of the stage alone gave 0.115 uA at 0.3 VCC at fast_hot, and the input stage has its own 0.2 uA line in the leakage budget.
+     - dc bench at every corner: enable_low_level (VCC current with EN at 0.3 VCC), enable_low_level_internal (ENI read as low) and enable_high_level (Q1's current with EN at 0.7 VCC within 2 % of its value at VCC).
+   * - 16
+     - K below the band. The least K sat at the 0.1 GHz edge at every corner, and at the chip pins K fell to 0.57 to 0.77 at 10 MHz on the first core. On the new core, K at 1 MHz is about 0 and K crosses 1 between 24 MHz and 38 MHz, because c_in leaves the input port nearly lossless there. A series RC from the base to VSS cannot help, since its conductance only rises with frequency. Finding 11.
+     - medium
+     - Three attempts on the schematic at the four CI corners. Four times c_feedback moved the K = 1 crossing to 12 MHz to 20 MHz, and reaching 1 MHz would need about 64 plates. A bypassed resistor in the base feed (1 kohm with 3 pF, and 300 ohm with 8.4 pF, r_ref_base scaled to hold Q1's current) lowered mu to 0.36 to 0.58 and broke the 10 ns settling bound. r_input_shunt, about 10 kohm of rppd from RFIN to VSS, raised the least K from 1 MHz to 50 GHz to 1.026 to 1.055 and the least mu to 1.022 to 1.038 for 0.04 dB of gain, and was taken.
+     - Stretch rows stability_k_wide and stability_mu_wide on the sparam_wide bench at every CI corner, and the unit tests of mu and the band in gigdrive.measure.
+   * - 17
+     - The start-up rows divide by the same deck's operating-point current, so a deck that settled in the state with no current would read 1.
+     - medium
+     - Each end current is also held against a floor of 4.3 mA, 90 % of the dc bench's least supply current.
+     - startup bench at every corner: startup_slow_current, startup_fast_current and restart_current.
