@@ -77,12 +77,27 @@ def flatten(subckts, name, mapping):
             yield words[0][1:].lower(), model, nets
 
 
+def device_sizes(sizes):
+    # a stack entry sizes its devices name_1 to name_N, one finger each
+    expanded = {}
+    for name, size in sizes.items():
+        if "devices" in size:
+            for index in range(1, size["devices"] + 1):
+                expanded[f"{name}_{index}"] = {"w": size["w"], "l": size["l"], "ng": 1}
+        else:
+            expanded[name] = size
+    return expanded
+
+
 def transistors(path, sizes):
     # the MOS rows follow the netlist, nMOS as (name, gate, drain, source) and
     # pMOS as (name, gate, drain) with the source on VCC, every body on its rail
     nmos_rows, pmos_rows = [], []
+    uses = {}
     rails = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VCC"}
     for name, model, nets in flatten(read_netlist(path), "driver", {}):
+        for net in nets:
+            uses[net] = uses.get(net, 0) + 1
         if model not in rails:
             continue
         if len(nets) != 4:
@@ -107,7 +122,29 @@ def transistors(path, sizes):
             nmos_rows.append((name, gate, drain, source))
         else:
             pmos_rows.append((name, gate, drain))
-    return nmos_rows, pmos_rows
+    return stacks(nmos_rows, uses, sizes), pmos_rows
+
+
+def stacks(nmos_rows, uses, sizes):
+    # nMOS in series on one gate net and of one size are drawn abutting, bottom
+    # device first, when the net between two of them goes nowhere else
+    below, above = {}, {}
+    for lower in nmos_rows:
+        for upper in nmos_rows:
+            net = lower[2]
+            if (upper is not lower and upper[3] == net and upper[1] == lower[1] and uses[net] == 2
+                    and sizes[upper[0]] == sizes[lower[0]]):
+                below[upper[0]] = lower
+                above[lower[0]] = upper
+    groups = []
+    for entry in nmos_rows:
+        if entry[0] in below:
+            continue
+        group = [entry]
+        while group[-1][0] in above:
+            group.append(above[group[-1][0]])
+        groups.append(group)
+    return groups
 
 
 class Drawing:
@@ -279,7 +316,7 @@ def emitter_fingers(devices):
     return fingers
 
 
-def draw(sizes, nmos_rows, pmos_rows):
+def draw(sizes, nmos_groups, pmos_rows):
     drawing = Drawing()
     c_in, c_fb, c_ref = sizes["c_in"], sizes["c_feedback"], sizes["c_ref"]
 
@@ -435,6 +472,14 @@ def draw(sizes, nmos_rows, pmos_rows):
     drawing.box("TopMetal1", 0.0, in_y - 6.0, in_plate.left + 4.0, in_y + 6.0)
     drawing.pin("TopMetal1", "RFIN", 0.0, in_y - 6.0, 2.0, in_y + 6.0)
 
+    # input shunt between the VSS ring and c_in, its RFIN end on a stack right under the pin
+    shunt_x = RING + 1.0
+    shunt_top = in_y + 2.5
+    r_shunt = resistor(drawing, "rppd", sizes["r_input_shunt"], shunt_x, shunt_top - sizes["r_input_shunt"]["l"])
+    shunt_vss, shunt_rfin = sorted(r_shunt.boxes("Metal1"), key=lambda box: box.bottom)
+    drawing.stack("Metal1", "TopMetal1", shunt_x - 0.4, shunt_rfin.bottom, shunt_x + 0.9, shunt_rfin.bottom + 1.3)
+    drawing.box("Metal1", RING - 0.5, shunt_vss.bottom, shunt_vss.right, shunt_vss.top)
+
     # bottom plate of c_ref to the VSS ring
     drawing.stack("Metal1", "Metal5", 0.5, plate_ref.bottom + 5.0, plate_ref.left + 1.0, plate_ref.top - 5.0)
 
@@ -442,7 +487,7 @@ def draw(sizes, nmos_rows, pmos_rows):
     linearizer = pya.DBox(width - RING - 63.0, plate_fb.top + 3.4, width - RING - 3.0, plate_fb.top + 63.4)
     bx = RING + 1.5
     by = max(plate_ref.top, plate_fb.top) + 2.4
-    bias = draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, (riser_x, ref_low), plate_fb)
+    bias = draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, (riser_x, ref_low), plate_fb)
     if bias["right"] > linearizer.left - 2.0:
         raise RuntimeError(f"the bias cell reaches x {bias['right']:.1f}, into the linearizer's room")
     height = max(bias["top"] + 2.0, linearizer.top + 2.0) + RING
@@ -469,11 +514,12 @@ def draw(sizes, nmos_rows, pmos_rows):
     return drawing, linearizer
 
 
-def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
+def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     riser_x, riser_low = riser
     # REF lowest for its riser from below, EN highest for the pin riser above
     nets = ["REF", "VBE", "PG"]
-    ends = [(gate, drain, source) for _, gate, drain, source in nmos_rows] + [(gate, drain) for _, gate, drain in pmos_rows]
+    ends = [(group[0][1], group[-1][2], group[0][3]) for group in nmos_groups]
+    ends += [(gate, drain) for _, gate, drain in pmos_rows]
     for names in ends:
         nets += [net for net in names if net not in nets + ["EN", "BASE", "VSS", "VCC"]]
     tracks = channel(nets + ["EN"], by + 19.5)
@@ -533,14 +579,27 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     x = max(riser_x + 4.0, ptats[-1].bbox().right + 3.0)
     nmos_right = x
     # a drain on BASE goes last, where its Metal5 drop to c_feedback crosses no riser
-    for name, gate, drain, source in sorted(nmos_rows, key=lambda entry: entry[2] == "BASE"):
+    for group in sorted(nmos_groups, key=lambda entry: entry[-1][2] == "BASE"):
+        _, gate, _, source = group[0]
+        drain = group[-1][2]
         if source != "VSS":
             x += 1.0
-        device = mos(drawing, "nmos", sizes[name], x, yn)
-        strips = device.boxes("Metal1")
-        poly = device.boxes("GatPoly")[0]
-        active = device.boxes("Activ")[0]
-        source_strip, drain_strip = strips[0], strips[-1]
+        # a stack abuts, each device's source on the drain of the one below
+        devices = []
+        for entry in group:
+            device = mos(drawing, "nmos", sizes[entry[0]], x, yn)
+            strips = device.boxes("Metal1")
+            x += strips[-1].left - strips[0].left
+            devices.append(device)
+        # the strips between two gates are lengthened downwards to the Metal1 area of M1.d
+        for device in devices[1:]:
+            inner = device.boxes("Metal1")[0]
+            drawing.box("Metal1", inner.left, inner.top - 0.6, inner.right, inner.top)
+        source_strip = devices[0].boxes("Metal1")[0]
+        drain_strip = devices[-1].boxes("Metal1")[-1]
+        polys = [device.boxes("GatPoly")[0] for device in devices]
+        poly = polys[0]
+        active = devices[0].boxes("Activ")[0] + devices[-1].boxes("Activ")[0]
         drain_y = active.bottom - 1.0
         if source == "VSS":
             drawing.box("Metal1", source_strip.left, by, source_strip.right, source_strip.top)
@@ -551,11 +610,12 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
             drawing.box("Metal1", source_x - 0.25, drain_y - 0.25, source_strip.right, drain_y + 0.25)
             drawing.via("Metal1", source_x - 0.25, drain_y - 0.25, source_x + 0.25, drain_y + 0.25)
             drawing.stub(source, source_x, drain_y, tracks[source])
-        # gate contact above the channel, then left
+        # gate contact above the channel, then left, the gates of a stack on one poly bar
         gate_y = active.top + 0.48
         gate_x = poly.center().x
-        drawing.box("GatPoly", poly.left, poly.top - 0.1, poly.right, gate_y + 0.18)
-        drawing.box("GatPoly", gate_x - 0.18, gate_y - 0.18, gate_x + 0.18, gate_y + 0.18)
+        for finger in polys:
+            drawing.box("GatPoly", finger.left, finger.top - 0.1, finger.right, gate_y + 0.18)
+        drawing.box("GatPoly", gate_x - 0.18, gate_y - 0.18, polys[-1].center().x + 0.18, gate_y + 0.18)
         drawing.contacts(gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
         gate_pad_x = active.left - 1.0
         drawing.box("Metal1", gate_pad_x - 0.25, gate_y - 0.13, gate_x + 0.13, gate_y + 0.13)
@@ -583,7 +643,12 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     vcc_low = ya + finger_high + 0.8
     x = bx + 1.5
     gates = {}
-    busy = [stub[1] for stub in drawing.stubs] + [riser_x]
+    # a riser from the pMOS row down to its track only meets the nMOS risers that climb as high
+    def busy(spot, net, spacing):
+        low = tracks[net] - 0.2
+        return abs(spot - riser_x) < spacing or any(
+            other != net and abs(spot - place) < spacing and low < high + 0.3 for other, place, _, high in drawing.stubs)
+
     pmos_left = x
     for name, gate, drain in pmos_rows:
         # the REF riser climbs between two devices, never through one
@@ -611,11 +676,10 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
             drawing.box("Via1", centre - 0.095, mid - 0.095, centre + 0.095, mid + 0.095)
         left = drains[0].center().x - 0.15
         spot = drains[-1].center().x + 0.65
-        while any(abs(spot - other) < 1.2 for other in busy):
+        while busy(spot, drain, 1.2):
             spot += 0.5
         drawing.box("Metal2", left, mid - 0.2, spot + 0.2, mid + 0.2)
         drawing.stub(drain, spot, mid, tracks[drain])
-        busy.append(spot)
         x = max(active.right + 2.0, spot + 1.2)
     pmos_right = x
 
@@ -627,7 +691,8 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
         drawing.box("GatPoly", left, ya - 0.78, right, ya - 0.40)
         for poly in polys:
             drawing.contacts(poly.center().x - 0.08, ya - 0.67, poly.center().x + 0.08, ya - 0.51)
-        spot = riser_spot(left, right, busy, [span for other, span in spans.items() if other != gate])
+        others = [span for other, span in spans.items() if other != gate]
+        spot = riser_spot(left, right, lambda spot: not busy(spot, gate, 0.9), others)
         if spot is None:
             raise RuntimeError(f"no room for the {gate} riser on its gate bus")
         spans[gate] = (min(left, spot - 0.25), max(right, spot + 0.25))
@@ -635,7 +700,6 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
         drawing.box("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 0.46)
         drawing.via("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 1.1)
         drawing.stub(gate, spot, ya - 1.35, tracks[gate])
-        busy.append(spot)
 
     # n-well with its VCC tie strip
     vcc_high = vcc_low + 3.0
@@ -670,30 +734,29 @@ def draw_bias(drawing, sizes, nmos_rows, pmos_rows, bx, by, riser, plate_fb):
     return {"top": vcc_high + 0.4, "right": en_x + 0.4, "vcc": (vcc_low, vcc_high), "en": (en_x, tracks["EN"])}
 
 
-def riser_spot(left, right, busy, others):
+def riser_spot(left, right, free, others):
     # on the gate bus first, then past either end of it for a bar too short to hold the riser
     steps = int((right - left - 0.6) / 0.25 + 1e-6) + 1 if right - left > 0.6 - 1e-6 else 0
     inside = [left + 0.3 + 0.25 * step for step in range(steps)]
     beyond = [right - 0.3 + 0.25 * step for step in range(1, 8)] + [left + 0.3 - 0.25 * step for step in range(1, 8)]
     for spot in inside + beyond:
-        clear = all(abs(spot - other) >= 0.9 for other in busy)
-        if clear and all(spot + 0.55 <= low or spot - 0.55 >= high for low, high in others):
+        if free(spot) and all(spot + 0.55 <= low or spot - 0.55 >= high for low, high in others):
             return spot
     return None
 
 
 def main():
     try:
-        sizes = load(SIZES)
+        sizes = device_sizes(load(SIZES))
     except SizesError as error:
         print(error, file=sys.stderr)
         sys.exit(1)
     try:
-        nmos_rows, pmos_rows = transistors(NETLIST, sizes)
+        nmos_groups, pmos_rows = transistors(NETLIST, sizes)
     except NetlistError as error:
         print(error, file=sys.stderr)
         sys.exit(1)
-    drawing, linearizer = draw(sizes, nmos_rows, pmos_rows)
+    drawing, linearizer = draw(sizes, nmos_groups, pmos_rows)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     # no time stamps, so that a rebuild of the same sizes gives the same file
     options = pya.SaveLayoutOptions()

@@ -66,8 +66,8 @@ def test_too_narrow_a_floorplan_writes_nothing(tmp_path):
 def test_stacked_nmos_source_gets_a_track(tmp_path):
     # the inverter's nMOS stands on m_base_off, whose gate is on a net of its own
     netlist = rewired(tmp_path, [
-        ("xm_inverter_n\n+ ENB EN VSS VSS", "xm_inverter_n\n+ ENB EN ENI VSS"),
-        ("xm_base_off\n+ BASE ENB VSS VSS", "xm_base_off\n+ ENI EN_IN VSS VSS"),
+        ("xm_inverter_n\n+ ENB ENI VSS VSS", "xm_inverter_n\n+ ENB ENI ENS VSS"),
+        ("xm_base_off\n+ BASE ENB VSS VSS", "xm_base_off\n+ ENS EN_OFF VSS VSS"),
     ])
     gds = tmp_path / "driver.gds"
     result = draw(SIZES, gds, netlist)
@@ -78,9 +78,9 @@ def test_stacked_nmos_source_gets_a_track(tmp_path):
 @pytest.mark.parametrize(
     "old, new, words",
     [
-        ("xm_inverter_p\n+ ENB EN VCC VCC", "xm_inverter_p\n+ ENB EN ENS VCC", "m_inverter_p has source ENS"),
-        ("xm_inverter_n\n+ ENB EN VSS VSS", "xm_inverter_n\n+ ENB EN VCC VSS", "m_inverter_n has source VCC"),
-        ("xm_inverter_n\n+ ENB EN VSS VSS", "xm_inverter_n\n+ ENB EN ENS VCC", "m_inverter_n has body VCC"),
+        ("xm_inverter_p\n+ ENB ENI VCC VCC", "xm_inverter_p\n+ ENB ENI ENS VCC", "m_inverter_p has source ENS"),
+        ("xm_inverter_n\n+ ENB ENI VSS VSS", "xm_inverter_n\n+ ENB ENI VCC VSS", "m_inverter_n has source VCC"),
+        ("xm_inverter_n\n+ ENB ENI VSS VSS", "xm_inverter_n\n+ ENB ENI ENS VCC", "m_inverter_n has body VCC"),
     ],
 )
 def test_source_without_a_route_writes_nothing(tmp_path, old, new, words):
@@ -92,3 +92,44 @@ def test_source_without_a_route_writes_nothing(tmp_path, old, new, words):
     assert lines[0].startswith(f"{netlist}: ")
     assert words in lines[0]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["driver.spice"]
+
+
+PLACES = """
+import pya
+layout = pya.Layout()
+layout.read(gds)
+for instance in layout.top_cell().each_inst():
+    box = instance.cell.dbbox()
+    print(instance.cell.basic_name(), instance.dcplx_trans.disp.x, instance.dcplx_trans.disp.y, box.width())
+"""
+
+
+def abutting_runs(tmp_path, netlist):
+    # lengths of the runs of nMOS whose cells overlap their neighbour's in one row
+    gds = tmp_path / "driver.gds"
+    result = draw(SIZES, gds, netlist)
+    assert result.returncode == 0, result.stderr
+    script = tmp_path / "places.py"
+    script.write_text(PLACES)
+    listing = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(script)],
+                             capture_output=True, text=True, check=True)
+    places = sorted((float(y), float(x), float(width)) for name, x, y, width in
+                    (line.split() for line in listing.stdout.splitlines()) if name == "nmos")
+    runs, previous = [], None
+    for y, x, width in places:
+        if previous and previous[0] == y and x - previous[1] < previous[2]:
+            runs[-1] += 1
+        else:
+            runs.append(1)
+        previous = (y, x, width)
+    return sorted(run for run in runs if run > 1)
+
+
+def test_input_stack_abuts(tmp_path):
+    assert abutting_runs(tmp_path, NETLIST) == [8]
+
+
+def test_stack_net_used_elsewhere_splits_the_stack(tmp_path):
+    # EN_STACK_4 on a second gate needs a track, so the stack is drawn as two of four
+    netlist = rewired(tmp_path, [("xm_enable_n\n+ ENI EN_INPUT VSS VSS", "xm_enable_n\n+ ENI EN_STACK_4 VSS VSS")])
+    assert abutting_runs(tmp_path, netlist) == [4, 4]
