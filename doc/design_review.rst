@@ -95,5 +95,5 @@ The table carries the findings against the driver plan, the cases found in a sec
    * - 17
      - The start-up rows divide by the same deck's operating-point current, so a deck that settled in the state with no current would read 1.
      - medium
-     - Each end current is also held against a floor of 4.3 mA, 90 % of the dc bench's least supply current.
+     - Each end current is also held against a floor of 4.2 mA, 90 % of the dc bench's least supply current on the extracted netlist.
      - startup bench at every corner: startup_slow_current, startup_fast_current and restart_current.

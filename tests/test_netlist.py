@@ -87,7 +87,7 @@ def test_committed_netlist_holds_the_design_sizes():
         "driver_reference": ("VCC", "VSS", "ENI", "ENB", "IREF"),
         "driver": ("VCC", "VSS", "RFIN", "RFOUT", "EN"),
     }
-    assert len(parsed.rows) == 70
+    assert len(parsed.rows) == 68
     assert {
         ("driver", "xq1_20", "npn13G2", ("RFOUT", "QB", "VSS", "VSS"), (("Nx", 2.0),)),
         ("driver", "xq_ref_3", "npn13G2", ("REF", "QREF", "VSS", "VSS"), (("Nx", 1.0),)),
@@ -95,7 +95,7 @@ def test_committed_netlist_holds_the_design_sizes():
         ("driver", "xc_feedback_2", "cap_cmim", ("FB", "BASE"), (("l", 50e-6), ("w", 100e-6))),
         ("driver", "xr_input_shunt", "rppd", ("RFIN", "VSS", "VSS"), (("l", 19e-6), ("w", 0.5e-6))),
         ("driver", "xreference", "driver_reference", ("VCC", "VSS", "ENI", "ENB", "REF"), ()),
-        ("driver_reference", "xr_ptat_4", "rsil", ("EMB_3", "VSS", "VSS"), (("l", 18e-6), ("w", 0.5e-6))),
+        ("driver_reference", "xr_ptat_2", "rsil", ("EMB_1", "VSS", "VSS"), (("l", 36e-6), ("w", 0.5e-6))),
         ("driver_reference", "xm_mirror", "sg13_lv_pmos", ("IREF", "PG", "VCC", "VCC"), (("l", 1e-6), ("ng", 30.0), ("w", 150e-6))),
         ("driver_reference", "xm_pullup", "sg13_lv_pmos", ("START", "ENB", "VCC", "VCC"), (("l", 8e-6), ("ng", 1.0), ("w", 0.3e-6))),
         ("driver_reference", "xm_reference_off", "sg13_lv_pmos", ("PG", "ENI", "VCC", "VCC"), (("l", 0.13e-6), ("ng", 1.0), ("w", 1e-6))),

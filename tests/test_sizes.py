@@ -21,7 +21,7 @@ def test_design_sizes_load():
     loaded = sizes.load()
     assert loaded["q1"] == {"instances": 20, "nx": 2}
     assert loaded["q_ref"] == {"instances": 3, "nx": 1}
-    assert loaded["r_ptat"] == {"segments": 4, "w": 0.5, "l": 18.0}
+    assert loaded["r_ptat"] == {"segments": 2, "w": 0.5, "l": 36.0}
     assert loaded["m_mirror"] == {"w": 150.0, "l": 1.0, "ng": 30}
     assert isinstance(loaded["r_series"]["w"], float)
     assert set(loaded) == set(sizes.FIELDS)

@@ -254,4 +254,4 @@ The input stage's line in the plan's budget holds at 0.3 VCC, where the stack co
 
 The reference has a state with no current. Its start-up senses the reference current through xm_sense_source and xm_sense_diode. While no current flows, xm_pullup lifts START and xm_start pulls the pMOS gates low, and once the reference runs xm_sense holds START low. With EN low, xm_clear holds START at VSS, so the start-up draws nothing.
 
-The startup bench runs three transients at every corner from discharged nodes: a 10 us supply ramp and a 1 ns supply ramp with EN tied to VCC, and a steady supply with EN low for 2 us and high again. Each ratio row is the VCC current at the end of the run over the operating-point current. A deck whose operating point itself settled in the state with no current would still read a ratio of 1, so each end current is also held against a floor of 4.3 mA, 90 % of the dc bench's least supply current (4.81 mA at slow_cold on the schematic), in the rows startup_slow_current, startup_fast_current and restart_current.
+The startup bench runs three transients at every corner from discharged nodes: a 10 us supply ramp and a 1 ns supply ramp with EN tied to VCC, and a steady supply with EN low for 2 us and high again. Each ratio row is the VCC current at the end of the run over the operating-point current. A deck whose operating point itself settled in the state with no current would still read a ratio of 1, so each end current is also held against a floor of 4.2 mA, 90 % of the dc bench's least supply current (4.71 mA at slow_cold on the rc-extracted netlist of commit 9df9b4d with the PTAT resistor in two segments), in the rows startup_slow_current, startup_fast_current and restart_current.
