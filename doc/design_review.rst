@@ -75,7 +75,7 @@ The table carries the findings against the driver plan, the cases found in a sec
    * - 13
      - Gain under mismatch at slow_hot. On the first core's extracted netlist, 100 samples of sparam_return at slow_hot put 10 below 15 dB (least 14.54 dB against 15.64 dB nominal), and the fixed 30 samples put 2 below. Q1's current sets the gain (0.875 dB per mA there), and the mirror ratio's sigma was 10 % times the square root of 1/2 + 1/8, 7.9 %, since the kit gives every npn13G2 instance a 10 % sigma of area whatever its Nx. Finding 12.
      - high
-     - Q1 is twenty instances of Nx=2 and q_ref three instances of Nx=1, a mirror sigma of 6.2 % at the same emitter area and about 0.4 mA of reference current. r_feedback went from 7 um to 7.5 um and the board was matched again. On the schematic, sparam_return at slow_hot rose from 15.96 dB to 16.49 dB with a least sample of 15.94 dB of 30. The plan's example of sixteen Q1 instances of Nx=5 and six reference instances cut the gain sigma further but doubled Q1's emitter area at the same current, and MAG at tt fell from 18.2 dB to 16.4 dB, so it was not taken. slow_hot is a CI corner.
+     - Q1 is twenty instances of Nx=2 and q_ref three instances of Nx=1, a mirror sigma of 6.2 % at the same emitter area and about 0.4 mA of reference current. r_feedback went from 7 um to 7.5 um and the board was matched again. On the schematic, sparam_return at slow_hot rose from 15.96 dB to 16.49 dB with a least sample of 15.94 dB of 30. On the rc-extracted netlist of commit 19047d0 it is 16.37 dB, and 100 samples gave a least of 15.88 dB, a mean of 16.35 dB and a sigma of 0.23 dB, none below 15 dB. The plan's example of sixteen Q1 instances of Nx=5 and six reference instances cut the gain sigma further but doubled Q1's emitter area at the same current, and MAG at tt fell from 18.2 dB to 16.4 dB, so it was not taken. slow_hot is a CI corner.
      - gain_mismatch_slow_hot (locked) and gain_mismatch_return_slow_hot at slow_hot on the extracted netlist, and a 100-sample draw at slow_hot recorded in the datasheet as a score.
    * - 14
      - Sign-off extracted capacitance only. Q1's base bus, 1.1 um of Metal1 over 138 um fed from one end, put 2.4 ohm to 12.9 ohm ahead of the Q1 instances and cost 0.25 dB of gain that the extraction did not show.
