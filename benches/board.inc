@@ -1,9 +1,11 @@
 * evaluation board parts, one fixed set for every bench, corner and sample
-* The match is the simultaneous conjugate match at 1.9 GHz of the tt chip,
-* mounted with half of l_return_max. It was worked out from the chip's
-* S-parameters of one ngspice run by the tutorial's equations 3 and 4, with
-* the choke and the DC block taken into the output network, and rounded to
-* three digits. The project has no generator for it until gigdrive.match.
+* The match has no generator in the repository until gigdrive.match. It is
+* the simultaneous conjugate match at 1.9 GHz (Fundamentals of RF amplifier
+* design, chapter 1, equations 3 and 4) of the schematic netlist of commit
+* 1cc11c8 at tt, read from one ngspice sp run with the emitters returned
+* through 0.05 nH, half of l_return_max. The choke and the DC block are taken into the output
+* network. Each port is a shunt C at the 50 ohm side and a series L to the
+* chip, rounded to three digits.
 .param l_choke = 100n
 .param c_block = 100p
 .param l_input = 5.33n

@@ -41,7 +41,7 @@ The table carries the findings against the driver plan, the cases found in a sec
      - The load line breaks the 1.6 V collector limit at the high supply.
      - medium
      - The load line takes the smaller of VCC_min minus Vknee and 1.6 V minus VCC_max.
-     - Waits for gigdrive.loadline and the linearity bench (vce_peak and the least base current).
+     - Waits for gigdrive.loadline and the linearity bench (vce_peak and the least base current). Both stand in signoff/pending, as loadline:module and the linearity rows.
    * - 7
      - The leakage budget held only for short switches, since a longer sg13_lv_nmos leaks more when off.
      - medium
@@ -50,8 +50,8 @@ The table carries the findings against the driver plan, the cases found in a sec
    * - 8
      - The linearity bench could not meet its time budget on a driver-size netlist.
      - high
-     - Every time constant of the bias network and the board stays below 10 ns.
-     - Waits for the linearity bench, whose first run is timed and recorded in the budget.
+     - The plan asks for every time constant of the bias network and the board below 10 ns, and the board's choke loop is slower. A transient at tt on the schematic of commit a2cc685, with a 1.9 GHz tone of -25 dBm switched on at 10 ns and an ngspice deck outside the project, raised the mean supply current from 6.06 mA to 6.68 mA. Taken over ten carrier periods, it came within 10 % of that step 27 ns after the tone started and within 1 % after 55 ns, and it overshot by 13 % of the step at 25 ns. REF and Q1's base moved by at most 1 mV and the reference's PG node by about 0.01 mV. The slow part is the choke current. With l_choke at 30 nH the same figures were 7 ns and 38 ns, and at 300 nH they were 58 ns and 106 ns. The choke and the DC block are chosen in the linearity study.
+     - The transient above for the time constants. The budget waits for the linearity bench, whose first run is timed and recorded in it.
    * - 9
      - No corner ran fast process cold, slow process hot, or the MOS skews sf and fs, where gm and gain reach their extremes.
      - medium
@@ -65,8 +65,8 @@ The table carries the findings against the driver plan, the cases found in a sec
    * - 11
      - Gain and output power could be signed off with different off-chip matches.
      - medium
-     - One board file holds the choke, the DC block and the match. Every bench includes it unchanged, and the datasheet prints its values.
-     - Every bench that drives the block includes the board file; the linearity bench will include the same file.
+     - One board file holds the choke, the DC block and the match. Every bench that drives the block through the board includes it unchanged, and the datasheet prints its values. sparam_chip and sparam_wide read the chip at its pins with a feed and a block outside their bands, and do not include it.
+     - sparam, sparam_return, dc and startup include the board file. The linearity bench will include the same file.
    * - 12
      - Gain and stability were read with no inductance in the VSS return, which is shared by both ports.
      - medium

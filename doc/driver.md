@@ -143,7 +143,7 @@ The first core's figures are those of the failing case in the review table (row 
 
 ## Evaluation board
 
-The sparam, sparam_return, dc and startup benches include benches/board.inc unchanged, at every corner and mismatch sample. The sparam_chip and sparam_wide benches read the chip at its pins instead, with a feed and a block large enough to vanish from their bands. The board's parts are ideal and lossless. The match is the simultaneous conjugate match at 1.9 GHz of the schematic at tt, mounted with half of the greatest VSS return inductance, with the choke and the DC block taken into the output network, rounded to three digits. It was worked out from one ngspice run of the chip's S-parameters by the equations of the fundamentals tutorial (Fundamentals of RF amplifier design, chapter 1, equations 3 and 4). The project has no generator for it yet.
+The sparam, sparam_return, dc and startup benches include benches/board.inc unchanged, at every corner and mismatch sample. The sparam_chip and sparam_wide benches read the chip at its pins instead, with a feed and a block large enough to vanish from their bands. The board's parts are ideal and lossless. The match is the simultaneous conjugate match at 1.9 GHz of the schematic netlist of commit 1cc11c8 at tt, mounted with half of the greatest VSS return inductance, with the choke and the DC block taken into the output network, rounded to three digits. It was worked out from one ngspice sp run of the chip's S-parameters by the equations of the fundamentals tutorial (Fundamentals of RF amplifier design, chapter 1, equations 3 and 4), with a script outside the repository. The project has no generator for it until gigdrive.match. The same calculation on the schematic of commit a2cc685, which adds r_input_shunt, gives l_input 5.28 nH, c_input 1.54 pF, l_output 7.09 nH and c_output 1.15 pF, within 2 % of the board's values, and the board was left as it is.
 
 | Part | Value | Place |
 |---|---|---|
