@@ -24,27 +24,55 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class MeasureError(Exception):
-    pass
+    def __init__(self, message, point=None):
+        super().__init__(message)
+        self.point = point
+
+
+def column_name(header, column):
+    if column >= len(header):
+        return f"column {column + 1}"
+    label = header[column]
+    if column + 1 < len(header) and header[column + 1] == label:
+        label += " real"
+    elif column > 0 and header[column - 1] == label:
+        label += " imaginary"
+    return f"column {column + 1} ({label})"
+
+
+def decoded(path, number, raw, header=None):
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        byte = f"byte 0x{raw[error.start]:02x}"
+        if header is None:
+            raise MeasureError(f"{path}:{number}: {byte} in the header is not UTF-8") from None
+        column = sum(1 for field in re.finditer(rb"\S+", raw) if field.start() <= error.start) - 1
+        raise MeasureError(f"{path}:{number}: {byte} in {column_name(header, column)} is not UTF-8") from None
 
 
 def read_wrdata(path, names):
     try:
-        text = Path(path).read_text()
+        data = Path(path).read_bytes()
     except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    lines = [(number, raw) for number, raw in enumerate(data.splitlines(), start=1) if raw.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty file")
 
     # header
-    header = lines[0][1]
-    if header[0] != "frequency":
-        raise MeasureError(f"{path}: first column is {header[0]!r}, not frequency (set wr_vecnames and wr_singlescale)")
+    header_line, raw = lines[0]
+    header = decoded(path, header_line, raw).split()
+    if not header or header[0] != "frequency":
+        first = repr(header[0]) if header else "blank"
+        raise MeasureError(
+            f"{path}:{header_line}: first column is {first}, not frequency (set wr_vecnames and wr_singlescale)"
+        )
     first_column = {}
     for name in names:
         where = [index for index, label in enumerate(header) if label == name]
         if len(where) != 2 or where[1] != where[0] + 1:
-            raise MeasureError(f"{path}: no real and imaginary column pair for {name}")
+            raise MeasureError(f"{path}:{header_line}: no real and imaginary column pair for {name}")
         first_column[name] = where[0]
 
     # rows
@@ -52,20 +80,23 @@ def read_wrdata(path, names):
     if not rows:
         raise MeasureError(f"{path}: no data rows")
     table = np.empty((len(rows), len(header)))
-    for row, (number, fields) in enumerate(rows):
+    for row, (number, raw) in enumerate(rows):
+        fields = decoded(path, number, raw, header).split()
         if len(fields) != len(header):
             raise MeasureError(f"{path}:{number}: {len(fields)} columns where the header names {len(header)}")
         for column, field in enumerate(fields):
             if not NUMBER.fullmatch(field):
-                raise MeasureError(f"{path}:{number}: {header[column]} reads {field!r}, not a finite number")
-            table[row, column] = float(field)
-    if not np.all(np.isfinite(table)):
-        row = int(np.nonzero(~np.all(np.isfinite(table), axis=1))[0][0])
-        raise MeasureError(f"{path}:{rows[row][0]}: number out of floating-point range")
+                raise MeasureError(f"{path}:{number}: {column_name(header, column)} reads {field!r}, not a number")
+            value = float(field)
+            if not math.isfinite(value):
+                raise MeasureError(
+                    f"{path}:{number}: {column_name(header, column)} reads {field!r}, out of floating-point range"
+                )
+            table[row, column] = value
 
     frequency = table[:, 0]
     vectors = {name: table[:, column] + 1j * table[:, column + 1] for name, column in first_column.items()}
-    return frequency, vectors
+    return frequency, vectors, np.array([number for number, _ in rows])
 
 
 def check_sweep(frequency, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
@@ -73,26 +104,35 @@ def check_sweep(frequency, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
     if frequency.size < 2:
         raise MeasureError(f"sweep has {frequency.size} point(s)")
     if frequency[0] <= 0:
-        raise MeasureError(f"sweep starts at {frequency[0]:g} Hz, not a positive frequency")
+        raise MeasureError(f"sweep starts at {frequency[0]:g} Hz, not a positive frequency", point=0)
     steps = np.diff(frequency)
     if np.any(steps <= 0):
         index = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(f"frequency does not increase at point {index + 1} ({frequency[index] / 1e9:.9g} GHz)")
+        raise MeasureError(
+            f"frequency {frequency[index] / 1e9:.9g} GHz does not rise above the {frequency[index - 1] / 1e9:.9g} GHz "
+            "before it",
+            point=index,
+        )
 
     # band edges
     if frequency[0] > low * (1 + EDGE_TOLERANCE):
-        raise MeasureError(f"sweep starts at {frequency[0] / 1e9:.9g} GHz, above {low / 1e9:g} GHz")
+        raise MeasureError(f"sweep starts at {frequency[0] / 1e9:.9g} GHz, above {low / 1e9:g} GHz", point=0)
     if frequency[-1] < high * (1 - EDGE_TOLERANCE):
-        raise MeasureError(f"sweep ends at {frequency[-1] / 1e9:.9g} GHz, below {high / 1e9:g} GHz")
+        raise MeasureError(
+            f"sweep ends at {frequency[-1] / 1e9:.9g} GHz, below {high / 1e9:g} GHz", point=frequency.size - 1
+        )
 
-    # density of every step that reaches into the band
+    # Every step that reaches into the band, one across an edge included, is
+    # held to the density rule, because the figures are taken at the grid
+    # points inside the band and never interpolated to an edge.
     decades = np.diff(np.log10(frequency))
     inside = (frequency[1:] > low) & (frequency[:-1] < high)
     coarsest = int(np.argmax(np.where(inside, decades, -np.inf)))
     if decades[coarsest] > 1 / POINTS_PER_DECADE + STEP_TOLERANCE:
         raise MeasureError(
             f"step from {frequency[coarsest] / 1e9:.9g} GHz to {frequency[coarsest + 1] / 1e9:.9g} GHz "
-            f"is {1 / decades[coarsest]:.4g} points a decade, fewer than {POINTS_PER_DECADE}"
+            f"is {1 / decades[coarsest]:.4g} points a decade, fewer than {POINTS_PER_DECADE}",
+            point=coarsest + 1,
         )
 
 
@@ -127,13 +167,31 @@ def greatest_delta(delta):
 
 
 def stability_figures(frequency, s11, s12, s21, s22):
-    transfer = np.abs(s12 * s21)
+    s = {"s_1_1": s11, "s_1_2": s12, "s_2_1": s21, "s_2_2": s22}
+    with np.errstate(over="ignore"):
+        transfer = np.abs(s12 * s21)
     if np.any(transfer == 0):
-        where = frequency[int(np.argmax(transfer == 0))]
-        raise MeasureError(f"|S12 S21| is zero at {where / 1e9:.9g} GHz, K is undefined")
-    k, delta = rollett(s11, s12, s21, s22)
+        index = int(np.argmax(transfer == 0))
+        zero = " and ".join(name for name in ("s_1_2", "s_2_1") if s[name][index] == 0) or "|S12 S21|"
+        raise MeasureError(f"{zero} is zero at {frequency[index] / 1e9:.9g} GHz, K is undefined", point=index)
+
+    # A point whose K, mu or |D| is not finite fails, because a magnitude
+    # above about 1e154 overflows when squared and leaves K as nan, from
+    # which no least value can be taken.
+    with np.errstate(over="ignore", invalid="ignore"):
+        k, delta = rollett(s11, s12, s21, s22)
+        mu = edwards_sinsky(s11, s12, s21, s22)
+    finite = np.isfinite(k) & np.isfinite(mu) & np.isfinite(delta)
+    if not np.all(finite):
+        index = int(np.argmin(finite))
+        largest = max(s, key=lambda name: abs(s[name][index]))
+        raise MeasureError(
+            f"{largest} of magnitude {abs(s[largest][index]):.3g} at {frequency[index] / 1e9:.9g} GHz "
+            "is too large for K and mu",
+            point=index,
+        )
     k_min, f_k_min = least_k(frequency, k)
-    mu_min, f_mu_min = least_mu(frequency, edwards_sinsky(s11, s12, s21, s22))
+    mu_min, f_mu_min = least_mu(frequency, mu)
 
     return {
         "k_min": k_min,
@@ -144,16 +202,26 @@ def stability_figures(frequency, s11, s12, s21, s22):
     }
 
 
+def located(path, error, lines):
+    if error.point is None:
+        return MeasureError(f"{path}: {error}")
+    return MeasureError(f"{path}:{lines[error.point]}: {error}")
+
+
 def sparam_figures(path, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
-    frequency, s = read_wrdata(path, SPARAM_VECTORS)
+    frequency, s, lines = read_wrdata(path, SPARAM_VECTORS)
     try:
         check_sweep(frequency, low, high)
-        band = in_band(frequency, low, high)
-        if not np.any(band):
-            raise MeasureError(f"no point of the sweep lies from {low / 1e9:g} GHz to {high / 1e9:g} GHz")
+    except MeasureError as error:
+        raise located(path, error, lines) from None
+
+    band = np.flatnonzero(in_band(frequency, low, high))
+    if band.size == 0:
+        raise MeasureError(f"{path}: no point of the sweep lies from {low / 1e9:g} GHz to {high / 1e9:g} GHz")
+    try:
         return stability_figures(frequency[band], *(s[name][band] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
     except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
+        raise located(path, error, lines[band]) from None
 
 
 def sparam_path(name):

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,13 +24,48 @@ def run_sparam(*files, signoff_dir=None):
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
+def run_in_folder(folder, name):
+    if (CASES / name).exists():
+        shutil.copy(CASES / name, folder / name)
+    before = sorted(folder.iterdir())
+    result = run_sparam(name, signoff_dir=folder)
+    assert sorted(folder.iterdir()) == before
+    return result
+
+
+def assert_one_line_failure(result, path, line=None, field=None):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    where = f"{path}:{line}: " if line else f"{path}"
+    assert f"measure sparam: {where}" in result.stderr
+    if field:
+        assert field in result.stderr
+
+
 def printed(output):
     return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
 
 
 def example_matrices():
-    frequency, s = measure.read_wrdata(EXAMPLE, measure.SPARAM_VECTORS)
+    frequency, s, _ = measure.read_wrdata(EXAMPLE, measure.SPARAM_VECTORS)
     return frequency, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"]
+
+
+def matrix(s11, s12, s21, s22):
+    return np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
+
+
+def determinant(*s):
+    return np.abs(np.linalg.det(matrix(*s)))
+
+
+def scikit_rf():
+    try:
+        import skrf
+    except ImportError as error:
+        pytest.fail(f"scikit-rf of the test extras is not importable ({error}), install it with pip install -e '.[test]'")
+    return skrf
 
 
 def ladder(points_per_decade, start=measure.BAND_LOW_HZ, count=41):
@@ -73,8 +109,14 @@ def test_example_picks():
 
 @pytest.mark.parametrize(
     "frequency",
-    [ladder(20), as_written(ladder(20)), ladder(20) * 1.0000005, as_written(ladder(20, start=0.01e9, count=81))],
-    ids=["exact", "as_written", "within_rounding", "wider"],
+    [
+        ladder(20),
+        as_written(ladder(20)),
+        ladder(20) * 1.0000005,
+        as_written(ladder(20, start=0.01e9, count=81)),
+        ladder(20, start=0.0975e9, count=42),
+    ],
+    ids=["exact", "as_written", "within_rounding", "wider", "steps_across_both_edges"],
 )
 def test_sweep_at_the_rules_passes(frequency):
     measure.check_sweep(frequency)
@@ -87,8 +129,17 @@ def test_sweep_at_the_rules_passes(frequency):
         (ladder(20) * 0.99999, "ends at"),
         (ladder(19.99), "fewer than 20"),
         (np.concatenate([[0.05e9], ladder(20)[1:]]), "fewer than 20"),
+        (np.concatenate([ladder(20)[:-1], [9e9, 11e9]]), "from 9 GHz to 11 GHz"),
+        (np.concatenate([ladder(20)[:-1], [9e9]]), "ends at 9 GHz"),
     ],
-    ids=["start_short", "end_short", "coarse", "coarse_across_low_edge"],
+    ids=[
+        "start_short",
+        "end_short",
+        "coarse",
+        "coarse_across_low_edge",
+        "coarse_across_high_edge",
+        "no_point_past_high_edge",
+    ],
 )
 def test_sweep_just_past_the_rules_fails(frequency, words):
     with pytest.raises(measure.MeasureError, match=words):
@@ -126,17 +177,24 @@ def test_k_unchanged_by_lossless_embedding():
     a, b, c, d = a + b * y, b, c + d * y, d
     embedded = abcd_to_s(a, b, c, d)
 
-    k, delta = measure.rollett(*s)
+    k, _ = measure.rollett(*s)
     k_embedded, delta_embedded = measure.rollett(*embedded)
     np.testing.assert_allclose(k_embedded, k, rtol=1e-9)
-    assert np.max(np.abs(delta_embedded - delta)) > 0.05
+    np.testing.assert_allclose(delta_embedded, determinant(*embedded), rtol=1e-9)
+    assert np.max(np.abs(delta_embedded - determinant(*s))) > 0.05
+
+
+def test_determinant_matches_numpy():
+    _, *s = example_matrices()
+    _, delta = measure.rollett(*s)
+    np.testing.assert_allclose(delta, determinant(*s), rtol=1e-12)
+    assert measure.sparam_figures(EXAMPLE)["delta_max"] == pytest.approx(determinant(*s).max(), rel=1e-12)
 
 
 def test_k_matches_scikit_rf():
-    skrf = pytest.importorskip("skrf", reason="scikit-rf is not importable, so K has no second implementation")
+    skrf = scikit_rf()
     frequency, s11, s12, s21, s22 = example_matrices()
-    matrix = np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix(s11, s12, s21, s22))
     k, _ = measure.rollett(s11, s12, s21, s22)
     np.testing.assert_allclose(k, network.stability, rtol=1e-12)
     assert measure.sparam_figures(EXAMPLE)["k_min"] == pytest.approx(network.stability.min(), rel=1e-12)
@@ -155,24 +213,54 @@ def test_default_file_comes_from_signoff_dir():
 
 
 @pytest.mark.parametrize(
-    "files",
+    "name, line, field",
     [
-        ["absent.dat"],
-        ["missing_column.dat"],
-        ["short_row.dat"],
-        ["garbled_number.dat"],
-        ["nan.dat"],
-        ["repeated_frequency.dat"],
-        ["zero_reverse.dat"],
-        ["ends_below_band.dat"],
+        ("absent.dat", None, None),
+        ("missing_column.dat", 1, "s_2_2"),
+        ("short_row.dat", 22, None),
+        ("garbled_number.dat", 14, "column 4 (s_2_1 real)"),
+        ("nan.dat", 32, "column 5 (s_2_1 imaginary)"),
+        ("repeated_frequency.dat", 17, "frequency"),
+        ("zero_reverse.dat", 27, "s_1_2"),
+        ("too_large.dat", 25, "s_2_2"),
+        ("ends_below_band.dat", 41, None),
+        ("coarse_high_edge.dat", 42, None),
     ],
 )
-def test_bad_input_fails_without_figures(files):
-    result = run_sparam(*files, signoff_dir=CASES)
-    assert result.returncode != 0
-    assert "k_min =" not in result.stdout
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
+def test_bad_input_fails_without_figures(tmp_path, name, line, field):
+    assert_one_line_failure(run_in_folder(tmp_path, name), tmp_path / name, line, field)
+
+
+@pytest.mark.parametrize(
+    "name, line, field", [("non_utf8.dat", 20, "column 9 (s_2_2 imaginary)"), ("non_utf8_header.dat", 1, "header")]
+)
+def test_non_utf8_byte_fails_naming_line_and_column(tmp_path, name, line, field):
+    assert_one_line_failure(run_in_folder(tmp_path, name), tmp_path / name, line, field)
+
+
+def test_number_out_of_range_fails_naming_line_and_column(tmp_path):
+    result = run_in_folder(tmp_path, "out_of_range.dat")
+    assert_one_line_failure(result, tmp_path / "out_of_range.dat", 30, "column 6 (s_1_2 real)")
+
+
+# S11 = S22 = 0.8, S12 = 0.1 and S21 = 2 give D = 0.64 - 0.2 = 0.44
+# and K = (1 - 0.64 - 0.64 + 0.1936) / 0.4 = -0.216
+DIP_K = -0.216
+
+
+@pytest.mark.parametrize("name", ["k_dip_below_band.dat", "k_dip_above_band.dat"])
+def test_k_dip_just_outside_the_band_is_ignored(name):
+    assert measure.sparam_figures(CASES / name) == measure.sparam_figures(EXAMPLE)
+
+
+@pytest.mark.parametrize(
+    "name, frequency", [("k_dip_inside_low_edge.dat", 0.100001), ("k_dip_inside_high_edge.dat", 9.9999)]
+)
+def test_k_dip_just_inside_the_band_is_picked(name, frequency):
+    figures = measure.sparam_figures(CASES / name)
+    assert figures["k_min"] == pytest.approx(DIP_K, rel=1e-12)
+    assert figures["f_k_min"] == pytest.approx(frequency, rel=1e-12)
+    assert figures["delta_max"] == measure.sparam_figures(EXAMPLE)["delta_max"]
 
 
 def test_no_file_and_no_signoff_dir_fails():
@@ -226,7 +314,7 @@ def test_mu_above_one_exactly_when_k_and_delta_say_stable(s, stable):
 
 @pytest.mark.parametrize("path", [EXAMPLE, WIDE], ids=["in_band", "wide"])
 def test_mu_agrees_with_k_and_delta_at_every_point(path):
-    frequency, s = measure.read_wrdata(path, measure.SPARAM_VECTORS)
+    frequency, s, _ = measure.read_wrdata(path, measure.SPARAM_VECTORS)
     s11, s12, s21, s22 = (s[name] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
     k, delta = measure.rollett(s11, s12, s21, s22)
     mu = measure.edwards_sinsky(s11, s12, s21, s22)
