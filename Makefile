@@ -52,6 +52,7 @@ datasheet:
 	$(VENV_PYTHON) -m gigdrive.datasheet --document doc/driver.md \
 		--run "commit $$(git rev-parse --short HEAD), \`signoff run signoff/driver.toml\`"
 	$(VENV_PYTHON) -m gigdrive.datasheet --document doc/driver.md --heading "## Crossings" \
+		--report build/signoff/driver_crossings/report.json \
 		--values build/signoff/driver_crossings/spec/values.csv --config signoff/driver_crossings.toml \
 		--run "commit $$(git rev-parse --short HEAD), \`signoff run signoff/driver_crossings.toml\`"
 

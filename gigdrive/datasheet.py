@@ -1,9 +1,11 @@
 import argparse
 import csv
+import json
 import math
 import os
 import re
 import shutil
+import string
 import sys
 import tempfile
 import tomllib
@@ -12,14 +14,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "driver.toml"
-VALUES = ROOT / "build" / "signoff" / "driver" / "spec" / "values.csv"
+RUN = ROOT / "build" / "signoff" / "driver"
+REPORT = RUN / "report.json"
+VALUES = RUN / "spec" / "values.csv"
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 HEADING = "## Rows"
 GENERATOR = "python -m gigdrive.datasheet"
+TYPICAL = "tt"
+SPEC_KEYS = {"name", "figure", "min", "max", "unit", "about", "cell", "stretch", "at", "corners", "reason", "samples", "statistic", "out_of_reach"}
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 SAMPLE = re.compile(r"(\S+) sample (\d+)")
+MEASURED = re.compile(r"(?P<worst>\S+)(?: (?P<unit>\S+))? \((?P<limit>[^()]*)\) at (?P<place>.+?); (?P<count>\d+) values? from \S+ to \S+(?:, \d+ outside)?")
+STRETCH_NOTE = re.compile(r"stretch row (?P<name>\S+), (?P<word>met|missed|not measured): (?P<text>.+)")
+CORNERS_RUN = re.compile(r"(?P<names>.+?)(?: and (?P<more>\d+) more)?")
 
 
 class DatasheetError(Exception):
@@ -37,8 +46,24 @@ class Row:
     stretch: bool = False
     samples: int = 0
     corners: list | None = None
+    reason: str = ""
+    runs: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)
     sampled: dict = field(default_factory=dict)
+    line: int = 0
+    word: str = ""
+    pending: str = ""
+    worst: float | None = None
+    place: str = ""
+    count: int = 0
+
+
+@dataclass
+class Configuration:
+    path: Path
+    name: str
+    corners: list
+    rows: dict
 
 
 def shown(path):
@@ -49,31 +74,82 @@ def shown(path):
         return str(path)
 
 
+def text_of(path):
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise DatasheetError(f"{shown(path)}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
+
+
+def includes(path, data):
+    included = data.get("include", [])
+    if isinstance(included, str):
+        return [included]
+    if not isinstance(included, list):
+        raise DatasheetError(f"{shown(path)}: include is {included!r}, not a path or a list of paths")
+    for position, name in enumerate(included, start=1):
+        if not isinstance(name, str):
+            raise DatasheetError(f"{shown(path)}: include entry {position} is {name!r}, not a path")
+    return included
+
+
 def read_configs(path):
     tables = []
     seen = set()
 
     def read(path):
-        path = Path(path)
         if path.resolve() in seen:
             return
         seen.add(path.resolve())
         try:
-            data = tomllib.loads(path.read_text())
-        except OSError as error:
-            raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
+            data = tomllib.loads(text_of(path))
         except tomllib.TOMLDecodeError as error:
             raise DatasheetError(f"{shown(path)}: {error}") from None
 
         # included rows come first, as in signoff's own table
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
+        for name in includes(path, data):
             read(ROOT / name)
         tables.append((path, data))
 
     # includes are taken from the project root, as signoff takes them
-    read(path)
+    read(Path(path))
     return tables
+
+
+def configuration_name(path, data):
+    name = data.get("name", Path(path).stem)
+    variables = data.get("vars", {})
+    if not isinstance(name, str) or not name:
+        raise DatasheetError(f"{shown(path)}: name is {name!r}, not a word")
+    if not isinstance(variables, dict):
+        raise DatasheetError(f"{shown(path)}: vars is {variables!r}, not a table")
+    try:
+        return string.Template(name).substitute(variables)
+    except (KeyError, ValueError):
+        raise DatasheetError(f"{shown(path)}: name {name!r} uses a variable that [vars] does not give") from None
+
+
+def read_corners(tables, config):
+    corners = []
+    for path, data in tables:
+        entries = data.get("corner", [])
+        if not isinstance(entries, list):
+            raise DatasheetError(f"{shown(path)}: corner is {entries!r}, not a list of [[corner]] entries")
+        for position, entry in enumerate(entries, start=1):
+            name = entry.get("name") if isinstance(entry, dict) else None
+            if not isinstance(name, str) or not name:
+                raise DatasheetError(f"{shown(path)}: corner entry {position} has no name")
+            if name in corners:
+                raise DatasheetError(f"{shown(path)}: corner {name} is defined again")
+            corners.append(name)
+    if not corners:
+        raise DatasheetError(f"{shown(config)}: no [[corner]] entries in it or its includes")
+    return corners
 
 
 def limit(path, name, entry, key):
@@ -82,42 +158,213 @@ def limit(path, name, entry, key):
         return None
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DatasheetError(f"{shown(path)}: spec {name}: {key} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise DatasheetError(f"{shown(path)}: spec {name}: {key} is {value!r}, not a finite number")
     return float(value)
 
 
-def read_rows(config):
+def read_row(path, position, entry, corners):
+    name = entry.get("name") if isinstance(entry, dict) else None
+    if not isinstance(name, str) or not name:
+        raise DatasheetError(f"{shown(path)}: spec entry {position} has no name")
+    unknown = sorted(set(entry) - SPEC_KEYS)
+    if unknown:
+        raise DatasheetError(f"{shown(path)}: spec {name}: {unknown[0]!r} is no key of a [[spec]] row")
+    for key, why in (("statistic", "which needs every sample to hold"), ("at", "which has a column for each corner only")):
+        if key in entry:
+            raise DatasheetError(f"{shown(path)}: spec {name}: {key} is not laid out by the datasheet, {why}")
+
+    row = Row(name, path, min=limit(path, name, entry, "min"), max=limit(path, name, entry, "max"))
+    if row.min is None and row.max is None:
+        raise DatasheetError(f"{shown(path)}: spec {name} has neither min nor max")
+    for key, kind in (("about", str), ("unit", str), ("stretch", bool), ("samples", int), ("corners", list), ("reason", str)):
+        if key in entry:
+            if not isinstance(entry[key], kind) or (kind is int and isinstance(entry[key], bool)):
+                raise DatasheetError(f"{shown(path)}: spec {name}: {key} is {entry[key]!r}, not a {kind.__name__}")
+            setattr(row, key, entry[key])
+    if row.samples < 0:
+        raise DatasheetError(f"{shown(path)}: spec {name}: samples is {row.samples}")
+    for corner in row.corners or []:
+        if corner not in corners:
+            raise DatasheetError(f"{shown(path)}: spec {name}: corners names {corner!r}, which no [[corner]] entry defines")
+
+    # mismatch samples run at the typical corner unless the row names its corners
+    if row.samples:
+        row.runs = row.corners or [TYPICAL]
+        if TYPICAL not in corners and not row.corners:
+            raise DatasheetError(f"{shown(path)}: spec {name} has samples but no corners, and no [[corner]] entry is named {TYPICAL}")
+    else:
+        row.runs = row.corners or list(corners)
+    return row
+
+
+def read_configuration(config):
+    tables = read_configs(config)
+    corners = read_corners(tables, config)
     rows = {}
-    for path, data in read_configs(config):
-        for position, entry in enumerate(data.get("spec", []), start=1):
-            name = entry.get("name")
-            if not isinstance(name, str) or not name:
-                raise DatasheetError(f"{shown(path)}: spec entry {position} has no name")
-            if name in rows:
-                raise DatasheetError(f"{shown(path)}: spec {name} is defined again, first in {shown(rows[name].source)}")
-            if "statistic" in entry:
-                raise DatasheetError(f"{shown(path)}: spec {name}: statistic is not judged by the datasheet, which needs every sample to hold")
-            row = Row(name, path, min=limit(path, name, entry, "min"), max=limit(path, name, entry, "max"))
-            if row.min is None and row.max is None:
-                raise DatasheetError(f"{shown(path)}: spec {name} has neither min nor max")
-            for key, kind in (("about", str), ("unit", str), ("stretch", bool), ("samples", int), ("corners", list)):
-                if key in entry:
-                    if not isinstance(entry[key], kind) or (kind is int and isinstance(entry[key], bool)):
-                        raise DatasheetError(f"{shown(path)}: spec {name}: {key} is {entry[key]!r}, not a {kind.__name__}")
-                    setattr(row, key, entry[key])
-            if row.samples < 0:
-                raise DatasheetError(f"{shown(path)}: spec {name}: samples is {row.samples}")
-            rows[name] = row
+    for path, data in tables:
+        entries = data.get("spec", [])
+        if not isinstance(entries, list):
+            raise DatasheetError(f"{shown(path)}: spec is {entries!r}, not a list of [[spec]] rows")
+        for position, entry in enumerate(entries, start=1):
+            row = read_row(path, position, entry, corners)
+            if row.name in rows:
+                raise DatasheetError(f"{shown(path)}: spec {row.name} is defined again, first in {shown(rows[row.name].source)}")
+            rows[row.name] = row
     if not rows:
         raise DatasheetError(f"{shown(config)}: no [[spec]] rows in it or its includes")
-    return rows
+    return Configuration(Path(config), configuration_name(config, tables[-1][1]), corners, rows)
 
 
-def read_values(path, rows):
+def limit_text(row):
+    parts = []
+    if row.min is not None:
+        parts.append(f"at least {row.min:g}")
+    if row.max is not None:
+        parts.append(f"at most {row.max:g}")
+    return ", ".join(parts)
+
+
+def settle(report, where, row, figures, text, passed):
+    figure = figures.get(f"spec.{row.name}")
+    measured = MEASURED.fullmatch(text)
+
+    # a failed item whose text gives no worst figure is a row that did not run
+    if not measured:
+        if passed:
+            raise DatasheetError(f"{shown(report)}: {where}: text {text!r} gives no worst figure and place")
+        if figure is not None:
+            raise DatasheetError(f"{shown(report)}: figures: spec.{row.name} is {figure!r}, but {where} has the row not measured")
+        row.word = "not measured"
+        return
+
+    if measured["limit"] != limit_text(row):
+        raise DatasheetError(f"{shown(report)}: {where}: judged {measured['limit']!r}, where {shown(row.source)} gives {limit_text(row)!r}")
+    if (measured["unit"] or "") != row.unit:
+        raise DatasheetError(f"{shown(report)}: {where}: in {measured['unit'] or ''!r}, where {shown(row.source)} gives {row.unit!r}")
+    if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+        raise DatasheetError(f"{shown(report)}: figures: spec.{row.name} is {figure!r}, not the finite worst figure of a measured row")
+    row.word = "met" if passed else "missed"
+    row.worst = float(figure)
+    row.place = measured["place"]
+    row.count = int(measured["count"])
+
+
+def check_corners_item(report, entry, configuration):
+    where = "checks.spec item corners"
+    if not isinstance(entry.get("text"), str):
+        raise DatasheetError(f"{shown(report)}: {where}: no text")
+    listed = CORNERS_RUN.fullmatch(entry["text"])
+    names = listed["names"].split(", ") if listed else []
+    count = len(names) + int(listed["more"] or 0) if listed else 0
+    strange = [name for name in names if name not in configuration.corners]
+    if strange or len(set(names)) != len(names) or count != len(configuration.corners):
+        raise DatasheetError(
+            f"{shown(report)}: {where}: {entry['text']!r} is not the {len(configuration.corners)} corners of {shown(configuration.path)}"
+        )
+
+
+def read_items(report, items, figures, configuration):
+    rows = configuration.rows
+    seen = set()
+    for position, entry in enumerate(items):
+        where = f"checks.spec.items[{position}]"
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise DatasheetError(f"{shown(report)}: {where}: no name")
+        name = entry["name"]
+        if name == "corners":
+            check_corners_item(report, entry, configuration)
+            seen.add(name)
+            continue
+
+        where = f"checks.spec item {name}"
+        if name not in rows:
+            raise DatasheetError(f"{shown(report)}: {where}: no such row in {shown(configuration.path)} or its includes")
+        row = rows[name]
+        if row.stretch:
+            raise DatasheetError(f"{shown(report)}: {where}: a binding item, but {shown(row.source)} makes it a stretch row")
+        if name in seen:
+            raise DatasheetError(f"{shown(report)}: {where}: a second item")
+        seen.add(name)
+        status, text, pending = entry.get("status"), entry.get("text"), entry.get("pending", "")
+        if status not in ("pass", "fail"):
+            raise DatasheetError(f"{shown(report)}: {where}: status is {status!r}, not 'pass' or 'fail'")
+        if not isinstance(text, str):
+            raise DatasheetError(f"{shown(report)}: {where}: text is {text!r}, not words")
+        if not isinstance(pending, str):
+            raise DatasheetError(f"{shown(report)}: {where}: pending is {pending!r}, not a reason")
+        settle(report, where, row, figures, text, status == "pass")
+        row.pending = pending
+
+    if "corners" not in seen:
+        raise DatasheetError(f"{shown(report)}: checks.spec.items: no item named corners")
+
+
+def read_notes(report, notes, figures, configuration):
+    rows = configuration.rows
+    if not isinstance(notes, list):
+        raise DatasheetError(f"{shown(report)}: checks.spec.notes is {notes!r}, not a list")
+    for position, note in enumerate(notes):
+        where = f"checks.spec.notes[{position}]"
+        if not isinstance(note, str):
+            raise DatasheetError(f"{shown(report)}: {where}: {note!r} is not words")
+
+        # Notes about a configured row must take a known form; any other note
+        # says nothing of a row and is left out.
+        stretch = STRETCH_NOTE.fullmatch(note)
+        head, colon, rest = note.partition(": ")
+        if stretch:
+            row = rows.get(stretch["name"])
+            if row is None or not row.stretch:
+                raise DatasheetError(f"{shown(report)}: {where}: {stretch['name']} is no stretch row of {shown(configuration.path)}")
+            if row.word:
+                raise DatasheetError(f"{shown(report)}: {where}: a second note on stretch row {row.name}")
+            if stretch["word"] == "not measured":
+                settle(report, where, row, figures, "", False)
+            else:
+                settle(report, where, row, figures, stretch["text"], stretch["word"] == "met")
+                if not row.place:
+                    raise DatasheetError(f"{shown(report)}: {where}: {stretch['word']}, but no worst figure and place")
+        elif note.startswith("stretch row "):
+            raise DatasheetError(f"{shown(report)}: {where}: {note!r} is a stretch note of no known form")
+        elif colon and head in rows and not (rows[head].reason and rest == rows[head].reason):
+            raise DatasheetError(f"{shown(report)}: {where}: {note!r} is a note on row {head} of no known form")
+
+
+def read_report(path, configuration):
+    text = text_of(path)
     try:
-        with open(path, newline="") as file:
-            text = file.read()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{shown(path)}:{error.lineno}: not JSON, {error.msg}") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{shown(path)}: not a JSON object")
+
+    if report.get("name") != configuration.name:
+        raise DatasheetError(f"{shown(path)}: name is {report.get('name')!r}, but {shown(configuration.path)} is {configuration.name!r}")
+    checks = report.get("checks")
+    spec = checks.get("spec") if isinstance(checks, dict) else None
+    if not isinstance(spec, dict):
+        raise DatasheetError(f"{shown(path)}: checks.spec is missing, as after a run that left the spec check out")
+    if not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"{shown(path)}: checks.spec.items is missing")
+    figures = report.get("figures")
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{shown(path)}: figures is missing")
+
+    read_items(path, spec["items"], figures, configuration)
+    read_notes(path, spec.get("notes", []), figures, configuration)
+    for row in configuration.rows.values():
+        if not row.word:
+            kind = "note on stretch row" if row.stretch else "item for row"
+            raise DatasheetError(f"{shown(path)}: checks.spec: no {kind} {row.name}")
+
+
+def read_values(path, configuration):
+    rows = configuration.rows
+    text = text_of(path)
+    if not text.strip():
+        raise DatasheetError(f"{shown(path)}: empty, without even the header line")
 
     reader = csv.DictReader(text.splitlines(keepends=True))
     header = reader.fieldnames or []
@@ -125,7 +372,6 @@ def read_values(path, rows):
         if column not in header:
             raise DatasheetError(f"{shown(path)}:1: no {column} column")
 
-    corners = []
     netlists = []
     for record in reader:
         line = reader.line_num
@@ -146,71 +392,70 @@ def read_values(path, rows):
         if row.samples:
             if not sample:
                 raise DatasheetError(f"{shown(path)}:{line}: {name} is a mismatch row, but {where!r} names no sample")
-            figures = row.sampled.setdefault(sample.group(1), {})
-            key = int(sample.group(2))
+            corner, key = sample.group(1), int(sample.group(2))
+            if not 1 <= key <= row.samples:
+                raise DatasheetError(f"{shown(path)}:{line}: {name} has {where}, past the {row.samples} samples of {shown(row.source)}")
+            figures = row.sampled.setdefault(corner, {}) if corner in row.runs else None
         else:
             if sample:
                 raise DatasheetError(f"{shown(path)}:{line}: {name} has no samples in {shown(row.source)}, but {where!r} is one")
-            if where not in corners:
-                corners.append(where)
-            figures = row.figures
-            key = where
+            corner = key = where
+            figures = row.figures if corner in row.runs else None
+        if corner not in configuration.corners:
+            raise DatasheetError(f"{shown(path)}:{line}: {name} has a value at {corner}, which no [[corner]] entry of {shown(configuration.path)} defines")
+        if figures is None:
+            raise DatasheetError(f"{shown(path)}:{line}: {name} has a value at {corner}, where {shown(row.source)} does not run it")
         if key in figures:
             raise DatasheetError(f"{shown(path)}:{line}: a second value of {name} at {where}")
         figures[key] = float(value)
+        row.line = row.line or line
 
         netlist = record["netlist"].strip()
         if netlist and netlist not in netlists:
             netlists.append(netlist)
-    return corners, netlists
-
-
-def check_complete(path, rows, corners):
-    for row in rows.values():
-        if row.stretch:
-            continue
-        if row.figures:
-            wanted = [corner for corner in corners if row.corners is None or corner in row.corners]
-            missing = [corner for corner in wanted if corner not in row.figures]
-            if missing:
-                raise DatasheetError(f"{shown(path)}: {row.name} has no value at {', '.join(missing)}")
-        for corner, figures in row.sampled.items():
-            missing = [index for index in range(1, row.samples + 1) if index not in figures]
-            if missing:
-                raise DatasheetError(f"{shown(path)}: {row.name} lacks {corner} sample {missing[0]} of the {row.samples} that {shown(row.source)} asks for")
-
-
-def holds(row, value):
-    if row.min is not None and value < row.min:
-        return False
-    if row.max is not None and value > row.max:
-        return False
-    # Signoff fails a figure that meets a lone positive max only by being
-    # negative, such as a current of the wrong sign, so the datasheet does too.
-    if row.min is None and row.max > 0 and -value > row.max:
-        return False
-    return True
+    return netlists
 
 
 def values_of(row):
     return list(row.figures.values()) + [value for figures in row.sampled.values() for value in figures.values()]
 
 
-def complete(row, corners):
-    if row.samples:
-        return all(len(figures) >= row.samples for figures in row.sampled.values())
-    return all(corner in row.figures for corner in corners if row.corners is None or corner in row.corners)
+def value_at(row, place):
+    sample = SAMPLE.fullmatch(place)
+    if row.samples and sample:
+        return row.sampled.get(sample.group(1), {}).get(int(sample.group(2)))
+    return row.figures.get(place)
 
 
-def status(row, corners):
-    values = values_of(row)
-    if not values or not complete(row, corners):
-        word = "not measured"
-    elif all(holds(row, value) for value in values):
-        word = "met"
-    else:
-        word = "missed"
-    return f"{word} (stretch)" if row.stretch else word
+def check_values(values, report, configuration):
+    for row in configuration.rows.values():
+        if not row.place:
+            if row.line:
+                raise DatasheetError(f"{shown(values)}:{row.line}: {row.name} has values, but {shown(report)} has it not measured")
+            continue
+        if not row.line:
+            raise DatasheetError(f"{shown(values)}: no row {row.name}, which {shown(report)} has measured")
+
+        if row.samples:
+            for corner in row.runs:
+                figures = row.sampled.get(corner, {})
+                missing = [index for index in range(1, row.samples + 1) if index not in figures]
+                if missing:
+                    raise DatasheetError(
+                        f"{shown(values)}: {row.name} lacks {corner} sample {missing[0]} of the {row.samples} that {shown(row.source)} asks for"
+                    )
+        else:
+            missing = [corner for corner in row.runs if corner not in row.figures]
+            if missing:
+                raise DatasheetError(f"{shown(values)}: {row.name} has no value at {', '.join(missing)}")
+
+        # values.csv and report.json must come from the same run
+        count = len(values_of(row))
+        if count != row.count:
+            raise DatasheetError(f"{shown(values)}: {row.name} has {count} values, where {shown(report)} counts {row.count}")
+        value = value_at(row, row.place)
+        if value is None or not math.isclose(value, row.worst, rel_tol=1e-9):
+            raise DatasheetError(f"{shown(values)}: {row.name} at {row.place} is {value}, where {shown(report)} gives the worst figure {row.worst!r}")
 
 
 def figure(value):
@@ -219,48 +464,40 @@ def figure(value):
     return f"{value:#.4g}".rstrip(".")
 
 
-def limit_text(row):
-    parts = []
-    if row.min is not None:
-        parts.append(f"at least {row.min:g}")
-    if row.max is not None:
-        parts.append(f"at most {row.max:g}")
-    return ", ".join(parts)
+def spread(figures):
+    values = list(figures.values())
+    return f"least {figure(min(values))}, greatest {figure(max(values))}, {len(values)} samples"
 
 
-def figure_cells(row, corners, width):
-    values = values_of(row)
-    if not values:
-        return [""] * width
-    if not row.samples:
-        return [figure(row.figures[corner]) if corner in row.figures else "not measured" for corner in corners]
+def figure_cells(row, corners):
+    if row.samples:
+        return [spread(row.sampled[corner]) if corner in row.sampled else "" for corner in corners]
+    return [figure(row.figures[corner]) if corner in row.figures else "" for corner in corners]
 
-    # Least, greatest and count take the first three figure columns, and
-    # with fewer columns the rest share the last one.
-    pieces = [f"least {figure(min(values))}", f"greatest {figure(max(values))}", f"{len(values)} samples"]
-    if width >= len(pieces):
-        return pieces + [""] * (width - len(pieces))
-    return pieces[: width - 1] + [", ".join(pieces[width - 1 :])]
+
+def status(row):
+    text = f"{row.word} (stretch)" if row.stretch else row.word
+    if row.pending:
+        text += f", pending: {row.pending}"
+    return text
 
 
 def escaped(text):
     return text.replace("|", "\\|")
 
 
-def table(rows, corners):
-    headings = corners or ["Figure"]
-    lines = [
-        "| " + " | ".join(["Row", "About", "Limit", *headings, "Unit", "Status"]) + " |",
-        "|" + "---|" * (len(headings) + 5),
-    ]
-    for row in rows.values():
-        cells = [row.name, escaped(row.about), limit_text(row), *figure_cells(row, corners, len(headings)), row.unit, status(row, corners)]
+def table(configuration):
+    headings = ["Row", "About", "Limit", *configuration.corners, "Worst", "Where", "Unit", "Status"]
+    lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
+    for row in configuration.rows.values():
+        worst = "" if row.worst is None else figure(row.worst)
+        cells = [row.name, escaped(row.about), limit_text(row), *figure_cells(row, configuration.corners), worst, row.place, row.unit, escaped(status(row))]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def sentence(run, netlists):
-    text = f"The table below was generated by `{GENERATOR}` from signoff's values.csv"
+    text = f"The table below was generated by `{GENERATOR}` from signoff's report.json and values.csv"
     if run:
         text += f", written by {run.strip().rstrip('.')}"
     if netlists:
@@ -270,11 +507,7 @@ def sentence(run, netlists):
 
 
 def replace_section(path, block, heading=HEADING):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
-    lines = text.splitlines(keepends=True)
+    lines = text_of(path).splitlines(keepends=True)
     headings = [index for index, line in enumerate(lines) if line.rstrip() == heading]
     if not headings:
         raise DatasheetError(f"{shown(path)}: no line {heading!r}")
@@ -290,7 +523,7 @@ def write_atomically(path, text):
     path = Path(path)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     try:
-        with os.fdopen(handle, "w") as file:
+        with os.fdopen(handle, "w", encoding="utf-8") as file:
             file.write(text)
         shutil.copymode(path, temporary)
         os.replace(temporary, path)
@@ -299,26 +532,28 @@ def write_atomically(path, text):
         raise
 
 
-def datasheet(values, config, run=None):
-    rows = read_rows(config)
-    corners, netlists = read_values(values, rows)
-    check_complete(values, rows, corners)
-    return sentence(run, netlists) + "\n\n" + table(rows, corners)
+def datasheet(values, config, report, run=None):
+    configuration = read_configuration(config)
+    read_report(report, configuration)
+    netlists = read_values(values, configuration)
+    check_values(values, report, configuration)
+    return sentence(run, netlists) + "\n\n" + table(configuration)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--values", type=Path, default=VALUES, help="values.csv left by signoff run or signoff sim")
-    parser.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration defining the rows, with its includes")
+    parser.add_argument("--report", type=Path, default=REPORT, help="report.json left by signoff run, whose spec check gives each status")
+    parser.add_argument("--values", type=Path, default=VALUES, help="values.csv left by the same run, which gives the corner columns")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration of that run, with its includes")
     parser.add_argument("--document", type=Path, help="replace the text under its Rows heading in place of printing")
-    parser.add_argument("--run", help="the run that wrote values.csv, such as the commit and the command")
+    parser.add_argument("--run", help="the run that wrote report.json and values.csv, such as the commit and the command")
     parser.add_argument("--heading", default=HEADING, help=f"the heading whose section is replaced (default {HEADING!r})")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.document and not arguments.run:
             raise DatasheetError("--document needs --run to name the run in the document")
-        block = datasheet(arguments.values, arguments.config, arguments.run)
+        block = datasheet(arguments.values, arguments.config, arguments.report, arguments.run)
         if arguments.document:
             text = replace_section(arguments.document, block, arguments.heading)
             write_atomically(arguments.document, text)

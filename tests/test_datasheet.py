@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -11,11 +12,14 @@ from gigdrive import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
+FIXTURES = ROOT / "tests" / "fixtures" / "datasheet"
 CONFIG = CASES / "config.toml"
+REPORT = CASES / "report.json"
+VALUES = CASES / "values.csv"
 
 
-def run(*arguments):
-    command = [sys.executable, "-m", "gigdrive.datasheet", "--config", str(CONFIG), *map(str, arguments)]
+def run(*arguments, config=CONFIG, report=REPORT):
+    command = [sys.executable, "-m", "gigdrive.datasheet", "--config", str(config), "--report", str(report), *map(str, arguments)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -29,60 +33,104 @@ def parsed(text):
     return header, {cells(line)[0]: dict(zip(header, cells(line))) for line in lines[1:]}
 
 
-def rows_of(name, config=CONFIG):
-    return parsed(datasheet.datasheet(CASES / name, config))[1]
+def rows_of(values=VALUES, report=REPORT, config=CONFIG):
+    return parsed(datasheet.datasheet(values, config, report))[1]
 
 
-def statuses(name):
-    return {row: cells["Status"] for row, cells in rows_of(name).items()}
+def statuses(values=VALUES, report=REPORT):
+    return {row: cells["Status"] for row, cells in rows_of(values, report).items()}
 
 
-def test_at_the_limits_every_row_is_met():
-    assert statuses("values.csv") == {
+def item(report, name):
+    return next(entry for entry in report["checks"]["spec"]["items"] if entry["name"] == name)
+
+
+def changed(tmp_path, change):
+    report = json.loads(REPORT.read_text())
+    change(report)
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report, indent=1))
+    return path
+
+
+def assert_refused(result, message, target, original):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert re.search(message, result.stderr), result.stderr
+    assert target.read_bytes() == original.read_bytes()
+    assert sorted(path.name for path in target.parent.iterdir() if path.name != "report.json") == [target.name]
+
+
+def test_statuses_come_from_the_report():
+    assert statuses() == {
         "gain": "met",
         "current": "met",
         "ratio": "met",
         "gain_mismatch": "met",
         "current_mismatch": "met",
         "leakage": "met",
-        "linearity": "not measured",
+        "linearity": "not measured, pending: the linearity bench is not built yet",
         "return_loss": "met (stretch)",
         "phase": "not measured (stretch)",
         "trim": "met",
+        "gain_mismatch_hot": "met",
     }
 
 
-def test_just_past_each_min_is_missed():
-    seen = statuses("past_min.csv")
-    assert {row: seen[row] for row in ("gain", "ratio", "gain_mismatch")} == dict.fromkeys(("gain", "ratio", "gain_mismatch"), "missed")
-    assert seen["current"] == seen["current_mismatch"] == seen["leakage"] == "met"
+def test_missed_rows_from_the_report(tmp_path):
+    def change(report):
+        item(report, "gain")["status"] = "fail"
+        notes = report["checks"]["spec"]["notes"]
+        notes[0] = notes[0].replace(", met: ", ", missed: ") + ", 1 outside"
 
-
-def test_just_past_each_max_is_missed():
-    seen = statuses("past_max.csv")
-    for row in ("current", "ratio", "current_mismatch", "leakage", "trim"):
-        assert seen[row] == "missed", row
+    seen = statuses(report=changed(tmp_path, change))
+    assert seen["gain"] == "missed"
     assert seen["return_loss"] == "missed (stretch)"
-    assert seen["gain"] == seen["gain_mismatch"] == "met"
+    assert seen["current"] == "met"
 
 
-def test_a_lone_max_met_only_by_being_negative_is_missed():
-    assert statuses("negative.csv")["leakage"] == "missed"
+# The report decides even where the values say otherwise: past_max.csv has
+# current 1 mA past its max and negative.csv a negative leakage, which meets
+# its lone max only by its sign.
+@pytest.mark.parametrize(
+    "values, row, text, worst",
+    [
+        ("past_max.csv", "current", "15.001 mA (at most 15) at fast_hot; 3 values from 4.6 to 15.001", 15.001),
+        ("negative.csv", "leakage", "0.0004979531 uA (at most 1) at tt; 3 values from -1.001 to 0.00049795", 0.00049795314),
+    ],
+)
+def test_the_datasheet_does_not_judge(tmp_path, values, row, text, worst):
+    def change(report):
+        item(report, row)["text"] = text
+        report["figures"][f"spec.{row}"] = worst
+
+    assert statuses(CASES / values, changed(tmp_path, change))[row] == "met"
 
 
 def test_table_layout():
-    header, rows = parsed(datasheet.datasheet(CASES / "values.csv", CONFIG))
-    assert header == ["Row", "About", "Limit", "tt", "slow_cold", "fast_hot", "Unit", "Status"]
-    assert list(rows) == ["gain", "current", "ratio", "gain_mismatch", "current_mismatch", "leakage", "linearity", "return_loss", "phase", "trim"]
+    header, rows = parsed(datasheet.datasheet(VALUES, CONFIG, REPORT))
+    assert header == ["Row", "About", "Limit", "tt", "slow_cold", "fast_hot", "Worst", "Where", "Unit", "Status"]
+    assert list(rows) == [
+        "gain", "current", "ratio", "gain_mismatch", "current_mismatch", "leakage", "linearity",
+        "return_loss", "phase", "trim", "gain_mismatch_hot",
+    ]
     assert rows["gain"]["Limit"] == "at least 15"
     assert rows["current"]["Limit"] == "at most 15"
     assert rows["ratio"]["Limit"] == "at least 0.95, at most 1.05"
     assert rows["leakage"]["About"] == "VCC current with EN low, \\|I\\| at the pin"
-    assert [rows["gain"][corner] for corner in ("tt", "slow_cold", "fast_hot")] == ["18.50", "15.00", "18.60"]
-    assert [rows["leakage"][corner] for corner in ("tt", "slow_cold", "fast_hot")] == ["4.980e-04", "6.699e-05", "0.02091"]
-    assert [rows["return_loss"][corner] for corner in ("tt", "slow_cold", "fast_hot")] == ["-18.37", "-10.00", "-16.34"]
-    assert [rows["linearity"][corner] for corner in ("tt", "slow_cold", "fast_hot")] == ["", "", ""]
-    assert rows["trim"]["slow_cold"] == "not measured"
+    assert [rows["gain"][column] for column in ("tt", "slow_cold", "fast_hot", "Worst", "Where")] == ["18.50", "15.00", "18.60", "15.00", "slow_cold"]
+    assert [rows["leakage"][column] for column in ("tt", "slow_cold", "fast_hot", "Worst")] == ["4.980e-04", "6.699e-05", "0.02091", "0.02091"]
+    assert [rows["return_loss"][column] for column in ("tt", "slow_cold", "fast_hot", "Where")] == ["-18.37", "-10.00", "-16.34", "slow_cold"]
+    assert [rows["linearity"][column] for column in ("tt", "slow_cold", "fast_hot", "Worst", "Where")] == [""] * 5
+
+    # a row run at fewer corners leaves the others empty
+    assert [rows["trim"][corner] for corner in ("tt", "slow_cold", "fast_hot")] == ["1.000", "", ""]
+
+    # samples fill the column of the corner where they were taken
+    assert [rows["gain_mismatch"][corner] for corner in ("tt", "slow_cold", "fast_hot")] == ["least 15.00, greatest 18.20, 3 samples", "", ""]
+    assert [rows["gain_mismatch_hot"][corner] for corner in ("tt", "slow_cold", "fast_hot")] == ["", "", "least 16.40, greatest 18.30, 3 samples"]
+    assert [rows["gain_mismatch_hot"][column] for column in ("Worst", "Where")] == ["16.40", "fast_hot sample 2"]
 
 
 @pytest.mark.parametrize("value, text", [(18.4967, "18.50"), (1234.5, "1234"), (0.99999983, "1.000"), (0.001, "0.001000"), (0.00099, "9.900e-04"), (-6.6994e-05, "-6.699e-05"), (0, "0.000")])
@@ -90,25 +138,23 @@ def test_four_significant_figures(value, text):
     assert datasheet.figure(value) == text
 
 
-@pytest.mark.parametrize("name", ["samples_rising.csv", "samples_falling.csv"])
-def test_least_and_greatest_of_the_samples(name):
-    row = rows_of(name)["gain_mismatch"]
-    assert [row["tt"], row["slow_cold"], row["fast_hot"]] == ["least 16.10", "greatest 18.90", "3 samples"]
-    assert row["Status"] == "met"
+@pytest.mark.parametrize("values, place", [("samples_rising.csv", "tt sample 1"), ("samples_falling.csv", "tt sample 3")])
+def test_least_and_greatest_of_the_samples(tmp_path, values, place):
+    def change(report):
+        item(report, "gain_mismatch")["text"] = f"16.1 dB (at least 15) at {place}; 3 values from 16.1 to 18.9"
+        report["figures"]["spec.gain_mismatch"] = 16.1
 
-
-def test_samples_share_a_lone_corner_column():
-    header, rows = parsed(datasheet.datasheet(CASES / "only_tt.csv", CONFIG))
-    assert header == ["Row", "About", "Limit", "tt", "Unit", "Status"]
-    assert rows["gain_mismatch"]["tt"] == "least 15.00, greatest 18.20, 3 samples"
+    row = rows_of(CASES / values, changed(tmp_path, change))["gain_mismatch"]
+    assert row["tt"] == "least 16.10, greatest 18.90, 3 samples"
+    assert row["Where"] == place
 
 
 def test_printed_without_a_document():
-    result = run("--values", CASES / "values.csv", "--run", "commit 0000000, `signoff run`")
+    result = run("--values", VALUES, "--run", "commit 0000000, `signoff run`")
     assert result.returncode == 0, result.stderr
     first = result.stdout.splitlines()[0]
     assert first == (
-        "The table below was generated by `python -m gigdrive.datasheet` from signoff's values.csv, "
+        "The table below was generated by `python -m gigdrive.datasheet` from signoff's report.json and values.csv, "
         "written by commit 0000000, `signoff run`, on the layout netlist."
     )
 
@@ -116,7 +162,7 @@ def test_printed_without_a_document():
 def test_document_section_is_replaced(tmp_path):
     document = tmp_path / "block.md"
     shutil.copy(CASES / "document.md", document)
-    result = run("--values", CASES / "values.csv", "--document", document, "--run", "commit 0000000")
+    result = run("--values", VALUES, "--document", document, "--run", "commit 0000000")
     assert result.returncode == 0, result.stderr
     text = document.read_text()
     before, rest = text.split("## Rows\n\n", 1)
@@ -133,11 +179,17 @@ def test_document_section_is_replaced(tmp_path):
     "values, document, message",
     [
         ("absent.csv", "document.md", r"cannot read tests/cases/datasheet/absent\.csv"),
+        ("empty.csv", "document.md", r"empty\.csv: empty"),
+        ("header_only.csv", "document.md", r"header_only\.csv: no row gain, which tests/cases/datasheet/report\.json has measured"),
         ("missing_column.csv", "document.md", r"missing_column\.csv:1: no unit column"),
         ("garbled_number.csv", "document.md", r"garbled_number\.csv:2: value of gain at tt reads '18\.5x'"),
         ("unknown_row.csv", "document.md", r"unknown_row\.csv:4: row 'gian' is defined by no configuration"),
         ("missing_corner.csv", "document.md", r"missing_corner\.csv: current has no value at fast_hot"),
+        ("only_tt.csv", "document.md", r"only_tt\.csv: gain has no value at slow_cold, fast_hot"),
         ("missing_sample.csv", "document.md", r"missing_sample\.csv: current_mismatch lacks tt sample 3"),
+        ("other_corner.csv", "document.md", r"other_corner\.csv:27: gain has a value at slow_hot, which no \[\[corner\]\] entry"),
+        ("trim_elsewhere.csv", "document.md", r"trim_elsewhere\.csv:27: trim has a value at slow_cold, where tests/cases/datasheet/config\.toml does not run it"),
+        ("unmeasured_values.csv", "document.md", r"unmeasured_values\.csv:27: linearity has values, but tests/cases/datasheet/report\.json has it not measured"),
         ("wrong_unit.csv", "document.md", r"wrong_unit\.csv:8: current is in 'uA'"),
         ("repeated.csv", "document.md", r"repeated\.csv:3: a second value of gain at tt"),
         ("values.csv", "no_heading.md", r"block\.md: no line '## Rows'"),
@@ -147,36 +199,189 @@ def test_failure_leaves_the_document_untouched(tmp_path, values, document, messa
     target = tmp_path / "block.md"
     shutil.copy(CASES / document, target)
     result = run("--values", CASES / values, "--document", target, "--run", "commit 0000000")
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
-    assert re.search(message, result.stderr), result.stderr
-    assert target.read_bytes() == (CASES / document).read_bytes()
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["block.md"]
+    assert_refused(result, message, target, CASES / document)
+
+
+def drop_spec(report):
+    del report["checks"]["spec"]
+
+
+def drop_items(report):
+    del report["checks"]["spec"]["items"]
+
+
+def drop_item(name):
+    return lambda report: report["checks"]["spec"]["items"].remove(item(report, name))
+
+
+def set_item(name, **changes):
+    return lambda report: item(report, name).update(changes)
+
+
+def set_note(position, note):
+    return lambda report: report["checks"]["spec"]["notes"].__setitem__(position, note)
+
+
+def set_figure(name, value):
+    return lambda report: report["figures"].__setitem__(f"spec.{name}", value)
+
+
+def drop_figure(name):
+    return lambda report: report["figures"].pop(f"spec.{name}")
+
+
+def add_item(entry):
+    return lambda report: report["checks"]["spec"]["items"].append(entry)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda report: report.update(name="driver_crossings"), r"report\.json: name is 'driver_crossings', but tests/cases/datasheet/config\.toml is 'config'"),
+        (drop_spec, r"report\.json: checks\.spec is missing"),
+        (drop_items, r"report\.json: checks\.spec\.items is missing"),
+        (drop_item("trim"), r"report\.json: checks\.spec: no item for row trim"),
+        (drop_item("corners"), r"report\.json: checks\.spec\.items: no item named corners"),
+        (set_note(1, "trim: the trim is set at tt only"), r"report\.json: checks\.spec: no note on stretch row phase"),
+        (add_item({"name": "gian", "status": "pass", "text": "18.5 dB (at least 15) at tt; 1 values from 18.5 to 18.5"}), r"checks\.spec item gian: no such row"),
+        (add_item({"name": "phase", "status": "fail", "text": "there is no [[bench]] named linearity yet"}), r"checks\.spec item phase: a binding item, but .* makes it a stretch row"),
+        (set_item("gain", status="waived"), r"checks\.spec item gain: status is 'waived'"),
+        (set_item("gain", text="gain is met"), r"checks\.spec item gain: text 'gain is met' gives no worst figure and place"),
+        (set_item("gain", text="15 dB (at least 14) at slow_cold; 3 values from 15 to 18.6"), r"checks\.spec item gain: judged 'at least 14', where .* gives 'at least 15'"),
+        (set_item("gain", text="15 mB (at least 15) at slow_cold; 3 values from 15 to 18.6"), r"checks\.spec item gain: in 'mB', where .* gives 'dB'"),
+        (drop_figure("gain"), r"figures: spec\.gain is None, not the finite worst figure"),
+        (set_figure("gain", float("nan")), r"figures: spec\.gain is nan, not the finite worst figure"),
+        (set_figure("linearity", 3.1), r"figures: spec\.linearity is 3\.1, but checks\.spec item linearity has the row not measured"),
+        (set_note(1, "stretch row phase, waived: no bench"), r"checks\.spec\.notes\[1\]: 'stretch row phase, waived: no bench' is a stretch note of no known form"),
+        (set_note(1, "stretch row gain, met: 15 dB (at least 15) at slow_cold; 3 values from 15 to 18.6"), r"checks\.spec\.notes\[1\]: gain is no stretch row"),
+        (set_note(2, "trim: read at tt and slow_cold"), r"checks\.spec\.notes\[2\]: 'trim: read at tt and slow_cold' is a note on row trim of no known form"),
+        (set_item("corners", text="tt, slow_cold"), r"checks\.spec item corners: 'tt, slow_cold' is not the 3 corners"),
+        (set_item("corners", text="tt, slow_hot and 1 more"), r"checks\.spec item corners: 'tt, slow_hot and 1 more' is not the 3 corners"),
+        (set_item("gain", text="15 dB (at least 15) at slow_cold; 4 values from 15 to 18.6"), r"values\.csv: gain has 3 values, where .*report\.json counts 4"),
+        (set_figure("gain", 14.9), r"values\.csv: gain at slow_cold is 15\.0, where .*report\.json gives the worst figure 14\.9"),
+        (set_item("gain", text="15 dB (at least 15) at tt; 3 values from 15 to 18.6"), r"values\.csv: gain at tt is 18\.5, where .*report\.json gives the worst figure 15\.0"),
+    ],
+)
+def test_a_report_that_cannot_be_read_is_refused(tmp_path, change, message):
+    target = tmp_path / "block.md"
+    shutil.copy(CASES / "document.md", target)
+    result = run("--values", VALUES, "--document", target, "--run", "commit 0000000", report=changed(tmp_path, change))
+    assert_refused(result, message, target, CASES / "document.md")
+
+
+@pytest.mark.parametrize(
+    "report, message",
+    [
+        ("absent.json", r"cannot read tests/cases/datasheet/absent\.json"),
+        ("truncated.json", r"truncated\.json:\d+: not JSON"),
+    ],
+)
+def test_a_missing_or_garbled_report_is_refused(tmp_path, report, message):
+    target = tmp_path / "block.md"
+    shutil.copy(CASES / "document.md", target)
+    result = run("--values", VALUES, "--document", target, "--run", "commit 0000000", report=CASES / report)
+    assert_refused(result, message, target, CASES / "document.md")
+
+
+@pytest.mark.parametrize(
+    "config, message",
+    [
+        ("misspelled_limit.toml", r"misspelled_limit\.toml: spec gain_floor: 'mni' is no key of a \[\[spec\]\] row"),
+        ("nan_limit.toml", r"nan_limit\.toml: spec gain_floor: min is nan, not a finite number"),
+    ],
+)
+def test_a_limit_that_cannot_be_read_is_refused(tmp_path, config, message):
+    target = tmp_path / "block.md"
+    shutil.copy(CASES / "document.md", target)
+    result = run("--values", VALUES, "--document", target, "--run", "commit 0000000", config=CASES / config)
+    assert_refused(result, message, target, CASES / "document.md")
+
+
+@pytest.mark.parametrize(
+    "option, name, shown, byte",
+    [
+        ("--config", "latin1.toml", "latin1.toml:8", "0xb0"),
+        ("--config", "include_latin1.toml", "latin1.toml:8", "0xb0"),
+        ("--values", "latin1.csv", "latin1.csv:4", "0xb5"),
+        ("--report", "latin1.json", "latin1.json:58", "0xb0"),
+        ("--document", "latin1.md", "block.md:3", "0xb0"),
+    ],
+)
+def test_a_file_that_is_not_utf8_is_refused(tmp_path, option, name, shown, byte):
+    original = CASES / (name if option == "--document" else "document.md")
+    target = tmp_path / "block.md"
+    shutil.copy(original, target)
+    given = {"--config": CONFIG, "--report": REPORT, "--values": VALUES, option: CASES / name, "--document": target}
+    command = [sys.executable, "-m", "gigdrive.datasheet", "--run", "commit 0000000"]
+    for key, value in given.items():
+        command += [key, str(value)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert_refused(result, rf"{re.escape(shown)}: byte {byte} is not UTF-8", target, original)
+
+
+@pytest.mark.parametrize(
+    "config, message",
+    [
+        ("include_number.toml", r"include_number\.toml: include is 5, not a path or a list of paths"),
+        ("include_list_number.toml", r"include_list_number\.toml: include entry 1 is 5, not a path"),
+    ],
+)
+def test_an_include_that_is_not_a_path_is_refused(tmp_path, config, message):
+    target = tmp_path / "block.md"
+    shutil.copy(CASES / "document.md", target)
+    result = run("--values", VALUES, "--document", target, "--run", "commit 0000000", config=CASES / config)
+    assert_refused(result, message, target, CASES / "document.md")
 
 
 def test_document_needs_the_run(tmp_path):
     target = tmp_path / "block.md"
     shutil.copy(CASES / "document.md", target)
-    result = run("--values", CASES / "values.csv", "--document", target)
+    result = run("--values", VALUES, "--document", target)
     assert result.returncode == 1
     assert "--run" in result.stderr
     assert target.read_bytes() == (CASES / "document.md").read_bytes()
 
 
-def test_every_spec_row_of_the_driver_appears():
+def spec_names(*files):
     names = []
-    for name in ("driver.spec.toml", "driver.limits.toml", "driver.toml"):
+    for name in files:
         names += [entry["name"] for entry in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])]
-    rows = rows_of("header_only.csv", datasheet.CONFIG)
-    assert list(rows) == names
-    assert set(row["Status"] for row in rows.values()) <= {"not measured", "not measured (stretch)"}
+    return names
+
+
+# The fixtures are the report and values of the sign-off runs of commit b498f3a.
+def test_every_spec_row_of_the_driver_appears():
+    rows = rows_of(FIXTURES / "driver" / "values.csv", FIXTURES / "driver" / "report.json", datasheet.CONFIG)
+    assert list(rows) == spec_names("driver.spec.toml", "driver.limits.toml", "driver.toml")
+    assert rows["gain"]["Status"] == "met"
+    assert [rows["gain"][column] for column in ("slow_hot", "Worst", "Where")] == ["17.59", "17.59", "slow_hot"]
+    assert rows["op1db"]["Status"] == "not measured, pending: the linearity bench is not built yet; it comes with the linearizer"
+    assert rows["am_pm"]["Status"] == "not measured (stretch)"
+    assert rows["input_return_loss"]["Status"] == "met (stretch)"
+    assert [rows["gain_mismatch_slow_hot"][corner] for corner in ("tt", "slow_hot")] == ["", "least 17.02, greatest 18.07, 30 samples"]
+
+
+def test_every_spec_row_of_the_crossings_appears():
+    config = ROOT / "signoff" / "driver_crossings.toml"
+    header, rows = parsed(datasheet.datasheet(FIXTURES / "driver_crossings" / "values.csv", config, FIXTURES / "driver_crossings" / "report.json"))
+    assert list(rows) == spec_names("driver.spec.toml", "driver_crossings.toml")
+    assert header[3:14] == [
+        "tt", "fast_hot_low", "slow_cold_high", "hbt_slow_passive_fast", "hbt_fast_passive_slow",
+        "fast_cold", "slow_hot", "mos_sf_cold", "mos_sf_hot", "mos_fs_cold", "mos_fs_hot",
+    ]
+    assert [rows["output_return_loss"][column] for column in ("fast_cold", "Worst", "Where", "Status")] == ["-9.580", "-9.580", "fast_cold", "missed (stretch)"]
+
+
+def test_the_driver_report_is_refused_for_the_crossings():
+    config = ROOT / "signoff" / "driver_crossings.toml"
+    with pytest.raises(datasheet.DatasheetError, match=r"name is 'driver', but signoff/driver_crossings\.toml is 'driver_crossings'"):
+        datasheet.datasheet(FIXTURES / "driver" / "values.csv", config, FIXTURES / "driver" / "report.json")
 
 
 def test_other_heading_is_replaced(tmp_path):
     document = tmp_path / "block.md"
     shutil.copy(CASES / "document.md", document)
-    result = run("--values", CASES / "values.csv", "--document", document, "--run", "commit 0000000", "--heading", "## Pins")
+    result = run("--values", VALUES, "--document", document, "--run", "commit 0000000", "--heading", "## Pins")
     assert result.returncode == 0, result.stderr
     text = document.read_text()
     assert "The text here is replaced." in text
@@ -187,7 +392,7 @@ def test_other_heading_is_replaced(tmp_path):
 def test_missing_other_heading_fails(tmp_path):
     document = tmp_path / "block.md"
     shutil.copy(CASES / "document.md", document)
-    result = run("--values", CASES / "values.csv", "--document", document, "--run", "commit 0000000", "--heading", "## Crossings")
+    result = run("--values", VALUES, "--document", document, "--run", "commit 0000000", "--heading", "## Crossings")
     assert result.returncode == 1
     assert "no line '## Crossings'" in result.stderr
     assert document.read_text() == (CASES / "document.md").read_text()

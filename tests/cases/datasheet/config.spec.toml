@@ -1,3 +1,21 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 1.14
+temp = -40
+
+[[corner]]
+name = "fast_hot"
+process = "ff"
+vdd = 1.26
+temp = 85
+
 [[spec]]
 name = "gain"
 figure = "sparam.gain_db"

@@ -23,3 +23,13 @@ max = 2
 corners = ["tt"]
 reason = "the trim is set at tt only"
 about = "trim code at the typical corner"
+
+[[spec]]
+name = "gain_mismatch_hot"
+figure = "sparam.gain_db"
+min = 15
+unit = "dB"
+samples = 3
+corners = ["fast_hot"]
+reason = "the gain spread is widest at fast_hot"
+about = "transducer gain under mismatch at fast_hot"

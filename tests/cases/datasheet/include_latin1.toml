@@ -1,0 +1,1 @@
+include = "tests/cases/datasheet/latin1.toml"
