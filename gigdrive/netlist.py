@@ -1,7 +1,6 @@
 import argparse
 import io
 import os
-import re
 import sys
 import tempfile
 from collections import namedtuple
@@ -9,7 +8,9 @@ from decimal import Decimal
 from pathlib import Path
 
 from gigdrive import sizes as sizes_file
+from gigdrive import spice
 from gigdrive.sizes import SizesError
+from gigdrive.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT_FILE = ROOT / "cells" / "driver.spice"
@@ -24,9 +25,6 @@ REFERENCE_PORTS = ("VCC", "VSS", "ENI", "ENB", "IREF")
 # Hdl21 writes every field of the ihp-hdl21 parameter classes. The design
 # sets neither of these, so they are dropped when they hold the kit default.
 HDL21_DEFAULTS = {"m": "1", "Ny": "1"}
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -236,61 +234,38 @@ def drop_defaults(line):
     return "+ " + " ".join(kept) if kept else None
 
 
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise NetlistError(f"{text!r} is not a SPICE number")
-    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
-    return float(f"{float(match.group(1)) * scale:.12g}")
-
-
 def cards(text):
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise NetlistError(f"line {number}: continuation with nothing to continue")
-            joined[-1][1].extend(stripped[1:].split())
-            continue
-        joined.append((number, stripped.split()))
-    return joined
+    # layout/driver.py reads its netlist through this
+    try:
+        return [(card.line, card.words) for card in spice.cards(text)]
+    except SpiceError as error:
+        raise NetlistError(str(error)) from None
 
 
 def parse(text):
+    try:
+        read = spice.netlist(text)
+    except SpiceError as error:
+        raise NetlistError(str(error)) from None
     ports = {}
     rows = set()
-    subckt = None
-    for number, tokens in cards(text):
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if subckt is not None:
-                raise NetlistError(f"line {number}: .subckt inside {subckt}")
-            if len(tokens) < 2 or tokens[1] in ports:
-                raise NetlistError(f"line {number}: .subckt without a new name")
-            subckt = tokens[1]
-            ports[subckt] = tuple(tokens[2:])
-        elif keyword == ".ends":
-            if subckt is None or (len(tokens) > 1 and tokens[1] != subckt):
-                raise NetlistError(f"line {number}: .ends does not close an open .subckt")
-            subckt = None
-        elif keyword.startswith("x") and subckt is not None:
-            split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
-            words, params = tokens[1:split], tokens[split:]
-            if len(words) < 2 or any("=" not in token for token in params):
-                raise NetlistError(f"line {number}: not an instance with nets, a model and then parameters")
-            sizes = []
-            for param in params:
-                key, _, text = param.partition("=")
-                sizes.append((key, spice_number(text.strip("'"))))
-            rows.add((subckt, tokens[0], words[-1], tuple(words[:-1]), tuple(sorted(sizes))))
-        else:
-            raise NetlistError(f"line {number}: unexpected {' '.join(tokens)!r}")
-    if subckt is not None:
-        raise NetlistError(f".subckt {subckt} is never closed")
+    for subckt in read.subcircuits.values():
+        if subckt.others:
+            raise NetlistError(unexpected(subckt.others[0]))
+        ports[subckt.name] = subckt.ports
+        for device in subckt.instances:
+            try:
+                sizes = tuple(sorted((key, spice.number(value.strip("'"))) for key, value in device.params))
+            except SpiceError as error:
+                raise NetlistError(f"line {device.line}: {error}") from None
+            rows.add((subckt.name, device.name, device.model, device.nets, sizes))
+    if read.top:
+        raise NetlistError(unexpected(read.top[0]))
     return Netlist(ports, rows)
+
+
+def unexpected(card):
+    return f"line {card.line}: unexpected {' '.join(card.words)!r}"
 
 
 def expected(subckts):

@@ -1,20 +1,23 @@
 import argparse
 import csv
 import io
+import json
+import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+from gigdrive import spice
+from gigdrive.spice import SpiceError
+
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "cells" / "driver.spice"
+SCHEMATIC = ROOT / "cells" / "driver.spice"
 BENCH = ROOT / "benches" / "dc.sp"
-CONFIGS = (ROOT / "signoff" / "driver.toml", ROOT / "signoff" / "driver_crossings.toml")
-KIT = "ihp-sg13g2"
+CONFIG = ROOT / "signoff" / "driver.toml"
 
 # an HBT that is not diode-connected needs this much collector-emitter voltage
 VCE_MIN = 0.3
@@ -121,30 +124,59 @@ SUM_TOLERANCE = 0.01
 
 LEAKAGE_FIGURE = "dc.ileak_ua"
 FIGURES = ROOT / "build" / "signoff" / "driver.sim.dc" / "spec" / "values.csv"
+FIGURE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 UNITS = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9}
 SUPPLY_PORT = "vcc"
 CHOKE_PORT = "rfout"
 ENABLE_SOURCE = "ven"
 
+# what signoff hands to the command of a bench
+RUN_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+CORNER_VARIABLES = {
+    "name": "SIGNOFF_CORNER",
+    "process": "SIGNOFF_PROCESS",
+    "hbt": "SIGNOFF_HBT",
+    "res": "SIGNOFF_RES",
+    "cap": "SIGNOFF_CAP",
+    "vdd": "SIGNOFF_VDD",
+    "temp": "SIGNOFF_TEMP",
+}
+
+RECORD = "oppoint.json"
+TABLES = "oppoint.md"
+GENERATOR = "gigdrive.oppoint"
+
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+# record shapes, checked field by field when the report reads them back
+NETS = "nets"
+ROW = "row"
+HEADING = "heading"
+CORNER_FIELDS = {"name": str, "process": str, "hbt": str, "res": str, "cap": str, "vdd": float, "temp": float, "swept": bool}
+ROW_FIELDS = {
+    "hbt": {"device": str, "kind": str, "nets": NETS, "intent": str, "region": str, "ic": float, "ib": float, "vbe": float, "vce": float},
+    "mos": {
+        "device": str, "kind": str, "nets": NETS, "model": str, "intent": str, "region": str,
+        "ids": float, "vgs": float, "vds": float, "vth": float, "vdss": float,
+    },
+}
+BRANCH_FIELDS = {"device": str, "pin": str, "terminals": str, "heading": HEADING, "current": float}
+RECORD_FIELDS = {
+    "generated_by": str,
+    "corner": CORNER_FIELDS,
+    "enabled": {"icc": float, "iq1": float, "rows": [ROW]},
+    "disabled": {"ileak": float, "branches": [BRANCH_FIELDS], "rows": [ROW]},
+}
 
 
 class OppointError(Exception):
     pass
 
 
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    model: str
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    instances: list = field(default_factory=list)
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"oppoint: {message}", file=sys.stderr)
+        sys.exit(2)
 
 
 @dataclass
@@ -162,69 +194,30 @@ class Device:
         return f"@{prefix}.{self.path}.{internal}[{parameter}]"
 
 
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    hbt: str = "typ"
-    res: str = "typ"
-    cap: str = "typ"
+def read_text(path):
+    try:
+        return spice.read_text(path)
+    except SpiceError as error:
+        raise OppointError(str(error)) from None
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise OppointError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+def read_netlist(path):
+    try:
+        netlist = spice.netlist(read_text(path).lower(), path)
+    except SpiceError as error:
+        raise OppointError(str(error)) from None
+    for card in netlist.top:
+        if not card.words[0].startswith("."):
+            raise OppointError(f"{spice.place(path, card.line)}: {card.words[0]} stands outside a subcircuit")
+    return netlist
 
 
-def parse_netlist(text):
-    subcircuits = {}
-    current = None
-    for line in logical_lines(text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            if current is not None:
-                raise OppointError(f".subckt {words[1]} opens inside {current.name}")
-            ports = [word for word in words[2:] if "=" not in word]
-            current = Subcircuit(words[1], ports)
-        elif words[0] == ".ends":
-            if current is None:
-                raise OppointError(".ends without .subckt")
-            subcircuits[current.name] = current
-            current = None
-        elif words[0].startswith("."):
-            continue
-        elif current is None:
-            raise OppointError(f"instance outside a subcircuit: {line!r}")
-        elif words[0].startswith("x"):
-            positional = [word for word in words[1:] if "=" not in word]
-            if len(positional) < 2:
-                raise OppointError(f"instance with no nodes: {line!r}")
-            current.instances.append(Instance(words[0], positional[:-1], positional[-1]))
-        else:
-            raise OppointError(f"{current.name}: primitive {words[0]} where a kit device was expected")
-    if current is not None:
-        raise OppointError(f".subckt {current.name} is not closed")
-    return subcircuits
-
-
-def flatten(subcircuits, top, top_nets, path, resistors=False):
-    if top not in subcircuits:
-        raise OppointError(f"no subcircuit {top}")
-    subcircuit = subcircuits[top]
+def flatten(netlist, top, top_nets, path, source, resistors=False):
+    if top not in netlist.subcircuits:
+        raise OppointError(f"{source}: no subcircuit {top}")
+    subcircuit = netlist.subcircuits[top]
     if len(top_nets) != len(subcircuit.ports):
-        raise OppointError(f"{path} has {len(top_nets)} nodes for the {len(subcircuit.ports)} ports of {top}")
+        raise OppointError(f"{source}: {path} has {len(top_nets)} nodes for the {len(subcircuit.ports)} ports of {top}")
     names = dict(zip(subcircuit.ports, top_nets))
 
     def net(name):
@@ -232,12 +225,19 @@ def flatten(subcircuits, top, top_nets, path, resistors=False):
             return names[name]
         return "0" if name in ("0", "gnd") else f"{path}.{name}"
 
+    for card in subcircuit.others:
+        if not card.words[0].startswith("."):
+            raise OppointError(
+                f"{spice.place(source, card.line)}: primitive {card.words[0]} in {top} where a kit device was expected;"
+                " the region tables need the schematic (signoff sim --schematic)"
+            )
+
     devices = []
     for instance in subcircuit.instances:
-        nets = [net(node) for node in instance.nodes]
+        nets = [net(node) for node in instance.nets]
         where = f"{path}.{instance.name}"
-        if instance.model in subcircuits:
-            devices += flatten(subcircuits, instance.model, nets, where, resistors)
+        if instance.model in netlist.subcircuits:
+            devices += flatten(netlist, instance.model, nets, where, source, resistors)
         elif instance.model in HBT_MODELS:
             devices.append(Device(where, "hbt", instance.model, dict(zip(("c", "b", "e", "bn"), nets))))
         elif instance.model in MOS_MODELS:
@@ -245,11 +245,11 @@ def flatten(subcircuits, top, top_nets, path, resistors=False):
         elif instance.model in RESISTOR_MODELS and resistors:
             devices.append(Device(where, "resistor", instance.model, dict(zip(("1", "2", "bn"), nets))))
         elif instance.model not in PASSIVE_MODELS:
-            raise OppointError(f"{where}: unknown model {instance.model}")
+            raise OppointError(f"{spice.place(source, instance.line)}: {where} has the unknown model {instance.model}")
     return devices
 
 
-def bench_circuit(text, root):
+def bench_circuit(text, root, source):
     lines = text.splitlines()[1:]
     circuit = []
     inside_control = False
@@ -262,96 +262,27 @@ def bench_circuit(text, root):
         elif not inside_control and word != ".end":
             circuit.append(line.replace("$ROOT", str(root)))
     if inside_control:
-        raise OppointError("bench has a .control without .endc")
+        raise OppointError(f"{source}: .control without .endc")
     return "\n".join(circuit)
 
 
-def dut_nets(circuit, name="xdut"):
-    for line in logical_lines(circuit):
-        words = line.lower().split()
+def dut_nets(circuit, source, name="xdut"):
+    try:
+        cards = spice.cards(circuit)
+    except SpiceError as error:
+        raise OppointError(f"{source}: {error}") from None
+    for card in cards:
+        words = [word.lower() for word in card.words]
         if words[0] == name:
             return words[1:-1], words[-1]
-    raise OppointError(f"bench has no instance {name}")
+    raise OppointError(f"{source}: no instance {name}")
 
 
-def read_configs(paths):
-    tables = []
-    seen = set()
-
-    def read(path):
-        path = Path(path)
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except OSError as error:
-            raise OppointError(f"cannot read {path}: {error.strerror}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise OppointError(f"{path}: {error}") from None
-        if "include" in data:
-            read(ROOT / data["include"])
-        tables.append((path, data))
-
-    for path in paths:
-        read(path)
-    return tables
-
-
-def read_corners(paths):
-    corners = {}
-    for path, data in read_configs(paths):
-        for entry in data.get("corner", []):
-            try:
-                corner = Corner(
-                    entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                    entry.get("hbt", "typ"), entry.get("res", "typ"), entry.get("cap", "typ"),
-                )
-            except KeyError as error:
-                raise OppointError(f"{path}: corner {entry.get('name', '?')} lacks {error.args[0]}") from None
-            corners[corner.name] = corner
-    return corners
-
-
-def leakage_rows(paths):
-    rows = {
-        entry.get("name")
-        for path, data in read_configs(paths)
-        for entry in data.get("spec", [])
-        if entry.get("figure") == LEAKAGE_FIGURE and not entry.get("samples")
-    }
-    if not rows:
-        raise OppointError(f"no specification row judges {LEAKAGE_FIGURE}")
-    return rows
-
-
-def bench_leakage(path, corner, rows):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise OppointError(f"cannot read {path}: {error.strerror}; run signoff sim on the dc bench first") from None
-    for source in (NETLIST, BENCH):
-        if Path(path).stat().st_mtime < source.stat().st_mtime:
-            raise OppointError(f"{path} is older than {source.name}; run signoff sim on the dc bench again")
-
-    found = [entry for entry in csv.DictReader(io.StringIO(text)) if entry.get("row") in rows and entry.get("where") == corner]
-    if not found:
-        raise OppointError(f"{path} holds no {LEAKAGE_FIGURE} figure at {corner}; run signoff sim on the dc bench at that corner")
-    if len(found) > 1:
-        raise OppointError(f"{path} holds {len(found)} {LEAKAGE_FIGURE} figures at {corner}")
-    entry = found[0]
-    if entry.get("netlist") != "schematic":
-        raise OppointError(f"{path}: the dc bench ran on the {entry.get('netlist')} netlist, not the schematic")
-    if not NUMBER.fullmatch(entry.get("value") or "") or entry.get("unit") not in UNITS:
-        raise OppointError(f"{path}: {LEAKAGE_FIGURE} at {corner} reads {entry.get('value')!r} {entry.get('unit')!r}")
-    return float(entry["value"]) * UNITS[entry["unit"]]
-
-
-def supply_nets(ports, nodes):
+def supply_nets(ports, nodes, source):
     pins = dict(zip(ports, nodes))
     for port in (SUPPLY_PORT, CHOKE_PORT):
         if port not in pins:
-            raise OppointError(f"the block has no port {port.upper()}")
+            raise OppointError(f"{source}: the block has no port {port.upper()}")
     return pins[SUPPLY_PORT], pins[CHOKE_PORT]
 
 
@@ -365,21 +296,8 @@ def printed(devices, supplies=()):
     return list(dict.fromkeys(names))
 
 
-def deck(corner, vdd, circuit, netlist, devices, supplies=(), disabled=False):
-    models = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice" / "models"
-    lines = [
-        f"operating point at {corner.name}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
-        f".temp {corner.temp:g}",
-        f".param vdd={vdd:g}",
-        f".include {netlist}",
-        circuit,
-        ".control",
-        "option numdgt=7",
-    ]
+def deck(title, header, netlist, circuit, devices, supplies=(), disabled=False):
+    lines = [title, f".include {header}", f".include {netlist}", circuit, ".control", "option numdgt=7"]
     if disabled:
         lines.append(f"alter {ENABLE_SOURCE} dc = 0")
     lines.append("op")
@@ -422,12 +340,19 @@ def base_name(local):
     return re.sub(r"_\d+$", "", local)
 
 
+def local_name(device):
+    return device.path.split(".", 1)[1]
+
+
 def intended(local, intent=INTENT):
     for name in (local, base_name(local)):
         if name in intent:
             return intent[name]
     table = "DISABLED_INTENT" if intent is DISABLED_INTENT else "INTENT"
-    raise OppointError(f"{local} has no intended region in gigdrive.oppoint.{table}")
+    raise OppointError(
+        f"{local} has no intended region in gigdrive.oppoint.{table}; the extracted netlist renumbers its devices,"
+        " so the region tables need the schematic (signoff sim --schematic)"
+    )
 
 
 def voltage(values, net):
@@ -437,7 +362,7 @@ def voltage(values, net):
 def judge(devices, values, intent=INTENT):
     rows = []
     for device in devices:
-        local = device.path.split(".", 1)[1]
+        local = local_name(device)
         target = intended(local, intent)
 
         if device.kind == "hbt":
@@ -481,7 +406,7 @@ def shares(devices, values, supply, choke):
     rows = []
     collectors = []
     for device in devices:
-        local = device.path.split(".", 1)[1]
+        local = local_name(device)
         for net, pin in ((supply, "VCC"), (choke, "RFOUT")):
             terminals = [terminal for terminal, node in device.nets.items() if node == net]
             if not terminals:
@@ -525,49 +450,6 @@ def budgets(rows):
 
 def matches(total, bench):
     return abs(total - bench) <= SUM_TOLERANCE * abs(bench)
-
-
-def simulate(corner, vdd, folder, disabled=False):
-    netlist = NETLIST
-    circuit = bench_circuit(BENCH.read_text(), ROOT)
-    nodes, model = dut_nets(circuit)
-    if disabled:
-        dut_nets(circuit, ENABLE_SOURCE)
-    subcircuits = parse_netlist(netlist.read_text())
-    devices = flatten(subcircuits, model, nodes, "xdut", resistors=disabled)
-    supplies = supply_nets(subcircuits[model].ports, nodes) if disabled else ()
-
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise OppointError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as init:
-        init.write("\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck(corner, vdd, circuit, netlist, devices, supplies, disabled))
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    except OSError as error:
-        raise OppointError(f"cannot start ngspice: {error.strerror}") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-        raise OppointError(f"ngspice failed at {corner.name}; see {folder / 'run.log'}")
-
-    return devices, supplies, parse_output(result.stdout, printed(devices, supplies))
-
-
-def run(corner, vdd, folder):
-    devices, supplies, values = simulate(corner, vdd, folder)
-    return values["-i(vdd)"], values["i(vchoke)"], judge(devices, values)
-
-
-def leak(corner, folder):
-    devices, (supply, choke), values = simulate(corner, corner.vdd, folder, disabled=True)
-    active = [device for device in devices if device.kind != "resistor"]
-    return values["-i(vdd)"], shares(devices, values, supply, choke), judge(active, values, DISABLED_INTENT)
 
 
 def parallel(rows):
@@ -624,25 +506,37 @@ def region_tables(rows):
     return lines
 
 
-def tables(title, icc, iq1, rows):
+def title(corner):
+    return (
+        f"{corner['name']}: MOS {corner['process']}, HBT {corner['hbt']}, RES {corner['res']}, CAP {corner['cap']}, "
+        f"{corner['vdd']:g} V, {corner['temp']:g} °C"
+    )
+
+
+def tables(record):
+    enabled = record["enabled"]
     lines = [
-        f"### {title}",
+        f"### {title(record['corner'])}",
         "",
-        f"VCC current {icc * 1e3:.4f} mA, of which {iq1 * 1e3:.4f} mA enters Q1 through the choke.",
+        f"VCC current {enabled['icc'] * 1e3:.4f} mA, of which {enabled['iq1'] * 1e3:.4f} mA enters Q1 through the choke.",
         "",
     ]
-    return "\n".join(lines + region_tables(rows))
+    return "\n".join(lines + region_tables(enabled["rows"]))
 
 
-def leakage_tables(title, ileak, bench, branches, rows):
+def leakage_tables(record, bench=None):
+    disabled = record["disabled"]
+    branches = disabled["branches"]
     total = sum(row["current"] for row in branches)
-    deviation = total / bench - 1 if bench else float("inf")
-    verdict = "within" if matches(total, bench) else "**outside**"
+    opening = f"The operating point draws {disabled['ileak'] * 1e6:.6f} uA from the supply, and the shares add up to {total * 1e6:.6f} uA."
+    if bench is not None:
+        deviation = total / bench - 1 if bench else float("inf")
+        verdict = "within" if matches(total, bench) else "**outside**"
+        opening += f" The dc bench reads {bench * 1e6:.6f} uA ({LEAKAGE_FIGURE}), and the shares are {deviation:+.2%} from it, {verdict} {SUM_TOLERANCE:.0%}."
     lines = [
-        f"### {title}",
+        f"### {title(record['corner'])}, EN low",
         "",
-        f"The operating point draws {ileak * 1e6:.6f} uA from the supply. The shares add up to {total * 1e6:.6f} uA, "
-        f"against {bench * 1e6:.6f} uA from the dc bench ({LEAKAGE_FIGURE}), {deviation:+.2%} and {verdict} {SUM_TOLERANCE:.0%}.",
+        opening,
         "",
         "| Branch | Terminals | Budget heading | Current (nA) | Share |",
         "|---|---|---|---|---|",
@@ -654,57 +548,316 @@ def leakage_tables(title, ileak, bench, branches, rows):
     lines += ["", "| Budget heading | Current (uA) | Limit (uA) | Within |", "|---|---|---|---|"]
     for name, current, limit, held in budgets(branches):
         lines.append(f"| {name} | {current * 1e6:.6f} | {limit * 1e6:g} | {'yes' if held else '**no**'} |")
-    return "\n".join(lines + [""] + region_tables(rows))
+    return "\n".join(lines + [""] + region_tables(disabled["rows"]))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gigdrive.oppoint")
-    parser.add_argument("corners", nargs="+", metavar="CORNER")
-    parser.add_argument("--vdd", type=float, help="supply in place of the corner's")
-    parser.add_argument("--config", action="append", type=Path, help="signoff configuration naming the corners")
-    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "bench" / "oppoint")
-    parser.add_argument("--disabled", action="store_true", help="EN low: leakage shares against the dc bench and the regions intended with EN low")
-    parser.add_argument("--figures", type=Path, default=FIGURES, help="values.csv left by signoff sim on the dc bench")
+def signoff_run(environment):
+    for name in RUN_VARIABLES + tuple(CORNER_VARIABLES.values()):
+        if not environment.get(name):
+            raise OppointError(f"{name} is not set; the command runs as the oppoint bench of signoff")
+    corner = {}
+    for field, name in CORNER_VARIABLES.items():
+        value = environment[name]
+        if CORNER_FIELDS[field] is float:
+            if not NUMBER.fullmatch(value):
+                raise OppointError(f"{name} reads {value!r}, not a number")
+            value = float(value)
+        corner[field] = value
+
+    # signoff names the folder after the corner alone unless --at sweeps it, as in
+    # slow_cold_vdd_1.26; a folder named otherwise is taken as swept
+    corner["swept"] = Path(environment["SIGNOFF_DIR"]).name != corner["name"]
+    return Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]), corner
+
+
+def simulate(folder, name, text, names, environment):
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    command = ["ngspice", "-b", path.name]
+    try:
+        result = subprocess.run(command, cwd=folder, env=dict(environment, OMP_NUM_THREADS="1"), capture_output=True, text=True, errors="replace")
+    except OSError as error:
+        raise OppointError(f"cannot start ngspice: {error.strerror}") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        raise OppointError(f"ngspice failed on {path}; see {log}")
+    try:
+        return parse_output(result.stdout, names)
+    except OppointError as error:
+        raise OppointError(f"{log}: {error}") from None
+
+
+def operating_points(environment):
+    # every input is read before anything is written
+    folder, header, netlist_path, corner = signoff_run(environment)
+    read_text(header)
+    circuit = bench_circuit(read_text(BENCH), ROOT, BENCH)
+    nodes, model = dut_nets(circuit, BENCH)
+    dut_nets(circuit, BENCH, ENABLE_SOURCE)
+    netlist = read_netlist(netlist_path)
+    devices = flatten(netlist, model, nodes, "xdut", netlist_path, resistors=True)
+    active = [device for device in devices if device.kind != "resistor"]
+    for device in active:
+        intended(local_name(device), INTENT)
+        intended(local_name(device), DISABLED_INTENT)
+    supply, choke = supply_nets(netlist.subcircuits[model].ports, nodes, netlist_path)
+    if not folder.is_dir():
+        raise OppointError(f"SIGNOFF_DIR {folder} is not a folder")
+
+    try:
+        label = f"operating point at {corner['name']}, {corner['vdd']:g} V"
+        values = simulate(folder, "enabled", deck(f"{label}, EN high", header, netlist_path, circuit, active), printed(active), environment)
+        enabled = dict(icc=values["-i(vdd)"], iq1=values["i(vchoke)"], rows=judge(active, values))
+
+        low = deck(f"{label}, EN low", header, netlist_path, circuit, devices, (supply, choke), disabled=True)
+        values = simulate(folder, "disabled", low, printed(devices, (supply, choke)), environment)
+        branches = shares(devices, values, supply, choke)
+        disabled = dict(ileak=values["-i(vdd)"], branches=branches, rows=judge(active, values, DISABLED_INTENT))
+
+        record = dict(generated_by=GENERATOR, corner=corner, enabled=enabled, disabled=disabled)
+        marker = f"<!-- generated by {GENERATOR} from the operating points in this folder -->"
+        (folder / TABLES).write_text("\n\n".join([marker, tables(record), leakage_tables(record)]) + "\n")
+        (folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    except OSError as error:
+        raise OppointError(f"cannot write in {folder}: {error.strerror}") from None
+    return record
+
+
+def figures(record):
+    enabled, disabled = record["enabled"], record["disabled"]
+    missed = lambda rows: sum(row["region"] != row["intent"] for row in rows)
+    values = {
+        "icc_ma": enabled["icc"] * 1e3,
+        "iq1_ma": enabled["iq1"] * 1e3,
+        "regions_missed": missed(enabled["rows"]),
+        "ileak_ua": disabled["ileak"] * 1e6,
+        "leakage_shares_ua": sum(row["current"] for row in disabled["branches"]) * 1e6,
+        "regions_missed_disabled": missed(disabled["rows"]),
+        "budgets_exceeded": sum(not held for *_, held in budgets(disabled["branches"])),
+    }
+    return "\n".join(f"{name} = {value:.8g}" for name, value in values.items())
+
+
+class DuplicateKey(ValueError):
+    pass
+
+
+def unique_keys(pairs):
+    table = {}
+    for key, value in pairs:
+        if key in table:
+            raise DuplicateKey(key)
+        table[key] = value
+    return table
+
+
+def field_name(field, key):
+    return f"{field}.{key}" if field else key
+
+
+def checked(value, shape, path, field=""):
+    def refuse(words):
+        raise OppointError(f"{path}: {field} {words}")
+
+    if shape is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            refuse(f"= {json.dumps(value)} is not a number")
+        return float(value)
+    if shape is str:
+        if not isinstance(value, str):
+            refuse(f"= {json.dumps(value)} is not text")
+        return value
+    if shape is bool:
+        if not isinstance(value, bool):
+            refuse(f"= {json.dumps(value)} is neither true nor false")
+        return value
+    if shape == HEADING:
+        if value not in BUDGETS:
+            refuse(f"= {json.dumps(value)} is no budget heading of gigdrive.oppoint.BUDGETS")
+        return value
+    if shape == NETS:
+        if not isinstance(value, dict) or not all(isinstance(node, str) for node in value.values()):
+            refuse("is not a table of nets")
+        return value
+    if shape == ROW:
+        kind = value.get("kind") if isinstance(value, dict) else None
+        if kind not in ROW_FIELDS:
+            refuse("is not the row of an hbt or a mos device")
+        shape = ROW_FIELDS[kind]
+    if isinstance(shape, list):
+        if not isinstance(value, list):
+            refuse("is not a list")
+        return [checked(item, shape[0], path, f"{field}[{index}]") for index, item in enumerate(value)]
+
+    if not isinstance(value, dict):
+        refuse("is not a table")
+    for key in value:
+        if key not in shape:
+            raise OppointError(f"{path}: unknown key {field_name(field, key)}")
+    for key in shape:
+        if key not in value:
+            raise OppointError(f"{path}: {field_name(field, key)} is missing")
+    return {key: checked(value[key], inner, path, field_name(field, key)) for key, inner in shape.items()}
+
+
+def stale(path, what):
+    for source in (SCHEMATIC, BENCH):
+        if path.stat().st_mtime < source.stat().st_mtime:
+            raise OppointError(f"{path} is older than {source.name}; run signoff sim on the {what} bench again")
+
+
+def read_record(folder):
+    path = Path(folder) / RECORD
+    text = read_text(path)
+    try:
+        data = json.loads(text, object_pairs_hook=unique_keys)
+    except DuplicateKey as error:
+        raise OppointError(f"{path}: key {error.args[0]} is given twice") from None
+    except json.JSONDecodeError as error:
+        raise OppointError(f"{path}, line {error.lineno}: {error.msg}") from None
+    record = checked(data, RECORD_FIELDS, path)
+    if record["generated_by"] != GENERATOR:
+        raise OppointError(f"{path}: generated_by = {json.dumps(record['generated_by'])}, not {GENERATOR}")
+    stale(path, "oppoint")
+    return record
+
+
+def read_configs(paths):
+    tables = []
+    seen = set()
+
+    def read(path):
+        path = Path(path)
+        if path.resolve() in seen:
+            return
+        seen.add(path.resolve())
+        try:
+            data = tomllib.loads(read_text(path))
+        except tomllib.TOMLDecodeError as error:
+            raise OppointError(f"{path}: {error}") from None
+        include = data.get("include")
+        if include is not None:
+            if not isinstance(include, str):
+                raise OppointError(f"{path}: include is not a path")
+            read(ROOT / include)
+        specs = data.get("spec", [])
+        if not isinstance(specs, list) or not all(isinstance(entry, dict) for entry in specs):
+            raise OppointError(f"{path}: spec is not a list of tables")
+        tables.append((path, data))
+
+    for path in paths:
+        read(path)
+    return tables
+
+
+def leakage_rows(paths):
+    rows = {
+        entry.get("name")
+        for path, data in read_configs(paths)
+        for entry in data.get("spec", [])
+        if entry.get("figure") == LEAKAGE_FIGURE and not entry.get("samples")
+    }
+    if not rows:
+        raise OppointError(f"no specification row of {', '.join(map(str, paths))} judges {LEAKAGE_FIGURE}")
+    return rows
+
+
+def bench_leakage(path, corner, rows):
+    path = Path(path)
+    text = read_text(path)
+    stale(path, "dc")
+
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, [])
+    for column in FIGURE_COLUMNS:
+        if column not in header:
+            raise OppointError(f"{path}: the header has no column {column}")
+    where = f"{corner['name']} vdd={corner['vdd']:g}" if corner["swept"] else corner["name"]
+    found = []
+    for fields in reader:
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise OppointError(f"{path}, line {reader.line_num}: {len(fields)} fields where the header names {len(header)}")
+        entry = dict(zip(header, fields))
+        if entry["row"] in rows and entry["where"] == where:
+            found.append((reader.line_num, entry))
+
+    if not found:
+        raise OppointError(f"{path} holds no {LEAKAGE_FIGURE} figure at {where}; run signoff sim on the dc bench at that corner")
+    if len(found) > 1:
+        raise OppointError(f"{path} holds {len(found)} {LEAKAGE_FIGURE} figures at {where}")
+    line, entry = found[0]
+    if entry["netlist"] != "schematic":
+        raise OppointError(f"{path}, line {line}: the dc bench ran on the {entry['netlist']} netlist, not the schematic")
+    if not NUMBER.fullmatch(entry["value"]) or entry["unit"] not in UNITS:
+        raise OppointError(f"{path}, line {line}: {LEAKAGE_FIGURE} reads {entry['value']!r} {entry['unit']!r}")
+    return float(entry["value"]) * UNITS[entry["unit"]]
+
+
+def report(folders, disabled=False, figures_path=FIGURES, configs=(CONFIG,)):
+    records = []
+    seen = {}
+    for folder in folders:
+        record = read_record(folder)
+        corner = record["corner"]
+        key = (corner["name"], corner["vdd"], corner["temp"])
+        path = Path(folder) / RECORD
+        if key in seen:
+            raise OppointError(f"{path}: corner.name {corner['name']} at {corner['vdd']:g} V and {corner['temp']:g} °C is that of {seen[key]} too")
+        seen[key] = path
+        records.append(record)
+    judged = leakage_rows(configs) if disabled else set()
+
+    sections = []
+    failures = []
+    for record in records:
+        name = record["corner"]["name"]
+        if disabled:
+            bench = bench_leakage(figures_path, record["corner"], judged)
+            sections.append(leakage_tables(record, bench))
+            branches = record["disabled"]["branches"]
+            total = sum(row["current"] for row in branches)
+            if not matches(total, bench):
+                failures.append(f"{name}: the shares add up to {total * 1e6:.6f} uA against {bench * 1e6:.6f} uA from the dc bench")
+            for heading_name, current, limit, held in budgets(branches):
+                if not held:
+                    failures.append(f"{name}: {heading_name} draw {current * 1e6:.6f} uA, over the budget of {limit * 1e6:g} uA")
+            rows = record["disabled"]["rows"]
+        else:
+            sections.append(tables(record))
+            rows = record["enabled"]["rows"]
+
+        missed = sum(row["region"] != row["intent"] for row in rows)
+        if missed:
+            failures.append(f"{name}: {missed} device(s) outside the intended region")
+    return sections, failures
+
+
+def main(argv=None, environment=None):
+    parser = Parser(prog="python -m gigdrive.oppoint")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("run", help="the command of the oppoint bench, run by signoff in each corner's folder")
+    reporting = commands.add_parser("report", help="print the tables of oppoint runs that signoff left")
+    reporting.add_argument("folders", nargs="+", type=Path, metavar="FOLDER", help="run folder of the oppoint bench")
+    reporting.add_argument("--disabled", action="store_true", help="EN low: leakage shares against the dc bench and the regions intended with EN low")
+    reporting.add_argument("--figures", type=Path, default=FIGURES, help="values.csv left by signoff sim on the dc bench")
+    reporting.add_argument("--config", type=Path, action="append", help="signoff configuration whose rows judge dc.ileak_ua")
     arguments = parser.parse_args(argv)
 
     try:
-        configs = arguments.config or CONFIGS
-        corners = read_corners(configs)
-        if arguments.disabled and arguments.vdd is not None:
-            raise OppointError("--vdd does not apply with --disabled, as the dc bench runs at the corner's supply")
-        judged = leakage_rows(configs) if arguments.disabled else set()
-        sections = []
-        failures = []
-        for name in arguments.corners:
-            if name not in corners:
-                raise OppointError(f"no corner {name}")
-            corner = corners[name]
-            vdd = corner.vdd if arguments.vdd is None else arguments.vdd
-            title = f"{name}: MOS {corner.process}, HBT {corner.hbt}, RES {corner.res}, CAP {corner.cap}, {vdd:g} V, {corner.temp:g} °C"
-
-            if arguments.disabled:
-                bench = bench_leakage(arguments.figures, name, judged)
-                ileak, branches, rows = leak(corner, arguments.runs / f"{name}_disabled")
-                sections.append(leakage_tables(f"{title}, EN low", ileak, bench, branches, rows))
-                total = sum(row["current"] for row in branches)
-                if not matches(total, bench):
-                    failures.append(f"{name}: the shares add up to {total * 1e6:.6f} uA against {bench * 1e6:.6f} uA from the dc bench")
-                for heading_name, current, limit, held in budgets(branches):
-                    if not held:
-                        failures.append(f"{name}: {heading_name} draw {current * 1e6:.6f} uA, over the budget of {limit * 1e6:g} uA")
-            else:
-                icc, iq1, rows = run(corner, vdd, arguments.runs / name)
-                sections.append(tables(title, icc, iq1, rows))
-
-            missed = sum(row["region"] != row["intent"] for row in rows)
-            if missed:
-                failures.append(f"{name}: {missed} device(s) outside the intended region")
+        if arguments.command == "run":
+            record = operating_points(os.environ if environment is None else environment)
+            print(figures(record))
+            return 0
+        sections, failures = report(arguments.folders, arguments.disabled, arguments.figures, arguments.config or (CONFIG,))
     except OppointError as error:
         print(f"oppoint: {error}", file=sys.stderr)
         return 2
     print("\n\n".join(sections))
     if failures:
-        print("\n" + "\n".join(failures), file=sys.stderr)
+        print("\n".join(failures), file=sys.stderr)
         return 1
     return 0
 

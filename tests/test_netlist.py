@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from gigdrive import netlist, sizes
+from gigdrive import netlist, sizes, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizes"
+READER_CASES = ROOT / "tests" / "cases" / "netlist"
 COMMITTED = ROOT / "cells" / "driver.spice"
 
 
@@ -183,3 +184,53 @@ def test_hdl21_multiplier_other_than_one_refused():
     assert netlist.drop_defaults("+ Nx='10' Ny='1' m='1'") == "+ Nx=10"
     with pytest.raises(netlist.NetlistError):
         netlist.drop_defaults("+ w='1u' l='1u' m='2'")
+
+
+def read_case(name):
+    path = READER_CASES / name
+    return spice.netlist(spice.read_text(path), path)
+
+
+def test_reader_joins_continuations_past_comments():
+    cell = read_case("continued.spice").subcircuits["pair"]
+    assert (cell.name, cell.ports, cell.line) == ("pair", ("VCC", "VSS", "OUT"), 2)
+    load, output = cell.instances
+    assert (load.name, load.nets, load.model, load.params, load.line) == (
+        "xm_load", ("OUT", "BIAS", "VCC", "VCC"), "sg13_lv_pmos", (("w", "2u"), ("l", "1u")), 6,
+    )
+    assert (output.name, output.model, output.params, output.line) == ("xq_out", "npn13G2", (("Nx", "5"),), 11)
+    assert cell.others == []
+
+
+@pytest.mark.parametrize(
+    "name, line, words",
+    [
+        ("nested.spice", 3, ".subckt inside outer, opened on line 1"),
+        ("ends_alone.spice", 5, ".ends does not close an open .subckt"),
+        ("ends_other.spice", 3, ".ends does not close an open .subckt"),
+        ("unclosed.spice", 2, ".subckt cell is never closed"),
+        ("repeated.spice", 3, ".subckt without a new name"),
+    ],
+)
+def test_reader_refuses_broken_nesting(name, line, words):
+    with pytest.raises(spice.SpiceError) as error:
+        read_case(name)
+    assert str(error.value) == f"{READER_CASES / name}, line {line}: {words}"
+
+
+def test_reader_refuses_a_file_that_is_not_utf8():
+    path = READER_CASES / "latin1.spice"
+    with pytest.raises(spice.SpiceError) as error:
+        spice.read_text(path)
+    assert str(error.value) == f"{path}, line 2: byte 20 is not UTF-8 text"
+
+
+def test_reader_names_a_missing_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match=f"cannot read {tmp_path / 'absent.spice'}"):
+        spice.read_text(tmp_path / "absent.spice")
+
+
+def test_cards_keep_their_first_line_for_the_layout_script():
+    assert netlist.cards("* cell\nxq1 A\n+ B B B npn13G2\n") == [(2, ["xq1", "A", "B", "B", "B", "npn13G2"])]
+    with pytest.raises(netlist.NetlistError, match="line 1: continuation with nothing to continue"):
+        netlist.cards("+ A B\n")

@@ -1,4 +1,6 @@
+import json
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -8,17 +10,100 @@ from gigdrive.oppoint import OppointError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "oppoint"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+# corners as signoff hands them to the command, for the runs below
+CORNERS = {
+    "tt": dict(process="tt", hbt="typ", res="typ", cap="typ", vdd="1.2", temp="27"),
+    "fast_hot": dict(process="ff", hbt="bcs", res="bcs", cap="bcs", vdd="1.26", temp="85"),
+}
 
 
 def flattened(name="two_levels.spice"):
-    subcircuits = oppoint.parse_netlist((CASES / name).read_text())
-    return oppoint.flatten(subcircuits, "outer", ["supply", "0", "out"], "xdut")
+    path = CASES / name
+    return oppoint.flatten(oppoint.read_netlist(path), "outer", ["supply", "0", "out"], "xdut", path)
 
 
 def hbt_row(device, vce, region="forward active", intent="forward active", ic=1e-3):
     nets = {"c": "out", "b": "xdut.mid", "e": "0", "bn": "0"}
     return dict(device=device, kind="hbt", nets=nets, intent=intent, region=region, ic=ic, ib=ic / 100, vbe=0.86, vce=vce)
 
+
+def mos_row(vgs, vds, vth, vdss):
+    nets = {"d": "xdut.ref", "g": "xdut.pg", "s": "supply", "b": "supply"}
+    return dict(
+        device="xm_mirror", kind="mos", nets=nets, model="sg13_lv_pmos", intent="saturation",
+        region=oppoint.mos_region(vgs, vds, vth, vdss), ids=-3e-4, vgs=vgs, vds=vds, vth=vth, vdss=vdss,
+    )
+
+
+def record(**changes):
+    data = json.loads((CASES / "record.json").read_text())
+    for path, value in changes.items():
+        *tables, key = path.split("__")
+        table = data
+        for name in tables:
+            table = table[int(name)] if name.isdigit() else table[name]
+        table[key] = value
+    return data
+
+
+def run_folder(tmp_path, name="slow_cold", data=None, case=None):
+    folder = tmp_path / name
+    folder.mkdir()
+    if case is not None:
+        shutil.copyfile(CASES / case, folder / oppoint.RECORD)
+    else:
+        (folder / oppoint.RECORD).write_text(json.dumps(record() if data is None else data))
+    return folder
+
+
+def values_file(tmp_path, *lines, case=None):
+    path = tmp_path / "values.csv"
+    if case is not None:
+        shutil.copyfile(CASES / case, path)
+    else:
+        path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def listing(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*"))
+
+
+def refused(capsys, status, *words):
+    captured = capsys.readouterr()
+    assert status == 2
+    assert captured.out == ""
+    assert captured.err.count("\n") == 1, captured.err
+    assert captured.err.startswith("oppoint: ")
+    for word in words:
+        assert str(word) in captured.err
+    return captured.err
+
+
+def signoff_environment(tmp_path, monkeypatch, corner, netlist=ROOT / "cells" / "driver.spice"):
+    facts = CORNERS[corner]
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "header.spice").read_text().format(models=KIT / "models", **facts))
+    cells = tmp_path / "cells.spice"
+    shutil.copyfile(netlist, cells)
+
+    # the kit's compiled models, as signoff loads them, and one thread
+    init = tmp_path / "init"
+    init.mkdir()
+    models = sorted((KIT / "osdi").glob("*.osdi"))
+    (init / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in models) + "set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+
+    folder = tmp_path / corner
+    folder.mkdir()
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_CORNER=corner)
+    environment.update({oppoint.CORNER_VARIABLES[field]: value for field, value in facts.items()})
+    return environment
+
+
+# netlist and bench
 
 def test_flatten_names_nets_through_the_hierarchy():
     devices = {device.path: device for device in flattened()}
@@ -33,6 +118,13 @@ def test_flatten_names_nets_through_the_hierarchy():
     assert devices["xdut.xcore.xq_diode_1"].nets == devices["xdut.xcore.xq_diode_2"].nets
 
 
+def test_flatten_takes_resistors_when_asked():
+    path = CASES / "two_levels.spice"
+    devices = oppoint.flatten(oppoint.read_netlist(path), "outer", ["supply", "0", "out"], "xdut", path, resistors=True)
+    resistor = next(device for device in devices if device.kind == "resistor")
+    assert (resistor.path, resistor.nets) == ("xdut.xcore.xr_load", {"1": "xdut.mid", "2": "0", "bn": "0"})
+
+
 def test_probe_names_the_kit_device_inside_the_macro():
     devices = {device.path: device for device in flattened()}
     assert devices["xdut.xq_out"].probe("ic") == "@q.xdut.xq_out.qnpn13g2[ic]"
@@ -42,9 +134,9 @@ def test_probe_names_the_kit_device_inside_the_macro():
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("unknown_model.spice", "unknown model dantenna"),
-        ("unclosed.spice", "is not closed"),
-        ("primitive.spice", "primitive r1"),
+        ("unknown_model.spice", "unknown_model.spice, line 2: xdut.xd_clamp has the unknown model dantenna"),
+        ("unclosed.spice", "unclosed.spice, line 1: .subckt outer is never closed"),
+        ("primitive.spice", "primitive.spice, line 2: primitive r1"),
     ],
 )
 def test_netlist_that_cannot_be_read_fails(name, message):
@@ -53,10 +145,33 @@ def test_netlist_that_cannot_be_read_fails(name, message):
 
 
 def test_flatten_rejects_a_wrong_node_count():
-    subcircuits = oppoint.parse_netlist((CASES / "two_levels.spice").read_text())
+    path = CASES / "two_levels.spice"
     with pytest.raises(OppointError, match="2 nodes for the 3 ports"):
-        oppoint.flatten(subcircuits, "outer", ["supply", "0"], "xdut")
+        oppoint.flatten(oppoint.read_netlist(path), "outer", ["supply", "0"], "xdut", path)
 
+
+def test_bench_circuit_drops_title_and_control():
+    circuit = oppoint.bench_circuit((CASES / "bench.sp").read_text(), Path("/project"), CASES / "bench.sp")
+    assert circuit.splitlines() == [
+        ".include /project/benches/board.inc",
+        "vdd supply 0 {vdd}",
+        "xdut supply 0 out outer",
+    ]
+    assert oppoint.dut_nets(circuit, CASES / "bench.sp") == (["supply", "0", "out"], "outer")
+
+
+def test_bench_with_open_control_fails():
+    path = CASES / "bench_unclosed.sp"
+    with pytest.raises(OppointError, match="bench_unclosed.sp: .control without .endc"):
+        oppoint.bench_circuit(path.read_text(), ROOT, path)
+
+
+def test_bench_without_the_block_fails():
+    with pytest.raises(OppointError, match="dc.sp: no instance xdut"):
+        oppoint.dut_nets("vdd supply 0 1.2\n", Path("dc.sp"))
+
+
+# regions
 
 @pytest.mark.parametrize("vce, region", [(0.301, "forward active"), (0.299, "saturation")])
 def test_hbt_region_either_side_of_the_least_vce(vce, region):
@@ -94,6 +209,18 @@ def test_mos_region_either_side_of_threshold(vgs, region):
     assert oppoint.mos_region(vgs, 1.0, 0.4, 0.05) == region
 
 
+@pytest.mark.parametrize(
+    "vth, vdss, margin",
+    [
+        (0.40, 0.20, "+0.100"),  # overdrive 0.30 exceeds vdsat
+        (0.50, 0.30, "+0.100"),  # vdsat 0.30 exceeds overdrive 0.20
+    ],
+)
+def test_margin_column_takes_the_greater_limit(vth, vdss, margin):
+    lines = oppoint.region_tables([mos_row(0.70, 0.40, vth, vdss)])
+    assert f"| {margin} | saturation | yes |" in lines[-1]
+
+
 def test_intent_reaches_repeated_instances():
     assert oppoint.intended("xq1_7") == "forward active"
     assert oppoint.intended("xreference.xq_diode_3") == "diode"
@@ -104,6 +231,20 @@ def test_device_without_intent_fails():
     with pytest.raises(OppointError, match="xm_spare has no intended region"):
         oppoint.intended("xm_spare")
 
+
+def test_parallel_instances_are_summed():
+    rows = oppoint.parallel([hbt_row("xq1_1", 1.2), hbt_row("xq1_2", 1.2), hbt_row("xq_ref_1", 1.2)])
+    assert [row["device"] for row in rows] == ["xq1_1 to xq1_2", "xq_ref_1"]
+    assert rows[0]["ic"] == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("regions", [("forward active", "saturation"), ("saturation", "forward active")])
+def test_parallel_instances_in_different_regions_show_as_mixed(regions):
+    rows = oppoint.parallel([hbt_row("xq1_1", 1.2, region=regions[0]), hbt_row("xq1_2", 1.2, region=regions[1])])
+    assert rows[0]["region"] == "mixed"
+
+
+# ngspice output and decks
 
 def test_parse_output_reads_printed_values():
     text = "Circuit: x\n-i(vdd) = 5.7e-03\n@q.xdut.xq1_1.qnpn13g2[ic] = 2.5e-03\n"
@@ -122,80 +263,21 @@ def test_parse_output_fails_on_a_garbled_value(value):
         oppoint.parse_output(f"v(xdut.ref) = {value}\n", ["v(xdut.ref)"])
 
 
-def test_bench_circuit_drops_title_and_control():
-    circuit = oppoint.bench_circuit((CASES / "bench.sp").read_text(), Path("/project"))
-    assert circuit.splitlines() == [
-        ".include /project/benches/board.inc",
-        "vdd supply 0 {vdd}",
-        "xdut supply 0 out outer",
-    ]
-    assert oppoint.dut_nets(circuit) == (["supply", "0", "out"], "outer")
+def test_deck_leaves_models_and_temperature_to_the_header():
+    text = oppoint.deck("operating point", Path("/run/header.spice"), Path("/run/cells.spice"), "xdut supply 0 out outer", flattened())
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not [line for line in lines if line.lower().startswith((".lib", ".temp", ".param", ".option"))]
+    assert "print @q.xdut.xq_out.qnpn13g2[ic]" in lines
+    assert "print v(0)" not in lines
 
 
-def test_bench_with_open_control_fails():
-    with pytest.raises(OppointError, match="without .endc"):
-        oppoint.bench_circuit((CASES / "bench_unclosed.sp").read_text(), ROOT)
+def test_deck_with_en_low_alters_the_enable_source_before_the_operating_point():
+    lines = oppoint.deck("operating point", "header.spice", "cells.spice", "ven en 0 {vdd}", leaky_devices(), ("supply", "out"), True).splitlines()
+    assert lines.index("alter ven dc = 0") == lines.index("op") - 1
 
 
-def test_bench_without_the_block_fails():
-    with pytest.raises(OppointError, match="no instance xdut"):
-        oppoint.dut_nets("vdd supply 0 1.2\n")
-
-
-def test_corners_follow_the_include():
-    corners = oppoint.read_corners([CASES / "corners.toml"])
-    assert corners["slow_cold"] == oppoint.Corner("slow_cold", "ss", 1.14, -40.0, "wcs", "wcs", "wcs")
-    assert corners["skewed_cold"] == oppoint.Corner("skewed_cold", "sf", 1.14, -40.0, "typ", "typ", "typ")
-
-
-@pytest.mark.parametrize("name, message", [("corner_without_vdd.toml", "lacks vdd"), ("garbled.toml", "garbled.toml"), ("absent.toml", "cannot read")])
-def test_corner_file_that_cannot_be_read_fails(name, message):
-    with pytest.raises(OppointError, match=message):
-        oppoint.read_corners([CASES / name])
-
-
-def test_deck_takes_the_corner_libraries():
-    corner = oppoint.Corner("slow_cold", "ss", 1.14, -40.0, "wcs", "wcs", "wcs")
-    text = oppoint.deck(corner, 1.26, "xdut supply 0 out outer", CASES / "two_levels.spice", flattened())
-    assert "cornerMOSlv.lib mos_ss" in text
-    assert "cornerHBT.lib hbt_wcs" in text
-    assert "cornerRES.lib res_wcs" in text
-    assert "cornerCAP.lib cap_wcs" in text
-    assert ".temp -40" in text
-    assert ".param vdd=1.26" in text
-    assert "print @q.xdut.xq_out.qnpn13g2[ic]" in text
-    assert "print v(0)" not in text
-
-
-def test_parallel_instances_are_summed():
-    rows = oppoint.parallel([hbt_row("xq1_1", 1.2), hbt_row("xq1_2", 1.2), hbt_row("xq_ref_1", 1.2)])
-    assert [row["device"] for row in rows] == ["xq1_1 to xq1_2", "xq_ref_1"]
-    assert rows[0]["ic"] == pytest.approx(2e-3)
-
-
-@pytest.mark.parametrize("regions", [("forward active", "saturation"), ("saturation", "forward active")])
-def test_parallel_instances_in_different_regions_show_as_mixed(regions):
-    rows = oppoint.parallel([hbt_row("xq1_1", 1.2, region=regions[0]), hbt_row("xq1_2", 1.2, region=regions[1])])
-    assert rows[0]["region"] == "mixed"
-
-
-def test_device_outside_its_region_fails_the_run(monkeypatch, capsys):
-    monkeypatch.setattr(oppoint, "run", lambda corner, vdd, folder: (5e-3, 4.6e-3, [hbt_row("xq1_1", 0.2, region="saturation")]))
-    assert oppoint.main(["slow_cold", "--config", str(CASES / "corners.toml")]) == 1
-    assert "| xq1_1 | forward active |" in capsys.readouterr().out
-
-
-def test_unknown_corner_fails(capsys):
-    assert oppoint.main(["nokit_corner", "--config", str(CASES / "corners.toml")]) == 2
-    assert "no corner nokit_corner" in capsys.readouterr().err
-
-
-def test_driver_at_tt_holds_every_region(tmp_path, capsys):
-    status = oppoint.main(["tt", "--runs", str(tmp_path)])
-    output = capsys.readouterr().out
-    assert status == 0, output
-    assert "VCC current" in output
-
+# leakage shares
 
 def leaky_devices():
     return [
@@ -295,100 +377,275 @@ def test_terminal_currents_are_printed_only_with_en_low():
     assert "@n.xdut.xm_load.nsg13_lv_pmos[ise]" not in oppoint.printed(leaky_devices())
 
 
-def test_deck_with_en_low_alters_the_enable_source_before_the_operating_point():
-    corner = oppoint.Corner("fast_hot", "ff", 1.26, 85.0, "bcs", "bcs", "bcs")
-    lines = oppoint.deck(corner, 1.26, "ven en 0 {vdd}", CASES / "two_levels.spice", leaky_devices(), ("supply", "out"), True).splitlines()
-    assert lines.index("alter ven dc = 0") == lines.index("op") - 1
+# the dc bench's figure
 
-
-def figures(tmp_path, *lines):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
-    return path
+def corner(vdd=1.14, swept=False):
+    return dict(name="slow_cold", process="ss", hbt="wcs", res="wcs", cap="wcs", vdd=vdd, temp=-40.0, swept=swept)
 
 
 def test_bench_leakage_reads_the_nominal_row_at_the_corner(tmp_path):
-    path = figures(tmp_path, "supply_current,fast_hot,6.8,mA,schematic", "leakage,tt,0.00086,uA,schematic", "leakage,fast_hot,0.044191112,uA,schematic")
-    assert oppoint.bench_leakage(path, "fast_hot", {"leakage"}) == pytest.approx(0.044191112e-6)
+    path = values_file(tmp_path, case="values.csv")
+    assert oppoint.bench_leakage(path, corner(), {"leakage"}) == pytest.approx(0.05e-6)
+
+
+@pytest.mark.parametrize("swept, figure", [(False, 0.05e-6), (True, 0.07e-6)])
+def test_bench_leakage_takes_the_row_of_a_swept_supply_apart(tmp_path, swept, figure):
+    path = values_file(tmp_path, "leakage,slow_cold,0.05,uA,schematic", "leakage,slow_cold vdd=1.26,0.07,uA,schematic")
+    assert oppoint.bench_leakage(path, corner(vdd=1.26, swept=swept), {"leakage"}) == pytest.approx(figure)
 
 
 @pytest.mark.parametrize(
     "line, message",
     [
-        ("leakage,tt,0.00086,uA,schematic", "no dc.ileak_ua figure at fast_hot"),
-        ("leakage,fast_hot,0.044,uA,extracted", "ran on the extracted netlist"),
-        ("leakage,fast_hot,0.04.4,uA,schematic", "reads '0.04.4'"),
-        ("leakage,fast_hot,0.044,furlong,schematic", "'furlong'"),
+        ("leakage,tt,0.00086,uA,schematic", "no dc.ileak_ua figure at slow_cold"),
+        ("leakage,slow_cold,0.044,uA,extracted", "line 2: the dc bench ran on the extracted netlist"),
+        ("leakage,slow_cold,0.04.4,uA,schematic", "line 2: dc.ileak_ua reads '0.04.4'"),
+        ("leakage,slow_cold,0.044,furlong,schematic", "'furlong'"),
     ],
 )
 def test_bench_leakage_that_cannot_be_read_fails(tmp_path, line, message):
     with pytest.raises(OppointError, match=message):
-        oppoint.bench_leakage(figures(tmp_path, line), "fast_hot", {"leakage"})
+        oppoint.bench_leakage(values_file(tmp_path, line), corner(), {"leakage"})
 
 
 def test_bench_leakage_given_twice_fails(tmp_path):
-    path = figures(tmp_path, "leakage,fast_hot,0.044,uA,schematic", "leakage,fast_hot,0.045,uA,schematic")
-    with pytest.raises(OppointError, match="2 dc.ileak_ua figures at fast_hot"):
-        oppoint.bench_leakage(path, "fast_hot", {"leakage"})
+    path = values_file(tmp_path, "leakage,slow_cold,0.044,uA,schematic", "leakage,slow_cold,0.045,uA,schematic")
+    with pytest.raises(OppointError, match="2 dc.ileak_ua figures at slow_cold"):
+        oppoint.bench_leakage(path, corner(), {"leakage"})
 
 
 def test_bench_leakage_older_than_the_netlist_fails(tmp_path):
-    path = figures(tmp_path, "leakage,fast_hot,0.044,uA,schematic")
+    path = values_file(tmp_path, "leakage,slow_cold,0.044,uA,schematic")
     os.utime(path, (0, 0))
     with pytest.raises(OppointError, match="older than driver.spice"):
-        oppoint.bench_leakage(path, "fast_hot", {"leakage"})
+        oppoint.bench_leakage(path, corner(), {"leakage"})
 
 
 def test_bench_leakage_without_a_file_fails(tmp_path):
     with pytest.raises(OppointError, match="cannot read"):
-        oppoint.bench_leakage(tmp_path / "values.csv", "fast_hot", {"leakage"})
+        oppoint.bench_leakage(tmp_path / "values.csv", corner(), {"leakage"})
+
+
+def test_bench_leakage_without_a_column_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit\nleakage,slow_cold,0.044,uA\n")
+    with pytest.raises(OppointError, match="the header has no column netlist"):
+        oppoint.bench_leakage(path, corner(), {"leakage"})
 
 
 def test_leakage_rows_leave_out_the_sampled_ones():
     assert oppoint.leakage_rows([CASES / "leakage.toml"]) == {"leakage"}
-    with pytest.raises(OppointError, match="no specification row judges dc.ileak_ua"):
+    with pytest.raises(OppointError, match="judges dc.ileak_ua"):
         oppoint.leakage_rows([CASES / "corners.toml"])
 
 
-def disabled_run(monkeypatch, tmp_path, shares, bench_ua=0.05):
-    rows = [hbt_row("xq1_1", 1.2, region="off", intent="off", ic=1e-12)]
-    monkeypatch.setattr(oppoint, "leak", lambda corner, folder: (sum(row["current"] for row in shares), shares, rows))
-    path = figures(tmp_path, f"leakage,slow_cold,{bench_ua},uA,schematic")
-    return oppoint.main(["slow_cold", "--disabled", "--config", str(CASES / "leakage.toml"), "--figures", str(path), "--runs", str(tmp_path)])
+@pytest.mark.parametrize("name, message", [("garbled.toml", "garbled.toml"), ("absent.toml", "cannot read")])
+def test_configuration_that_cannot_be_read_fails(name, message):
+    with pytest.raises(OppointError, match=message):
+        oppoint.leakage_rows([CASES / name])
 
 
-def share(heading, current):
-    return dict(device="xq1_1 to xq1_8", terminals="collectors on RFOUT, through the choke", heading=heading, current=current)
+# report of the runs
+
+def report(tmp_path, *folders, disabled=False, figures=None):
+    arguments = ["report", *map(str, folders)]
+    if disabled:
+        figures = figures or values_file(tmp_path, case="values.csv")
+        arguments += ["--disabled", "--figures", str(figures), "--config", str(CASES / "leakage.toml")]
+    return oppoint.main(arguments)
 
 
-def test_leakage_within_every_budget_passes(monkeypatch, tmp_path, capsys):
-    status = disabled_run(monkeypatch, tmp_path, [share(oppoint.GROUNDED_BASE, 0.02e-6), share(oppoint.OTHER_PATHS, 0.03e-6)])
+def test_report_prints_the_region_tables(tmp_path, capsys):
+    status = report(tmp_path, run_folder(tmp_path))
     output = capsys.readouterr().out
     assert status == 0, output
-    assert "The shares add up to 0.050000 uA, against 0.050000 uA from the dc bench" in output
+    assert output.startswith("### slow_cold: MOS ss, HBT wcs, RES wcs, CAP wcs, 1.14 V, -40 °C\n")
+    assert "VCC current 4.9613 mA, of which 4.5328 mA enters Q1 through the choke." in output
+    assert "| xreference.xm_mirror | p | saturation | 330.7 | 0.636 | 0.276 | 0.429 | 0.189 | +0.069 | saturation | yes |" in output
+
+
+def test_device_outside_its_region_fails_the_report(tmp_path, capsys):
+    status = report(tmp_path, run_folder(tmp_path, data=record(enabled__rows__0__region="saturation")))
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "| xq1_1 | forward active |" in captured.out
+    assert "slow_cold: 1 device(s) outside the intended region" in captured.err
+
+
+def test_leakage_within_every_budget_passes(tmp_path, capsys):
+    status = report(tmp_path, run_folder(tmp_path), disabled=True)
+    output = capsys.readouterr().out
+    assert status == 0, output
+    assert "The dc bench reads 0.050000 uA (dc.ileak_ua), and the shares are +0.00% from it, within 1%." in output
     assert "| HBTs with grounded base | 0.020000 | 0.1 | yes |" in output
 
 
-def test_leakage_over_a_budget_fails(monkeypatch, tmp_path, capsys):
-    status = disabled_run(monkeypatch, tmp_path, [share(oppoint.HELD_OFF, 0.2001e-6)], bench_ua=0.2001)
-    assert status == 1
+def test_leakage_over_a_budget_fails(tmp_path, capsys):
+    data = record(disabled__branches__1__heading=oppoint.HELD_OFF, disabled__branches__1__current=0.2001e-6)
+    figures = values_file(tmp_path, "leakage,slow_cold,0.2201,uA,schematic")
+    assert report(tmp_path, run_folder(tmp_path, data=data), disabled=True, figures=figures) == 1
     assert "Switches and gates held off draw 0.200100 uA, over the budget of 0.2 uA" in capsys.readouterr().err
 
 
-def test_shares_that_miss_the_bench_fail(monkeypatch, tmp_path, capsys):
-    status = disabled_run(monkeypatch, tmp_path, [share(oppoint.GROUNDED_BASE, 0.02e-6)], bench_ua=0.05)
-    assert status == 1
-    assert "the shares add up to 0.020000 uA against 0.050000 uA" in capsys.readouterr().err
+def test_shares_that_miss_the_bench_fail(tmp_path, capsys):
+    figures = values_file(tmp_path, "leakage,slow_cold,0.0506,uA,schematic")
+    assert report(tmp_path, run_folder(tmp_path), disabled=True, figures=figures) == 1
+    assert "the shares add up to 0.050000 uA against 0.050600 uA" in capsys.readouterr().err
 
 
-def test_supply_override_with_en_low_fails(capsys):
-    assert oppoint.main(["fast_hot", "--disabled", "--vdd", "1.3"]) == 2
-    assert "--vdd does not apply with --disabled" in capsys.readouterr().err
+def test_report_of_a_run_older_than_the_netlist_fails(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    os.utime(folder / oppoint.RECORD, (0, 0))
+    refused(capsys, report(tmp_path, folder), folder / oppoint.RECORD, "older than driver.spice")
 
 
-def test_driver_at_fast_hot_with_en_low_holds_every_region_and_budget(tmp_path):
-    corner = oppoint.read_corners(oppoint.CONFIGS)["fast_hot"]
-    ileak, branches, rows = oppoint.leak(corner, tmp_path)
-    assert [row["device"] for row in rows if row["region"] != row["intent"]] == []
-    assert all(within for name, current, limit, within in oppoint.budgets(branches))
-    assert oppoint.matches(sum(row["current"] for row in branches), ileak)
+@pytest.mark.parametrize(
+    "text, words",
+    [
+        (None, ["cannot read"]),
+        ('{"generated_by": "gigdrive.oppoint",\n "corner": }', ["line 2", "Expecting value"]),
+        ('{"generated_by": "gigdrive.oppoint", "generated_by": "gigdrive.oppoint"}', ["key generated_by is given twice"]),
+        (json.dumps(record(generated_by="gigdrive.datasheet")), ["generated_by", "not gigdrive.oppoint"]),
+        (json.dumps({key: value for key, value in record().items() if key != "disabled"}), ["disabled is missing"]),
+        (json.dumps(record(enabled__rows__1__kind="bjt")), ["enabled.rows[1] is not the row of an hbt or a mos device"]),
+        (json.dumps(record(disabled__branches__0__heading="Substrate")), ['disabled.branches[0].heading = "Substrate" is no budget heading']),
+        (json.dumps(record(enabled__icc="4.96 mA")), ['enabled.icc = "4.96 mA" is not a number']),
+    ],
+    ids=["absent", "garbled", "repeated_key", "other_generator", "missing_table", "unknown_kind", "unknown_heading", "text_for_number"],
+)
+def test_record_that_cannot_be_read_fails(tmp_path, capsys, text, words):
+    folder = tmp_path / "slow_cold"
+    folder.mkdir()
+    if text is not None:
+        (folder / oppoint.RECORD).write_text(text)
+    before = listing(tmp_path)
+    refused(capsys, report(tmp_path, folder), *words)
+    assert listing(tmp_path) == before
+
+
+# bad input of each class: one line naming the file and the field, nothing written
+
+def test_unknown_key_is_refused(tmp_path, capsys):
+    folder = run_folder(tmp_path, case="record_unknown_key.json")
+    before = listing(tmp_path)
+    refused(capsys, report(tmp_path, folder), folder / oppoint.RECORD, "unknown key corner.tmp")
+    assert listing(tmp_path) == before
+
+
+def test_temperature_that_is_no_number_is_refused(tmp_path, capsys, monkeypatch):
+    folder = run_folder(tmp_path, case="record_temp_true.json")
+    refused(capsys, report(tmp_path, folder), folder / oppoint.RECORD, "corner.temp = true is not a number")
+
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    environment = signoff_environment(signoff, monkeypatch, "tt")
+    environment["SIGNOFF_TEMP"] = "true"
+    refused(capsys, oppoint.main(["run"], environment), "SIGNOFF_TEMP reads 'true', not a number")
+    assert listing(Path(environment["SIGNOFF_DIR"])) == []
+
+
+def test_second_run_of_the_same_corner_is_refused(tmp_path, capsys):
+    first = run_folder(tmp_path, "slow_cold")
+    second = run_folder(tmp_path, "slow_cold_again")
+    higher = run_folder(tmp_path, "slow_cold_vdd_1.26", data=record(corner__vdd=1.26, corner__swept=True))
+    assert report(tmp_path, first, higher) == 0
+    capsys.readouterr()
+    before = listing(tmp_path)
+    refused(capsys, report(tmp_path, first, higher, second), second / oppoint.RECORD, "corner.name slow_cold at 1.14 V and -40 °C")
+    assert listing(tmp_path) == before
+
+
+def test_short_figures_row_is_refused(tmp_path, capsys):
+    figures = values_file(tmp_path, case="values_short_row.csv")
+    folder = run_folder(tmp_path)
+    before = listing(tmp_path)
+    refused(capsys, report(tmp_path, folder, disabled=True, figures=figures), figures, "line 3: 4 fields where the header names 5")
+    assert listing(tmp_path) == before
+
+
+@pytest.mark.parametrize("reader", ["netlist", "bench", "configuration", "values", "record"])
+def test_file_that_is_not_utf8_is_refused(tmp_path, capsys, monkeypatch, reader):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    environment = signoff_environment(signoff, monkeypatch, "tt")
+    folder = run_folder(tmp_path, case="record_latin1.json" if reader == "record" else "record.json")
+    figures = values_file(tmp_path, case="values_latin1.csv" if reader == "values" else "values.csv")
+    config = CASES / ("config_latin1.toml" if reader == "configuration" else "leakage.toml")
+    before = listing(tmp_path)
+
+    if reader in ("netlist", "bench"):
+        if reader == "netlist":
+            bad = CASES / "netlist_latin1.spice"
+            environment["SIGNOFF_NETLIST"] = str(bad)
+        else:
+            bad = CASES / "bench_latin1.sp"
+            monkeypatch.setattr(oppoint, "BENCH", bad)
+        status = oppoint.main(["run"], environment)
+    else:
+        bad = {"configuration": config, "values": figures, "record": folder / oppoint.RECORD}[reader]
+        status = oppoint.main(["report", str(folder), "--disabled", "--figures", str(figures), "--config", str(config)])
+
+    line = {"netlist": 1, "bench": 2, "configuration": 7, "values": 2, "record": 3}[reader]
+    refused(capsys, status, f"{bad}, line {line}", "is not UTF-8 text")
+    assert listing(tmp_path) == before
+
+
+def test_run_outside_signoff_is_refused(tmp_path, capsys):
+    refused(capsys, oppoint.main(["run"], {"SIGNOFF_DIR": str(tmp_path)}), "SIGNOFF_HEADER is not set")
+    assert listing(tmp_path) == []
+
+
+def test_extracted_netlist_is_refused_without_writing(tmp_path, capsys, monkeypatch):
+    environment = signoff_environment(tmp_path, monkeypatch, "tt", netlist=CASES / "extracted.spice")
+    refused(capsys, oppoint.main(["run"], environment), "cells.spice, line 5: primitive r0 in driver", "--schematic")
+    assert listing(Path(environment["SIGNOFF_DIR"])) == []
+
+
+def test_failed_simulation_leaves_no_record(tmp_path, capsys, monkeypatch):
+    environment = signoff_environment(tmp_path, monkeypatch, "tt")
+    header = Path(environment["SIGNOFF_HEADER"])
+    header.write_text(header.read_text().replace("mos_tt", "mos_nokit"))
+    folder = Path(environment["SIGNOFF_DIR"])
+    refused(capsys, oppoint.main(["run"], environment), f"ngspice failed on {folder / 'enabled.sp'}; see {folder / 'enabled.log'}")
+    assert listing(folder) == ["enabled.log", "enabled.sp"]
+
+
+def test_missing_simulator_fails(tmp_path, capsys, monkeypatch):
+    environment = signoff_environment(tmp_path, monkeypatch, "tt")
+    environment["PATH"] = str(tmp_path / "nothing")
+    refused(capsys, oppoint.main(["run"], environment), "cannot start ngspice")
+    assert oppoint.RECORD not in listing(Path(environment["SIGNOFF_DIR"]))
+
+
+def test_usage_error_takes_one_line(capsys):
+    with pytest.raises(SystemExit) as stop:
+        oppoint.main(["report"])
+    assert stop.value.code == 2
+    assert capsys.readouterr().err.count("\n") == 1
+
+
+# the driver itself, from a header that stands in for signoff's
+
+def test_driver_at_tt_holds_every_region(tmp_path, monkeypatch, capsys):
+    environment = signoff_environment(tmp_path, monkeypatch, "tt")
+    status = oppoint.main(["run"], environment)
+    output = capsys.readouterr().out
+    assert status == 0, output
+    figures = dict(line.split(" = ") for line in output.splitlines())
+    assert figures["regions_missed"] == "0"
+    assert figures["regions_missed_disabled"] == "0"
+    assert 4.0 < float(figures["icc_ma"]) < 8.0
+
+    folder = Path(environment["SIGNOFF_DIR"])
+    assert (folder / oppoint.TABLES).read_text().startswith("<!-- generated by gigdrive.oppoint")
+    assert oppoint.main(["report", str(folder)]) == 0
+    assert "### tt: MOS tt, HBT typ, RES typ, CAP typ, 1.2 V, 27 °C" in capsys.readouterr().out
+
+
+def test_driver_at_fast_hot_with_en_low_holds_every_region_and_budget(tmp_path, monkeypatch):
+    environment = signoff_environment(tmp_path, monkeypatch, "fast_hot")
+    record = oppoint.operating_points(environment)
+    disabled = record["disabled"]
+    assert [row["device"] for row in disabled["rows"] if row["region"] != row["intent"]] == []
+    assert all(within for name, current, limit, within in oppoint.budgets(disabled["branches"]))
+    assert oppoint.matches(sum(row["current"] for row in disabled["branches"]), disabled["ileak"])

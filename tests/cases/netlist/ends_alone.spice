@@ -1,0 +1,5 @@
+* a cell closed twice
+.subckt cell A B
+xq1 A B B B npn13G2 Nx=1
+.ends cell
+.ends cell

@@ -1,0 +1,4 @@
+.subckt cell A B
+.ends cell
+.subckt CELL A B
+.ends CELL

@@ -1,0 +1,3 @@
+* a cell that is never closed
+.subckt cell A B
+xq1 A B B B npn13G2 Nx=1
