@@ -169,7 +169,7 @@ The PTAT resistor is two rsil segments of 36 um. The kit's rsil card leaves each
 
 ## Operating points
 
-Every bias branch holds one junction between VCC and VSS. The tables give each device's region at the lowest supply and at the highest, both at the coldest and slowest corner, where the headroom is least. An HBT that is not diode-connected is in forward operation when Vce exceeds 0.3 V. A MOS device is saturated when Vds exceeds the greater of Vgs - Vth and Vdsat, and the margin column is that difference. They were made by `.venv/bin/python -m gigdrive.oppoint slow_cold slow_cold_high` on the schematic of commit 19047d0.
+Every bias branch holds one junction between VCC and VSS. The tables give each device's region at the lowest supply and at the highest, both at the coldest and slowest corner, where the headroom is least. An HBT that is not diode-connected is in forward operation when Vce exceeds 0.3 V. A MOS device is saturated when Vds exceeds the greater of Vgs - Vth and Vdsat, and the margin column is that difference. They were made on the schematic of commit 0f67618 by the oppoint bench, `signoff sim signoff/driver.toml oppoint --corner slow_cold --at vdd=1.14,1.26 --schematic --out build/oppoint/slow_cold`, and printed by `.venv/bin/python -m gigdrive.oppoint report` on its two run folders. The bench takes the corner, the models and the temperature from signoff. It reads device paths, so it runs on the schematic only, and no row names it.
 
 ### slow_cold: MOS ss, HBT wcs, RES wcs, CAP wcs, 1.14 V, -40 °C
 
@@ -210,7 +210,7 @@ VCC current 4.9613 mA, of which 4.5328 mA enters Q1 through the choke.
 | xm_inverter_p | p | off | 2.159e-08 | 0.000 | 1.140 | 0.502 | 0.096 | +1.044 | off | yes |
 | xm_inverter_n | n | triode | 1.98e-05 | 1.140 | 0.000 | 0.536 | 0.396 | -0.604 | triode | yes |
 
-### slow_cold_high: MOS ss, HBT wcs, RES wcs, CAP wcs, 1.26 V, -40 °C
+### slow_cold: MOS ss, HBT wcs, RES wcs, CAP wcs, 1.26 V, -40 °C
 
 VCC current 5.1579 mA, of which 4.7167 mA enters Q1 through the choke.
 
@@ -249,8 +249,6 @@ VCC current 5.1579 mA, of which 4.7167 mA enters Q1 through the choke.
 | xm_inverter_p | p | off | 2.5e-08 | 0.000 | 1.260 | 0.498 | 0.096 | +1.164 | off | yes |
 | xm_inverter_n | n | triode | 2.946e-05 | 1.260 | 0.000 | 0.536 | 0.447 | -0.724 | triode | yes |
 
-The least saturation margin is that of xm_mirror, the pMOS source above the reference HBTs, at +0.069 V at slow_cold.
-
 ## Power-down
 
 EN is restored before it drives any switch. The input stage is a long sg13_lv_pmos pull-up (0.15/1 um) over a stack of eight minimal sg13_lv_nmos (0.15/0.13 um each) in series, and its output EN_INPUT drives an inverter to the internal enable ENI and a second one to its complement ENB. Nothing feeds back from ENI or ENB, so the stage has no hysteresis and a single state at each EN level.
@@ -263,7 +261,7 @@ EN is restored before it drives any switch. The input stage is a long sg13_lv_pm
 
 The stack is what keeps EN at 0.3 VCC from drawing current. At fast_hot 0.3 VCC is 0.378 V, where a single 0.13 um sg13_lv_nmos already conducts. A schematic study of the stage alone, with ngspice decks outside the project, gave 1.6 uA at that level for one narrow device, 0.34 uA for three in series and 0.115 uA for eight, and put the switching point between 0.45 VCC and 0.56 VCC over the CI corners and crossings. The stage draws at most 5 nA with EN at VCC. The dc bench holds both levels as rows at every corner (enable_low_level, enable_low_level_internal and enable_high_level).
 
-With EN low, xm_reference_off pulls the reference's pMOS gates to VCC, xm_clear holds the start-up node at VSS, xm_vbe_off holds the PTAT transistors' base at VSS and xm_base_off pulls Q1's base to VSS. Every sg13_lv_nmos that is off with EN low is 0.13 um long, 3.7 um wide in total. The table gives each branch's share of the leakage at fast_hot, made by `signoff sim signoff/driver.toml dc --corner fast_hot --schematic` followed by `.venv/bin/python -m gigdrive.oppoint fast_hot --disabled` at commit 19047d0. The shares add up to dc.ileak_ua.
+With EN low, xm_reference_off pulls the reference's pMOS gates to VCC, xm_clear holds the start-up node at VSS, xm_vbe_off holds the PTAT transistors' base at VSS and xm_base_off pulls Q1's base to VSS. Every sg13_lv_nmos that is off with EN low is 0.13 um long, 3.7 um wide in total. The tables give each branch's share of the leakage at fast_hot and each device's region with EN low. They were made at commit 0f67618 by `signoff sim signoff/driver.toml oppoint dc --corner fast_hot --schematic --samples 0 --out build/oppoint/leakage` followed by `.venv/bin/python -m gigdrive.oppoint report --disabled` on the fast_hot run folder with that run's values.csv. The shares add up to 0.030499 uA, which is dc.ileak_ua of the same run.
 
 | Branch | Terminals | Budget heading | Current (nA) | Share |
 |---|---|---|---|---|
@@ -285,6 +283,41 @@ With EN low, xm_reference_off pulls the reference's pMOS gates to VCC, xm_clear 
 | Switches and gates held off | 0.028411 | 0.2 | yes |
 | EN input stage | 0.000076 | 0.2 | yes |
 | Every other path | 0.001869 | 0.5 | yes |
+
+| HBT | Intended | Ic (uA) | Ib (uA) | Vbe (V) | Vce (V) | Region | Holds |
+|---|---|---|---|---|---|---|---|
+| xq1_1 to xq1_20 | off | 0.00 | -0.0001 | 0.000 | 1.260 | off | yes |
+| xq_ref_1 to xq_ref_3 | off | 0.00 | 0.0000 | 0.000 | 0.000 | off | yes |
+| xreference.xq_diode_1 to xreference.xq_diode_4 | off | 0.00 | 0.0000 | 0.000 | 0.000 | off | yes |
+| xreference.xq_ptat_1 to xreference.xq_ptat_4 | off | 0.00 | -0.0000 | 0.000 | 1.260 | off | yes |
+
+| MOS | Type | Intended | Id (uA) | Vgs (V) | Vds (V) | Vth (V) | Vdsat (V) | Vds - max(Vgs - Vth, Vdsat) (V) | Region | Holds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| xreference.xm_source | p | off | 0.002747 | 0.000 | 1.260 | 0.271 | 0.123 | +1.137 | off | yes |
+| xreference.xm_diode | p | off | 2.421e-07 | 0.000 | 0.000 | 0.271 | 0.123 | -0.123 | off | yes |
+| xreference.xm_mirror | p | off | 0.0206 | 0.000 | 1.260 | 0.271 | 0.123 | +1.137 | off | yes |
+| xreference.xm_sense_source | p | off | 0.0003704 | 0.000 | 1.220 | 0.269 | 0.123 | +1.097 | off | yes |
+| xreference.xm_sense_diode | n | off | 0.0004027 | 0.040 | 0.040 | 0.373 | 0.147 | -0.107 | off | yes |
+| xreference.xm_sense | n | off | 3.053e-09 | 0.040 | 0.000 | 0.376 | 0.148 | -0.148 | off | yes |
+| xreference.xm_pullup | p | off | 1.095e-05 | 0.000 | 1.260 | 0.242 | 0.121 | +1.139 | off | yes |
+| xreference.xm_clear | n | triode | 6.302e-05 | 1.260 | 0.000 | 0.373 | 0.623 | -0.887 | triode | yes |
+| xreference.xm_start | n | off | 0.0008317 | 0.000 | 1.260 | 0.370 | 0.147 | +1.113 | off | yes |
+| xreference.xm_reference_off | p | triode | 0.001829 | 1.260 | 0.000 | 0.336 | 0.729 | -0.924 | triode | yes |
+| xreference.xm_vbe_off | n | triode | 0.003094 | 1.260 | 0.000 | 0.373 | 0.623 | -0.887 | triode | yes |
+| xm_base_off | n | triode | 0.02305 | 1.260 | 0.000 | 0.373 | 0.635 | -0.887 | triode | yes |
+| xm_input_p | p | triode | 5.874e-05 | 1.260 | 0.000 | 0.257 | 0.777 | -1.003 | triode | yes |
+| xm_input_stack_1 | n | off | 3.146e-05 | -0.099 | 1.161 | 0.349 | 0.140 | +1.021 | off | yes |
+| xm_input_stack_2 | n | off | 3.145e-05 | -0.058 | 0.041 | 0.344 | 0.140 | -0.100 | off | yes |
+| xm_input_stack_3 | n | off | 3.144e-05 | -0.039 | 0.018 | 0.341 | 0.140 | -0.122 | off | yes |
+| xm_input_stack_4 | n | off | 3.144e-05 | -0.027 | 0.012 | 0.340 | 0.140 | -0.128 | off | yes |
+| xm_input_stack_5 | n | off | 3.144e-05 | -0.018 | 0.009 | 0.338 | 0.140 | -0.131 | off | yes |
+| xm_input_stack_6 | n | off | 3.144e-05 | -0.011 | 0.007 | 0.337 | 0.140 | -0.133 | off | yes |
+| xm_input_stack_7 | n | off | 3.143e-05 | -0.005 | 0.006 | 0.337 | 0.140 | -0.134 | off | yes |
+| xm_input_stack_8 | n | off | 3.143e-05 | 0.000 | 0.005 | 0.336 | 0.140 | -0.135 | off | yes |
+| xm_enable_p | p | off | 0.001528 | 0.000 | 1.260 | 0.297 | 0.160 | +1.100 | off | yes |
+| xm_enable_n | n | triode | 0.001702 | 1.260 | 0.000 | 0.336 | 0.541 | -0.924 | triode | yes |
+| xm_inverter_p | p | triode | 0.001546 | 1.260 | 0.000 | 0.336 | 0.729 | -0.924 | triode | yes |
+| xm_inverter_n | n | off | 0.0008318 | 0.000 | 1.260 | 0.370 | 0.147 | +1.113 | off | yes |
 
 The input stage's line in the plan's budget holds at 0.3 VCC, where the stack conducts. The same dc run drew 0.1424 uA with EN at 0.3 VCC against 0.0305 uA with EN low, so the stage adds 0.112 uA at that level against its 0.2 uA line.
 
