@@ -47,7 +47,7 @@ The rows are judged at the four CI corners on the rc-extracted netlist. A mismat
 | mos_sf_cold, mos_fs_cold | sf, fs | typ | 1.14 V | -40 °C | crossings |
 | mos_sf_hot, mos_fs_hot | sf, fs | typ | 1.26 V | 85 °C | crossings |
 
-In the generated row tables below, a row with mismatch samples shows its least and greatest sample and the sample count in the first three corner columns, whichever corner it ran at. gain_mismatch_slow_hot and gain_mismatch_return_slow_hot ran at slow_hot, every other sample row at tt.
+The row tables below are generated from the report and the values that signoff leaves. Each row's status, worst figure and place are signoff's. A row with mismatch samples shows its least and greatest sample and the sample count in the column of the corner where it ran. gain_mismatch_slow_hot and gain_mismatch_return_slow_hot ran at slow_hot, every other sample row at tt.
 
 ## Rows
 
