@@ -5,13 +5,11 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from gigdrive.netlist import NetlistError, cards  # noqa: E402
 from gigdrive.sizes import SIZES_FILE, load, SizesError  # noqa: E402
 
-# klayout -rd sizes=FILE -rd gds=FILE -rd netlist=FILE names other files, as the tests do
+# klayout -rd sizes=FILE -rd gds=FILE names other files, as the tests do
 SIZES = Path(globals().get("sizes", SIZES_FILE))
 GDS = Path(globals().get("gds", ROOT / "build" / "gds" / "driver.gds"))
-NETLIST = Path(globals().get("netlist", ROOT / "cells" / "driver.spice"))
 
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
@@ -35,46 +33,37 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def read_netlist(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise NetlistError(f"{path}: cannot read the netlist ({error.strerror})") from None
-    try:
-        lines = [" ".join(tokens) for _, tokens in cards(text)]
-    except NetlistError as error:
-        raise NetlistError(f"{path}: {error}") from None
-    subckts, current = {}, None
-    for line in lines:
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            current = words[1]
-            subckts[current] = (words[2:], [])
-        elif key == ".ends":
-            current = None
-        elif current is not None and key.startswith("x"):
-            subckts[current][1].append(words)
-        elif current is not None:
-            raise NetlistError(f"{path}: cannot read '{line}'")
-    if "driver" not in subckts:
-        raise NetlistError(f"{path}: no subcircuit driver")
-    return subckts
+# The MOS rows are drawn from these tables and not from the netlist, so that
+# LVS compares the layout with the netlist writer's output as two separate
+# descriptions of one circuit. nMOS are (name, gate, drain, source) with the
+# body on VSS, pMOS (name, gate, drain) with source and body on VCC. A sizes
+# entry with a device count is drawn as a stack of that many abutting devices.
+NMOS_ROW = [
+    ("m_sense_diode", "SENSE", "SENSE", "VSS"),
+    ("m_sense", "SENSE", "START", "VSS"),
+    ("m_clear", "ENB", "START", "VSS"),
+    ("m_start", "START", "PG", "VSS"),
+    ("m_vbe_off", "ENB", "VBE", "VSS"),
+    ("m_base_off", "ENB", "BASE", "VSS"),
+    ("m_input_stack", "EN", "EN_INPUT", "VSS"),
+    ("m_enable_n", "EN_INPUT", "ENI", "VSS"),
+    ("m_inverter_n", "ENI", "ENB", "VSS"),
+]
+PMOS_ROW = [
+    ("m_source", "PG", "VBE"),
+    ("m_diode", "PG", "PG"),
+    ("m_mirror", "PG", "REF"),
+    ("m_sense_source", "PG", "SENSE"),
+    ("m_pullup", "ENB", "START"),
+    ("m_reference_off", "ENI", "PG"),
+    ("m_input_p", "EN", "EN_INPUT"),
+    ("m_enable_p", "EN_INPUT", "ENI"),
+    ("m_inverter_p", "ENI", "ENB"),
+]
 
 
-def flatten(subckts, name, mapping):
-    for words in subckts[name][1]:
-        nodes = [word for word in words[1:] if "=" not in word]
-        if not nodes:
-            raise NetlistError(f"instance {words[0]} names no model")
-        model, nets = nodes[-1], [mapping.get(net, net) for net in nodes[:-1]]
-        if model in subckts:
-            ports = subckts[model][0]
-            if len(ports) != len(nets):
-                raise NetlistError(f"instance {words[0]} of {model} has {len(nets)} nets for {len(ports)} ports")
-            yield from flatten(subckts, model, dict(zip(ports, nets)))
-        else:
-            yield words[0][1:].lower(), model, nets
+class LayoutError(Exception):
+    pass
 
 
 def device_sizes(sizes):
@@ -89,62 +78,25 @@ def device_sizes(sizes):
     return expanded
 
 
-def transistors(path, sizes):
-    # the MOS rows follow the netlist, nMOS as (name, gate, drain, source) and
-    # pMOS as (name, gate, drain) with the source on VCC, every body on its rail
-    nmos_rows, pmos_rows = [], []
-    uses = {}
-    rails = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VCC"}
-    for name, model, nets in flatten(read_netlist(path), "driver", {}):
-        for net in nets:
-            uses[net] = uses.get(net, 0) + 1
-        if model not in rails:
-            continue
-        if len(nets) != 4:
-            raise NetlistError(f"{path}: {name} has {len(nets)} nets, not d g s b")
-        drain, gate, source, body = nets
-        rail = rails[model]
-        if drain == rail and source != rail:
-            drain, source = source, drain
-        if body != rail:
-            raise NetlistError(f"{path}: {name} has body {body}, the layout puts it on {rail}")
-        if model == "sg13_lv_pmos" and source != rail:
-            raise NetlistError(f"{path}: {name} has source {source}, the pMOS row puts every source on {rail}")
-        if model == "sg13_lv_nmos" and source in ("VCC", "BASE"):
-            raise NetlistError(f"{path}: {name} has source {source}, which the nMOS row has no route for")
-        if gate in ("VCC", "VSS", "BASE") or drain == "VCC" or (drain == "BASE" and model == "sg13_lv_pmos"):
-            raise NetlistError(f"{path}: {name} has gate {gate} and drain {drain}, which the bias cell has no route for")
-        if name not in sizes:
-            raise NetlistError(f"{path}: {name} has no sizes")
-        if model == "sg13_lv_nmos":
-            if sizes[name]["ng"] != 1:
-                raise NetlistError(f"{path}: {name} has {sizes[name]['ng']} fingers, the nMOS row draws one")
-            nmos_rows.append((name, gate, drain, source))
-        else:
-            pmos_rows.append((name, gate, drain))
-    return stacks(nmos_rows, uses, sizes), pmos_rows
-
-
-def stacks(nmos_rows, uses, sizes):
-    # nMOS in series on one gate net and of one size are drawn abutting, bottom
-    # device first, when the net between two of them goes nowhere else
-    below, above = {}, {}
-    for lower in nmos_rows:
-        for upper in nmos_rows:
-            net = lower[2]
-            if (upper is not lower and upper[3] == net and upper[1] == lower[1] and uses[net] == 2
-                    and sizes[upper[0]] == sizes[lower[0]]):
-                below[upper[0]] = lower
-                above[lower[0]] = upper
+def transistors(sizes):
+    # nMOS groups as (names from the bottom up, gate, top drain, bottom source)
     groups = []
-    for entry in nmos_rows:
-        if entry[0] in below:
-            continue
-        group = [entry]
-        while group[-1][0] in above:
-            group.append(above[group[-1][0]])
-        groups.append(group)
-    return groups
+    for name, gate, drain, source in NMOS_ROW:
+        if source in ("VCC", "BASE"):
+            raise LayoutError(f"{name} has source {source}, which the nMOS row has no route for")
+        if gate in ("VCC", "VSS", "BASE") or drain == "VCC":
+            raise LayoutError(f"{name} has gate {gate} and drain {drain}, which the bias cell has no route for")
+        if "devices" in sizes[name]:
+            names = [f"{name}_{index}" for index in range(sizes[name]["devices"], 0, -1)]
+        elif sizes[name]["ng"] != 1:
+            raise LayoutError(f"{SIZES}: [{name}] ng is {sizes[name]['ng']}, and the nMOS row draws one finger")
+        else:
+            names = [name]
+        groups.append((names, gate, drain, source))
+    for name, gate, drain in PMOS_ROW:
+        if gate in ("VCC", "VSS", "BASE") or drain in ("VCC", "BASE"):
+            raise LayoutError(f"{name} has gate {gate} and drain {drain}, which the bias cell has no route for")
+    return groups, list(PMOS_ROW)
 
 
 class Drawing:
@@ -215,7 +167,7 @@ class Drawing:
     def variant(self, pcell, params):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:
-            raise RuntimeError(f"SG13_dev has no PCell {pcell}")
+            raise LayoutError(f"SG13_dev has no PCell {pcell}")
         return cell
 
     def place(self, pcell, params, x, y, rotation=0):
@@ -236,7 +188,7 @@ class Drawing:
         for i, (net, x, low, high) in enumerate(self.stubs):
             for other, x2, low2, high2 in self.stubs[i + 1:]:
                 if net != other and abs(x - x2) < STUB + 0.5 and low < high2 + 0.3 and low2 < high + 0.3:
-                    raise RuntimeError(f"risers of {net} and {other} collide at x {x:.2f} and {x2:.2f}")
+                    raise LayoutError(f"risers of {net} and {other} collide at x {x:.2f} and {x2:.2f}")
 
 
 class Device:
@@ -359,7 +311,7 @@ def draw(sizes, nmos_groups, pmos_rows):
     # Q1 in two halves with the base feed in the gap between them
     count = sizes["q1"]["instances"]
     if count < 2:
-        raise RuntimeError(f"Q1 has {count} instance, and the base feed needs one on each side of it")
+        raise LayoutError(f"Q1 has {count} instance, and the base feed needs one on each side of it")
     left = row(drawing, sizes["q1"], q_ref[-1].bbox().right + 1.3 + margin, y_q, (count + 1) // 2)
     gap_left = left[-1].bbox().right
     gap_right = gap_left + max(FEED_GAP, sizes["r_series"]["w"] + 3.0)
@@ -489,7 +441,7 @@ def draw(sizes, nmos_groups, pmos_rows):
     by = max(plate_ref.top, plate_fb.top) + 2.4
     bias = draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, (riser_x, ref_low), plate_fb)
     if bias["right"] > linearizer.left - 2.0:
-        raise RuntimeError(f"the bias cell reaches x {bias['right']:.1f}, into the linearizer's room")
+        raise LayoutError(f"the bias cell reaches x {bias['right']:.1f}, into the linearizer's room")
     height = max(bias["top"] + 2.0, linearizer.top + 2.0) + RING
 
     # VSS strap and the substrate ring
@@ -518,7 +470,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     riser_x, riser_low = riser
     # REF lowest for its riser from below, EN highest for the pin riser above
     nets = ["REF", "VBE", "PG"]
-    ends = [(group[0][1], group[-1][2], group[0][3]) for group in nmos_groups]
+    ends = [(gate, drain, source) for _, gate, drain, source in nmos_groups]
     ends += [(gate, drain) for _, gate, drain in pmos_rows]
     for names in ends:
         nets += [net for net in names if net not in nets + ["EN", "BASE", "VSS", "VCC"]]
@@ -579,15 +531,13 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     x = max(riser_x + 4.0, ptats[-1].bbox().right + 3.0)
     nmos_right = x
     # a drain on BASE goes last, where its Metal5 drop to c_feedback crosses no riser
-    for group in sorted(nmos_groups, key=lambda entry: entry[-1][2] == "BASE"):
-        _, gate, _, source = group[0]
-        drain = group[-1][2]
+    for names, gate, drain, source in sorted(nmos_groups, key=lambda group: group[2] == "BASE"):
         if source != "VSS":
             x += 1.0
         # a stack abuts, each device's source on the drain of the one below
         devices = []
-        for entry in group:
-            device = mos(drawing, "nmos", sizes[entry[0]], x, yn)
+        for name in names:
+            device = mos(drawing, "nmos", sizes[name], x, yn)
             strips = device.boxes("Metal1")
             x += strips[-1].left - strips[0].left
             devices.append(device)
@@ -694,7 +644,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
         others = [span for other, span in spans.items() if other != gate]
         spot = riser_spot(left, right, lambda spot: not busy(spot, gate, 0.9), others)
         if spot is None:
-            raise RuntimeError(f"no room for the {gate} riser on its gate bus")
+            raise LayoutError(f"no room for the {gate} riser on its gate bus")
         spans[gate] = (min(left, spot - 0.25), max(right, spot + 0.25))
         drawing.box("Metal1", spans[gate][0], ya - 0.72, spans[gate][1], ya - 0.46)
         drawing.box("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 0.46)
@@ -747,16 +697,18 @@ def riser_spot(left, right, free, others):
 
 def main():
     try:
-        sizes = device_sizes(load(SIZES))
-    except SizesError as error:
+        sizes = load(SIZES)
+        nmos_groups, pmos_rows = transistors(sizes)
+    except (SizesError, LayoutError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
+
+    # a floorplan that does not close follows from the sizes
     try:
-        nmos_groups, pmos_rows = transistors(NETLIST, sizes)
-    except NetlistError as error:
-        print(error, file=sys.stderr)
+        drawing, linearizer = draw(device_sizes(sizes), nmos_groups, pmos_rows)
+    except LayoutError as error:
+        print(f"{SIZES}: {error}", file=sys.stderr)
         sys.exit(1)
-    drawing, linearizer = draw(sizes, nmos_groups, pmos_rows)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     # no time stamps, so that a rebuild of the same sizes gives the same file
     options = pya.SaveLayoutOptions()
@@ -767,4 +719,5 @@ def main():
           f"linearizer room {linearizer.width():.0f} x {linearizer.height():.0f} um at ({linearizer.left:.1f}, {linearizer.bottom:.1f})")
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -6,26 +7,55 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizes"
+LAYOUT_CASES = ROOT / "tests" / "cases" / "layout"
 SCRIPT = ROOT / "layout" / "driver.py"
 NETLIST = ROOT / "cells" / "driver.spice"
 SIZES = ROOT / "design" / "driver.toml"
+ENVIRONMENT = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
 
 
-def draw(sizes, gds, netlist=NETLIST):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    command = ["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}", "-rd", f"netlist={netlist}", "-r", str(SCRIPT)]
-    return subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT)
+def klayout(script, *defines, cwd=ROOT):
+    command = ["klayout", "-zz"]
+    for define in defines:
+        command += ["-rd", define]
+    return subprocess.run(command + ["-r", str(script)], capture_output=True, text=True, env=ENVIRONMENT, cwd=cwd)
 
 
-def rewired(tmp_path, changes):
-    # a copy of the netlist with some devices on other nets, kept out of cells/
-    text = NETLIST.read_text()
-    for old, new in changes:
-        assert text.count(old) == 1
-        text = text.replace(old, new)
-    path = tmp_path / "driver.spice"
-    path.write_text(text)
-    return path
+def draw(sizes, gds, script=SCRIPT):
+    return klayout(script, f"sizes={sizes}", f"gds={gds}")
+
+
+def one_line(result, start, words):
+    assert result.returncode == 1
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(start)
+    assert words in lines[0]
+
+
+# the layout script loaded as a module, with some rows of its MOS tables replaced
+ROWS = """
+import importlib.util
+from pathlib import Path
+spec = importlib.util.spec_from_file_location("layout_driver", {script!r})
+layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout)
+layout.SIZES = Path({sizes!r})
+layout.GDS = Path({gds!r})
+nmos, pmos = {nmos!r}, {pmos!r}
+layout.NMOS_ROW = [nmos.get(row[0], row) for row in layout.NMOS_ROW]
+layout.PMOS_ROW = [pmos.get(row[0], row) for row in layout.PMOS_ROW]
+layout.main()
+"""
+
+
+def draw_rows(tmp_path, nmos=(), pmos=()):
+    gds = tmp_path / "driver.gds"
+    script = tmp_path / "rows.py"
+    nmos = {row[0]: row for row in nmos}
+    pmos = {row[0]: row for row in pmos}
+    script.write_text(ROWS.format(script=str(SCRIPT), sizes=str(SIZES), gds=str(gds), nmos=nmos, pmos=pmos))
+    return klayout(script), gds
 
 
 @pytest.mark.parametrize(
@@ -39,11 +69,7 @@ def rewired(tmp_path, changes):
 )
 def test_bad_sizes_stop_the_layout(tmp_path, case, words):
     result = draw(CASES / case, tmp_path / "driver.gds")
-    assert result.returncode == 1
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1
-    assert lines[0].startswith(f"{CASES / case}: ")
-    assert words in lines[0]
+    one_line(result, f"{CASES / case}: ", words)
     assert list(tmp_path.iterdir()) == []
 
 
@@ -55,43 +81,68 @@ def test_layout_is_repeatable(tmp_path):
     assert first.read_bytes() == second.read_bytes()
 
 
+def test_changed_netlist_leaves_the_layout(tmp_path):
+    # a copy of the project whose cells/driver.spice splits the input stack and
+    # swaps the inverter's nets, drawn against the layout of the project itself
+    copy = tmp_path / "copy"
+    for part in ("layout/driver.py", "gigdrive/__init__.py", "gigdrive/sizes.py", "design/driver.toml", "cells/driver.spice"):
+        (copy / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / part, copy / part)
+    netlist = copy / "cells" / "driver.spice"
+    text = netlist.read_text()
+    for old, new in [
+        ("xm_enable_n\n+ ENI EN_INPUT VSS VSS", "xm_enable_n\n+ ENI EN_STACK_4 VSS VSS"),
+        ("xm_inverter_n\n+ ENB ENI VSS VSS", "xm_inverter_n\n+ ENI ENB VSS VSS"),
+    ]:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    netlist.write_text(text)
+
+    own, copied = tmp_path / "own.gds", tmp_path / "copied.gds"
+    result = draw(SIZES, own)
+    assert result.returncode == 0, result.stderr
+    result = draw(copy / "design" / "driver.toml", copied, copy / "layout" / "driver.py")
+    assert result.returncode == 0, result.stderr
+    assert own.read_bytes() == copied.read_bytes()
+
+
 def test_too_narrow_a_floorplan_writes_nothing(tmp_path):
     # three Q1 instances narrow the die until the bias cell reaches the linearizer's room
     result = draw(CASES / "three_q1.toml", tmp_path / "driver.gds")
-    assert result.returncode != 0
-    assert "linearizer's room" in result.stderr
+    one_line(result, f"{CASES / 'three_q1.toml'}: ", "linearizer's room")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_two_nmos_fingers_write_nothing(tmp_path):
+    case = LAYOUT_CASES / "nmos_two_fingers.toml"
+    result = draw(case, tmp_path / "driver.gds")
+    one_line(result, f"{case}: ", "[m_sense] ng is 2")
     assert list(tmp_path.iterdir()) == []
 
 
 def test_stacked_nmos_source_gets_a_track(tmp_path):
     # the inverter's nMOS stands on m_base_off, whose gate is on a net of its own
-    netlist = rewired(tmp_path, [
-        ("xm_inverter_n\n+ ENB ENI VSS VSS", "xm_inverter_n\n+ ENB ENI ENS VSS"),
-        ("xm_base_off\n+ BASE ENB VSS VSS", "xm_base_off\n+ ENS EN_OFF VSS VSS"),
+    result, gds = draw_rows(tmp_path, nmos=[
+        ("m_inverter_n", "ENI", "ENB", "ENS"),
+        ("m_base_off", "EN_OFF", "ENS", "VSS"),
     ])
-    gds = tmp_path / "driver.gds"
-    result = draw(SIZES, gds, netlist)
     assert result.returncode == 0, result.stderr
     assert gds.stat().st_size > 0
 
 
 @pytest.mark.parametrize(
-    "old, new, words",
+    "nmos, pmos, words",
     [
-        ("xm_inverter_p\n+ ENB ENI VCC VCC", "xm_inverter_p\n+ ENB ENI ENS VCC", "m_inverter_p has source ENS"),
-        ("xm_inverter_n\n+ ENB ENI VSS VSS", "xm_inverter_n\n+ ENB ENI VCC VSS", "m_inverter_n has source VCC"),
-        ("xm_inverter_n\n+ ENB ENI VSS VSS", "xm_inverter_n\n+ ENB ENI ENS VCC", "m_inverter_n has body VCC"),
+        ([("m_inverter_n", "ENI", "ENB", "VCC")], [], "m_inverter_n has source VCC"),
+        ([("m_inverter_n", "ENI", "ENB", "BASE")], [], "m_inverter_n has source BASE"),
+        ([("m_clear", "VSS", "START", "VSS")], [], "m_clear has gate VSS"),
+        ([], [("m_pullup", "ENB", "BASE")], "m_pullup has gate ENB and drain BASE"),
     ],
 )
-def test_source_without_a_route_writes_nothing(tmp_path, old, new, words):
-    netlist = rewired(tmp_path, [(old, new)])
-    result = draw(SIZES, tmp_path / "driver.gds", netlist)
-    assert result.returncode == 1
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1
-    assert lines[0].startswith(f"{netlist}: ")
-    assert words in lines[0]
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["driver.spice"]
+def test_row_without_a_route_writes_nothing(tmp_path, nmos, pmos, words):
+    result, gds = draw_rows(tmp_path, nmos, pmos)
+    one_line(result, words, words)
+    assert not gds.exists()
 
 
 PLACES = """
@@ -104,15 +155,15 @@ for instance in layout.top_cell().each_inst():
 """
 
 
-def abutting_runs(tmp_path, netlist):
+def abutting_runs(tmp_path, sizes):
     # lengths of the runs of nMOS whose cells overlap their neighbour's in one row
     gds = tmp_path / "driver.gds"
-    result = draw(SIZES, gds, netlist)
+    result = draw(sizes, gds)
     assert result.returncode == 0, result.stderr
     script = tmp_path / "places.py"
     script.write_text(PLACES)
-    listing = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-r", str(script)],
-                             capture_output=True, text=True, check=True)
+    listing = klayout(script, f"gds={gds}")
+    assert listing.returncode == 0, listing.stderr
     places = sorted((float(y), float(x), float(width)) for name, x, y, width in
                     (line.split() for line in listing.stdout.splitlines()) if name == "nmos")
     runs, previous = [], None
@@ -126,10 +177,8 @@ def abutting_runs(tmp_path, netlist):
 
 
 def test_input_stack_abuts(tmp_path):
-    assert abutting_runs(tmp_path, NETLIST) == [8]
+    assert abutting_runs(tmp_path, SIZES) == [8]
 
 
-def test_stack_net_used_elsewhere_splits_the_stack(tmp_path):
-    # EN_STACK_4 on a second gate needs a track, so the stack is drawn as two of four
-    netlist = rewired(tmp_path, [("xm_enable_n\n+ ENI EN_INPUT VSS VSS", "xm_enable_n\n+ ENI EN_STACK_4 VSS VSS")])
-    assert abutting_runs(tmp_path, netlist) == [4, 4]
+def test_stack_follows_the_sizes(tmp_path):
+    assert abutting_runs(tmp_path, LAYOUT_CASES / "four_stack.toml") == [4]
