@@ -24,10 +24,14 @@ build/cells/driver.spice: $(SIZES) gigdrive/netlist.py $(VENV)/installed
 	mkdir -p build/cells
 	$(VENV_PYTHON) -m gigdrive.netlist --output $@
 
-build/gds/driver.gds: $(SIZES) layout/driver.py
+# the kit's layer properties and the rule values that its PCells read
+KIT_LAYERS := $(KLAYOUT_PATH)/tech/sg13g2.lyp
+KIT_RULES := $(KLAYOUT_PATH)/python/sg13g2_pycell_lib/sg13g2_tech.json
+
+build/gds/driver.gds: $(SIZES) layout/driver.py $(KIT_LAYERS) $(KIT_RULES)
 	$(KLAYOUT) -zz -r layout/driver.py
 
-doc/driver.png: build/gds/driver.gds layout/png.py
+doc/driver.png: build/gds/driver.gds layout/png.py $(KIT_LAYERS)
 	$(KLAYOUT) -zz -r layout/png.py
 
 netlist: cells/driver.spice build/cells/driver.spice

@@ -1,5 +1,9 @@
+import json
+import math
+import re
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 import pya
 
@@ -11,13 +15,22 @@ from gigdrive.sizes import SIZES_FILE, load, SizesError  # noqa: E402
 SIZES = Path(globals().get("sizes", SIZES_FILE))
 GDS = Path(globals().get("gds", ROOT / "build" / "gds" / "driver.gds"))
 
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
-    "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-    "TopVia1": 125, "TopMetal1": 126,
-}
+LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+          "Via4", "Metal5", "TopVia1", "TopMetal1", "NWell"]
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# rule names of each cut in the kit's technology file: size, space, the wide
+# space with the row count past which it applies, and the enclosures by the
+# layers on either side, of which the larger is kept on every side
+CUT_RULES = {
+    "Cont": ("Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_b1_nr", ("Cnt_c", "Cnt_d", "M1_c1")),
+    "Via1": ("V1_a", "V1_b", "V1_b1", "V1_b1_nr", ("V1_c1", "Mn_c1")),
+    "Via2": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr", ("Vn_c1", "Mn_c1")),
+    "Via3": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr", ("Vn_c1", "Mn_c1")),
+    "Via4": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr", ("Vn_c1", "Mn_c1")),
+    "TopVia1": ("TV1_a", "TV1_b", None, None, ("TV1_c", "TV1_d")),
+}
 
 GRID = 0.005
 RING = 3.0
@@ -31,6 +44,60 @@ EMITTER_FINGER = 1.6
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+class Cut:
+    def __init__(self, rules, name):
+        size, space, wide_space, wide_count, enclosures = CUT_RULES[name]
+        self.size = rules.value(size)
+        self.space = rules.value(space)
+        self.wide_space = rules.value(wide_space) if wide_space else self.space
+        self.wide_count = rules.value(wide_count) if wide_count else math.inf
+        self.enclosure = max(rules.value(key) for key in enclosures)
+
+
+class Rules:
+    def __init__(self, path):
+        self.path = path
+        try:
+            self.values = json.loads(path.read_text())["techParams"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise LayoutError(f"{path}: cannot read the kit's rule values ({error})") from None
+
+    def value(self, key):
+        number = self.values.get(key)
+        if isinstance(number, bool) or not isinstance(number, (int, float)):
+            raise LayoutError(f"{self.path}: no rule value {key}")
+        return number
+
+
+class Kit:
+    # layer numbers from the kit's layer properties, rule values from the
+    # technology file that its PCells read
+    def __init__(self):
+        if not pya.Technology.has_technology("sg13g2"):
+            raise LayoutError("KLayout has no sg13g2 technology, so KLAYOUT_PATH does not name the kit's klayout folder")
+        properties = Path(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
+        try:
+            nodes = ElementTree.parse(properties).getroot().iter("properties")
+        except (OSError, ElementTree.ParseError) as error:
+            raise LayoutError(f"{properties}: cannot read the kit's layer properties ({error})") from None
+        self.layers = {}
+        for node in nodes:
+            source = re.fullmatch(r"(\d+)/(\d+)", node.findtext("source") or "")
+            if node.findtext("name") and source:
+                self.layers[node.findtext("name")] = (int(source[1]), int(source[2]))
+        for name in LAYERS:
+            for purpose in ("drawing", "pin", "text") if name in METALS else ("drawing",):
+                if f"{name}.{purpose}" not in self.layers:
+                    raise LayoutError(f"{properties}: no layer {name}.{purpose}")
+
+        try:
+            import sg13g2_pycell_lib
+        except ImportError as error:
+            raise LayoutError(f"the kit's PCell library does not import ({error})") from None
+        rules = Rules(Path(sg13g2_pycell_lib.__file__).parent / "sg13g2_tech.json")
+        self.cuts = {name: Cut(rules, name) for name in CUT_RULES}
 
 
 # The MOS rows are drawn from these tables and not from the netlist, so that
@@ -100,69 +167,72 @@ def transistors(sizes):
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, kit):
+        self.kit = kit
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell("driver")
         self.stubs = []
 
-    def layer(self, name, purpose=0):
-        return self.layout.layer(LAYERS[name], purpose)
+    def layer(self, name, purpose="drawing"):
+        return self.layout.layer(*self.kit.layers[f"{name}.{purpose}"])
 
-    def box(self, name, x1, y1, x2, y2, purpose=0):
+    def box(self, name, x1, y1, x2, y2, purpose="drawing"):
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
         self.top.shapes(self.layer(name, purpose)).insert(box)
         return box
 
-    def cuts(self, name, x1, y1, x2, y2, size, space):
-        count_x = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
-        count_y = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
-        start_x = snap((x1 + x2 - count_x * size - (count_x - 1) * space) / 2)
-        start_y = snap((y1 + y2 - count_y * size - (count_y - 1) * space) / 2)
-        for i in range(count_x):
-            for j in range(count_y):
-                x = start_x + i * (size + space)
-                y = start_y + j * (size + space)
-                self.box(name, x, y, x + size, y + size)
+    def cuts(self, name, x1, y1, x2, y2):
+        # cuts within the box, at least one, the wide space once both counts pass the kit's row count
+        cut = self.kit.cuts[name]
+        x1, y1 = math.ceil(x1 / GRID - 1e-6) * GRID, math.ceil(y1 / GRID - 1e-6) * GRID
+        x2, y2 = math.floor(x2 / GRID + 1e-6) * GRID, math.floor(y2 / GRID + 1e-6) * GRID
+        counts = [max(1, int((high - low + cut.space + 1e-6) // (cut.size + cut.space))) for low, high in ((x1, x2), (y1, y2))]
+        space = cut.wide_space if min(counts) > cut.wide_count else cut.space
+        counts = [max(1, int((high - low + space + 1e-6) // (cut.size + space))) for low, high in ((x1, x2), (y1, y2))]
+        starts = []
+        for (low, high), count in zip(((x1, x2), (y1, y2)), counts):
+            spare = high - low - count * cut.size - (count - 1) * space
+            starts.append(low + math.floor(spare / 2 / GRID + 1e-6) * GRID)
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                x = starts[0] + i * (cut.size + space)
+                y = starts[1] + j * (cut.size + space)
+                self.box(name, x, y, x + cut.size, y + cut.size)
+
+    def array(self, name, x1, y1, x2, y2):
+        # cuts filling a metal box, the kit's enclosure in from its snapped edges
+        inset = self.kit.cuts[name].enclosure
+        self.cuts(name, snap(min(x1, x2)) + inset, snap(min(y1, y2)) + inset,
+                  snap(max(x1, x2)) - inset, snap(max(y1, y2)) - inset)
+
+    def cut(self, name, x, y):
+        half = self.kit.cuts[name].size / 2
+        self.box(name, x - half, y - half, x + half, y + half)
 
     def via(self, lower, x1, y1, x2, y2):
         # one cut layer between lower and the metal above, metals drawn on both sides
         index = METALS.index(lower)
-        upper = METALS[index + 1]
         self.box(lower, x1, y1, x2, y2)
-        self.box(upper, x1, y1, x2, y2)
-        if upper == "TopMetal1":
-            self.cuts("TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, 0.42, 0.42)
-        else:
-            # wide arrays take the larger space of V*.b1
-            self.cuts(CUTS[index], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.29)
+        self.box(METALS[index + 1], x1, y1, x2, y2)
+        self.array(CUTS[index], x1, y1, x2, y2)
 
     def stack(self, lower, upper, x1, y1, x2, y2):
         for index in range(METALS.index(lower), METALS.index(upper)):
             self.via(METALS[index], x1, y1, x2, y2)
 
-    def contacts(self, x1, y1, x2, y2):
-        self.cuts("Cont", x1, y1, x2, y2, 0.16, 0.2)
-
-    def ptap(self, x1, y1, x2, y2):
-        # substrate tie strip under Metal1
-        self.box("Activ", x1, y1, x2, y2)
-        self.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-        self.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
-        self.box("Metal1", x1, y1, x2, y2)
-
-    def ntap(self, x1, y1, x2, y2):
-        self.box("Activ", x1, y1, x2, y2)
-        self.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+    def tap(self, pcell, x1, y1, x2, y2):
+        # the kit's tie strip under a Metal1 box of the same size
+        self.place(pcell, {"w": um(x2 - x1), "l": um(y2 - y1)}, x1, y1)
         self.box("Metal1", x1, y1, x2, y2)
 
     def pin(self, metal, net, x1, y1, x2, y2):
-        self.box(metal, x1, y1, x2, y2, 2)
+        self.box(metal, x1, y1, x2, y2, "pin")
         text = pya.DText(net, pya.DTrans(pya.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
-        self.top.shapes(self.layer(metal, 25)).insert(text)
+        self.top.shapes(self.layer(metal, "text")).insert(text)
 
     def variant(self, pcell, params):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
@@ -197,9 +267,9 @@ class Device:
         self.cell = cell
         self.trans = trans
 
-    def boxes(self, name, purpose=0):
+    def boxes(self, name):
         layout = self.drawing.layout
-        region = pya.Region(self.cell.begin_shapes_rec(layout.layer(LAYERS[name], purpose)))
+        region = pya.Region(self.cell.begin_shapes_rec(self.drawing.layer(name)))
         region.merge()
         found = [polygon.bbox().to_dtype(layout.dbu).transformed(self.trans) for polygon in region.each()]
         return sorted(found, key=lambda box: (box.left, box.bottom))
@@ -268,8 +338,8 @@ def emitter_fingers(devices):
     return fingers
 
 
-def draw(sizes, nmos_groups, pmos_rows):
-    drawing = Drawing()
+def draw(kit, sizes, nmos_groups, pmos_rows):
+    drawing = Drawing(kit)
     c_in, c_fb, c_ref = sizes["c_in"], sizes["c_feedback"], sizes["c_ref"]
 
     # floorplan
@@ -326,13 +396,14 @@ def draw(sizes, nmos_groups, pmos_rows):
     for finger_left, finger_right, top in emitter_fingers(q1 + q_ref):
         drawing.box("Metal2", finger_left, strap_top - 1.0, finger_right, top)
         drawing.box("Metal3", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
-        drawing.cuts("Via2", finger_left + 0.06, strap_top - 0.94, finger_right - 0.06, y_q + 0.49, 0.19, 0.29)
+        drawing.array("Via2", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
 
     # Q1 collectors up to the RFOUT bar
+    via1 = kit.cuts["Via1"]
     for device in q1:
         _, _, collector = npn_terminals(device)
         y = collector.center().y
-        drawing.cuts("Via1", collector.left + 0.05, y - 0.095, collector.right - 0.05, y + 0.095, 0.19, 0.22)
+        drawing.cuts("Via1", collector.left + via1.enclosure, y - via1.size / 2, collector.right - via1.enclosure, y + via1.size / 2)
     first_collector = npn_terminals(q1[0])[2]
     rfout_low = first_collector.center().y - 0.1
     rfout_top = y_q + 7.0
@@ -364,7 +435,7 @@ def draw(sizes, nmos_groups, pmos_rows):
     width = max(plate_fb.right + 2.4, q1[-1].bbox().right + 3.0, rfb_low.right + 4.0) + RING
     drawing.box("Metal2", first_collector.left, rfout_low, width, rfout_top)
     drawing.box("Metal3", first_collector.left, rfout_low + 0.16, width, rfout_top)
-    drawing.cuts("Via2", first_collector.left + 0.06, y_q + 1.6, width - 0.5, rfout_top - 0.06, 0.19, 0.29)
+    drawing.array("Via2", first_collector.left, y_q + 1.55, width - 0.45, rfout_top)
     drawing.pin("Metal3", "RFOUT", width - 2.0, rfout_low + 0.16, width, rfout_top)
 
     # BASE up on Metal5 over the bar and the RFOUT bar, then left under c_feedback
@@ -447,13 +518,13 @@ def draw(sizes, nmos_groups, pmos_rows):
     # VSS strap and the substrate ring
     drawing.box("Metal1", 0.0, 0.0, width, strap_top)
     drawing.stack("Metal1", "Metal3", 0.0, 0.0, width, strap_top - 1.0)
-    drawing.ptap(1.0, 3.5, width - 1.0, 4.5)
+    drawing.tap("ptap1", 1.0, 3.5, width - 1.0, 4.5)
     drawing.pin("Metal2", "VSS", 0.0, 0.0, width, 3.0)
     for x1, y1, x2, y2 in ((0, 0, RING, height), (width - RING, 0, width, height), (0, height - RING, width, height)):
         drawing.box("Metal1", x1, y1, x2, y2)
-    drawing.ptap(1.0, 4.5, 2.0, height - 1.0)
-    drawing.ptap(width - 2.0, 4.5, width - 1.0, height - 1.0)
-    drawing.ptap(2.0, height - 2.0, width - 2.0, height - 1.0)
+    drawing.tap("ptap1", 1.0, 4.5, 2.0, height - 1.0)
+    drawing.tap("ptap1", width - 2.0, 4.5, width - 1.0, height - 1.0)
+    drawing.tap("ptap1", 2.0, height - 2.0, width - 2.0, height - 1.0)
 
     # VCC and EN leave the bias cell at the left and top edges
     drawing.box("Metal2", 0.0, bias["vcc"][0], bx + 2.0, bias["vcc"][1])
@@ -566,7 +637,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
         for finger in polys:
             drawing.box("GatPoly", finger.left, finger.top - 0.1, finger.right, gate_y + 0.18)
         drawing.box("GatPoly", gate_x - 0.18, gate_y - 0.18, polys[-1].center().x + 0.18, gate_y + 0.18)
-        drawing.contacts(gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+        drawing.cut("Cont", gate_x, gate_y)
         gate_pad_x = active.left - 1.0
         drawing.box("Metal1", gate_pad_x - 0.25, gate_y - 0.13, gate_x + 0.13, gate_y + 0.13)
         drawing.via("Metal1", gate_pad_x - 0.25, gate_y - 0.25, gate_pad_x + 0.25, gate_y + 0.25)
@@ -623,7 +694,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
         for strip in drains:
             centre = strip.center().x
             drawing.box("Metal1", centre - 0.13, mid - 0.2, centre + 0.13, mid + 0.2)
-            drawing.box("Via1", centre - 0.095, mid - 0.095, centre + 0.095, mid + 0.095)
+            drawing.cut("Via1", centre, mid)
         left = drains[0].center().x - 0.15
         spot = drains[-1].center().x + 0.65
         while busy(spot, drain, 1.2):
@@ -640,7 +711,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
         left, right = spans[gate]
         drawing.box("GatPoly", left, ya - 0.78, right, ya - 0.40)
         for poly in polys:
-            drawing.contacts(poly.center().x - 0.08, ya - 0.67, poly.center().x + 0.08, ya - 0.51)
+            drawing.cut("Cont", poly.center().x, ya - 0.59)
         others = [span for other, span in spans.items() if other != gate]
         spot = riser_spot(left, right, lambda spot: not busy(spot, gate, 0.9), others)
         if spot is None:
@@ -655,15 +726,15 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     vcc_high = vcc_low + 3.0
     drawing.box("NWell", pmos_left - 1.0, ya - 0.5, pmos_right, vcc_high + 0.4)
     drawing.box("Metal1", pmos_left - 0.5, vcc_low, pmos_right - 0.5, vcc_high)
-    drawing.ntap(pmos_left, vcc_low + 0.4, pmos_right - 1.0, vcc_high - 0.4)
+    drawing.tap("ntap1", pmos_left, vcc_low + 0.4, pmos_right - 1.0, vcc_high - 0.4)
     drawing.stack("Metal1", "Metal2", bx, vcc_low, pmos_right - 0.5, vcc_high)
 
     # VSS bus of the bias cell, tied to the left ring
     right = max(nmos_right, segments[0][1].right) + 1.0
     drawing.box("Metal1", 0.0, by, right, vss_high)
     drawing.box("Metal2", 0.0, by, right, vss_high)
-    drawing.cuts("Via1", 0.06, by + 0.06, right - 0.06, vss_high - 0.06, 0.19, 0.29)
-    drawing.ptap(RING + 0.5, by + 0.35, right - 0.5, by + 1.15)
+    drawing.array("Via1", 0.0, by, right, vss_high)
+    drawing.tap("ptap1", RING + 0.5, by + 0.35, right - 0.5, by + 1.15)
 
     # EN climbs from its track to the top edge right of both rows
     en_x = max(nmos_right, pmos_right) + 1.0
@@ -699,13 +770,14 @@ def main():
     try:
         sizes = load(SIZES)
         nmos_groups, pmos_rows = transistors(sizes)
+        kit = Kit()
     except (SizesError, LayoutError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
 
     # a floorplan that does not close follows from the sizes
     try:
-        drawing, linearizer = draw(device_sizes(sizes), nmos_groups, pmos_rows)
+        drawing, linearizer = draw(kit, device_sizes(sizes), nmos_groups, pmos_rows)
     except LayoutError as error:
         print(f"{SIZES}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -182,3 +183,44 @@ def test_input_stack_abuts(tmp_path):
 
 def test_stack_follows_the_sizes(tmp_path):
     assert abutting_runs(tmp_path, LAYOUT_CASES / "four_stack.toml") == [4]
+
+
+def kit_copy(tmp_path):
+    kit = tmp_path / "kit"
+    shutil.copytree(Path(ENVIRONMENT["KLAYOUT_PATH"]), kit)
+    return kit
+
+
+def draw_with_kit(tmp_path, kit):
+    gds = tmp_path / "driver.gds"
+    command = ["klayout", "-zz", "-rd", f"sizes={SIZES}", "-rd", f"gds={gds}", "-r", str(SCRIPT)]
+    result = subprocess.run(command, capture_output=True, text=True, env=dict(ENVIRONMENT, KLAYOUT_PATH=str(kit)), cwd=ROOT)
+    return result, gds
+
+
+def test_no_kit_writes_nothing(tmp_path):
+    result, gds = draw_with_kit(tmp_path, tmp_path / "nokit")
+    one_line(result, "KLayout has no sg13g2 technology", "KLAYOUT_PATH")
+    assert not gds.exists()
+
+
+def test_kit_without_a_rule_value_writes_nothing(tmp_path):
+    kit = kit_copy(tmp_path)
+    rules = kit / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    table = json.loads(rules.read_text())
+    del table["techParams"]["V1_b1"]
+    rules.write_text(json.dumps(table))
+    result, gds = draw_with_kit(tmp_path, kit)
+    one_line(result, f"{rules}: ", "no rule value V1_b1")
+    assert not gds.exists()
+
+
+def test_kit_without_a_layer_writes_nothing(tmp_path):
+    kit = kit_copy(tmp_path)
+    properties = kit / "tech" / "sg13g2.lyp"
+    text = properties.read_text()
+    assert text.count("<name>Metal2.text</name>") == 1
+    properties.write_text(text.replace("<name>Metal2.text</name>", "<name>Metal2.other</name>"))
+    result, gds = draw_with_kit(tmp_path, kit)
+    one_line(result, f"{properties}: ", "no layer Metal2.text")
+    assert not gds.exists()
