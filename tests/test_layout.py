@@ -66,6 +66,9 @@ def draw_rows(tmp_path, nmos=(), pmos=()):
         ("garbled.toml", "not TOML"),
         ("missing_field.toml", "is missing"),
         ("wrong_type.toml", "must be"),
+        ("latin1.toml", "line 1 is not UTF-8 text"),
+        ("tiny_resistor.toml", "[r_series] w is 1e-09, below 0.5"),
+        ("huge_gate.toml", "[m_base_off] w is 1e+12, above 10"),
     ],
 )
 def test_bad_sizes_stop_the_layout(tmp_path, case, words):
