@@ -1,3 +1,5 @@
+import contextlib
+import io
 import json
 import math
 import re
@@ -234,14 +236,25 @@ class Drawing:
         text = pya.DText(net, pya.DTrans(pya.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
         self.top.shapes(self.layer(metal, "text")).insert(text)
 
-    def variant(self, pcell, params):
-        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+    def variant(self, pcell, params, device):
+        # A kit PCell given a parameter out of its range prints a line and draws
+        # its own limit instead, and one that fails prints its traceback and
+        # draws nothing. KLayout goes on in both cases, so anything a PCell
+        # prints stops the layout.
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            cell = self.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:
-            raise LayoutError(f"SG13_dev has no PCell {pcell}")
+            raise LayoutError(f"{device}: SG13_dev has no PCell {pcell}")
+        lines = [re.sub(r"\x1b\[[0-9;]*m", "", line).strip("\a \t") for line in printed.getvalue().splitlines()]
+        lines = [line for line in lines if line]
+        if lines or cell.is_empty():
+            raise LayoutError(pcell_error(device, pcell, params, lines))
         return cell
 
-    def place(self, pcell, params, x, y, rotation=0):
-        cell = self.variant(pcell, params)
+    def place(self, pcell, params, x, y, rotation=0, device=None):
+        device = device or f"{pcell} at x {x:g} y {y:g}"
+        cell = self.variant(pcell, params, device)
         trans = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return Device(self, cell, trans)
@@ -278,6 +291,21 @@ class Device:
         return self.cell.dbbox().transformed(self.trans)
 
 
+# the kit's words for a parameter that its PCell draws at a limit instead
+PCELL_FIELDS = {"Width": "w", "Length": "l", "poly space": "ps", "Minimum one finger": "ng"}
+
+
+def pcell_error(device, pcell, params, lines):
+    given = " ".join(f"{key}={value}" for key, value in params.items())
+    if not lines:
+        return f"{device}: the kit's {pcell} PCell draws nothing for {given}"
+    for words, field in PCELL_FIELDS.items():
+        if lines[0].startswith(words):
+            return f"{device} {field} is {params.get(field)}, and the kit's {pcell} PCell answers '{lines[0]}'"
+    # a traceback ends with the exception
+    return f"{device}: the kit's {pcell} PCell fails for {given} with '{lines[-1]}'"
+
+
 def um(value):
     return f"{value:g}u"
 
@@ -286,12 +314,8 @@ def mos_params(size):
     return {"w": um(size["w"]), "l": um(size["l"]), "ng": size["ng"]}
 
 
-def mos(drawing, kind, size, x, y):
-    return drawing.place(kind, mos_params(size), x, y)
-
-
-def npn(drawing, nx, x, y):
-    return drawing.place("npn13G2", {"Nx": nx}, x, y)
+def mos(drawing, kind, sizes, name, x, y):
+    return drawing.place(kind, mos_params(sizes[name]), x, y, device=f"[{name}]")
 
 
 def npn_terminals(device):
@@ -300,22 +324,24 @@ def npn_terminals(device):
     return strips[0], emitter, strips[-1]
 
 
-def resistor(drawing, kind, size, x, y, rotation=0):
-    return drawing.place(kind, {"w": um(size["w"]), "l": um(size["l"])}, x, y, rotation)
+def resistor(drawing, kind, sizes, name, x, y, rotation=0):
+    size = sizes[name]
+    return drawing.place(kind, {"w": um(size["w"]), "l": um(size["l"])}, x, y, rotation, f"[{name}]")
 
 
-def cmim(drawing, size, x, y):
-    return drawing.place("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y)
+def cmim(drawing, sizes, name, x, y):
+    size = sizes[name]
+    return drawing.place("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y, device=f"[{name}]")
 
 
 def channel(tracks, bottom):
     return {net: bottom + index * TRACK_PITCH + TRACK / 2 for index, net in enumerate(tracks)}
 
 
-def row(drawing, size, x, y, count=None):
+def row(drawing, sizes, name, x, y, count=None):
     devices = []
-    for _ in range(size["instances"] if count is None else count):
-        device = npn(drawing, size["nx"], x, y)
+    for _ in range(sizes[name]["instances"] if count is None else count):
+        device = drawing.place("npn13G2", {"Nx": sizes[name]["nx"]}, x, y, device=f"[{name}]")
         devices.append(device)
         x += device.bbox().width() + 1.0
     return devices
@@ -353,11 +379,11 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
     strap_top = 8.0
 
     # input, feedback and reference capacitors
-    cap_in = cmim(drawing, c_in, x_left, y_caps)
+    cap_in = cmim(drawing, sizes, "c_in", x_left, y_caps)
     caps_fb = []
     for index in range(c_fb["instances"]):
-        caps_fb.append(cmim(drawing, c_fb, x_fb, y_caps + index * (c_fb["l"] + gap)))
-    cap_ref = cmim(drawing, c_ref, x_left, y_caps + c_in["l"] + gap)
+        caps_fb.append(cmim(drawing, sizes, "c_feedback", x_fb, y_caps + index * (c_fb["l"] + gap)))
+    cap_ref = cmim(drawing, sizes, "c_ref", x_left, y_caps + c_in["l"] + gap)
     plate_in = cap_in.boxes("Metal5")[0]
     plates_fb = [cap.boxes("Metal5")[0] for cap in caps_fb]
     tops_fb = [cap.boxes("TopMetal1")[0] for cap in caps_fb]
@@ -375,17 +401,17 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
     drawing.box("Metal5", plate_in.right - 1.0, y_caps + 5.0, plate_fb.left + 1.0, bridge_top)
 
     # reference transistors beside Q1, all in one row and one orientation
-    q_ref = row(drawing, sizes["q_ref"], x_fb, y_q)
+    q_ref = row(drawing, sizes, "q_ref", x_fb, y_q)
     margin = x_fb - q_ref[0].bbox().left
 
     # Q1 in two halves with the base feed in the gap between them
     count = sizes["q1"]["instances"]
     if count < 2:
         raise LayoutError(f"Q1 has {count} instance, and the base feed needs one on each side of it")
-    left = row(drawing, sizes["q1"], q_ref[-1].bbox().right + 1.3 + margin, y_q, (count + 1) // 2)
+    left = row(drawing, sizes, "q1", q_ref[-1].bbox().right + 1.3 + margin, y_q, (count + 1) // 2)
     gap_left = left[-1].bbox().right
     gap_right = gap_left + max(FEED_GAP, sizes["r_series"]["w"] + 3.0)
-    right = row(drawing, sizes["q1"], gap_right + margin, y_q, count // 2)
+    right = row(drawing, sizes, "q1", gap_right + margin, y_q, count // 2)
     q1 = left + right
 
     # emitters to the VSS strap on narrow Metal2 and Metal3 fingers, which keep
@@ -417,7 +443,7 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
 
     # base resistor in the gap, QB at the top on the bar and BASE at the bottom
     # on a stack up to Metal5 that fills the gap
-    r_series = resistor(drawing, "rppd", sizes["r_series"], (gap_left + gap_right) / 2 - sizes["r_series"]["w"] / 2,
+    r_series = resistor(drawing, "rppd", sizes, "r_series", (gap_left + gap_right) / 2 - sizes["r_series"]["w"] / 2,
                         bar_low - 0.53)
     series_base = sorted(r_series.boxes("Metal1"), key=lambda box: box.bottom)[0]
     feed_x1 = npn_terminals(left[-1])[1].right + 0.9
@@ -427,7 +453,7 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
     drawing.stack("Metal1", "Metal5", feed_x1, feed_low, feed_x2, series_base.bottom - 0.3)
 
     # feedback resistor right of the gap, on the RFOUT bar
-    r_fb = resistor(drawing, "rppd", sizes["r_feedback"], gap_right + 5.0, rfout_top + 1.0)
+    r_fb = resistor(drawing, "rppd", sizes, "r_feedback", gap_right + 5.0, rfout_top + 1.0)
     rfb_low, rfb_high = sorted(r_fb.boxes("Metal1"), key=lambda box: box.bottom)
     fb_x1, fb_x2 = rfb_high.left - 1.0, rfb_high.right + 1.0
     fb_y1, fb_y2 = rfb_high.bottom, rfb_high.top + 3.0
@@ -459,13 +485,13 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
     drawing.box("Metal5", base_x1, base_y1, base_x2 - 0.6, plate_in.bottom + 1.0)
 
     # ballast resistor from the BASE stack up to REF
-    r_ballast = resistor(drawing, "rppd", sizes["r_ballast"], base_x1 + 2.0, 16.0)
+    r_ballast = resistor(drawing, "rppd", sizes, "r_ballast", base_x1 + 2.0, 16.0)
     _, ballast_ref = sorted(r_ballast.boxes("Metal1"), key=lambda box: box.bottom)
     ref_high = 27.6
     drawing.box("Metal1", ballast_ref.left, ballast_ref.bottom, ballast_ref.right, ref_high)
 
     # reference base resistor, QREF joins the bases of the reference transistors
-    r_ref_base = resistor(drawing, "rppd", sizes["r_ref_base"], x_fb - 6.0, 18.5)
+    r_ref_base = resistor(drawing, "rppd", sizes, "r_ref_base", x_fb - 6.0, 18.5)
     qref_pad, ref_pad = sorted(r_ref_base.boxes("Metal1"), key=lambda box: box.bottom)
     ref_terminals = [npn_terminals(device) for device in q_ref]
     first_base, last_base = ref_terminals[0][0], ref_terminals[-1][0]
@@ -498,7 +524,7 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
     # input shunt between the VSS ring and c_in, its RFIN end on a stack right under the pin
     shunt_x = RING + 1.0
     shunt_top = in_y + 2.5
-    r_shunt = resistor(drawing, "rppd", sizes["r_input_shunt"], shunt_x, shunt_top - sizes["r_input_shunt"]["l"])
+    r_shunt = resistor(drawing, "rppd", sizes, "r_input_shunt", shunt_x, shunt_top - sizes["r_input_shunt"]["l"])
     shunt_vss, shunt_rfin = sorted(r_shunt.boxes("Metal1"), key=lambda box: box.bottom)
     drawing.stack("Metal1", "TopMetal1", shunt_x - 0.4, shunt_rfin.bottom, shunt_x + 0.9, shunt_rfin.bottom + 1.3)
     drawing.box("Metal1", RING - 0.5, shunt_vss.bottom, shunt_vss.right, shunt_vss.top)
@@ -550,8 +576,8 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     ya = max(tracks.values()) + 2.75
 
     # diode transistors in the lower row, PTAT transistors above them
-    diodes = row(drawing, sizes["q_diode"], bx + 4.5, by + 5.6)
-    ptats = row(drawing, sizes["q_ptat"], bx + 4.5, by + 14.1)
+    diodes = row(drawing, sizes, "q_diode", bx + 4.5, by + 5.6)
+    ptats = row(drawing, sizes, "q_ptat", bx + 4.5, by + 14.1)
     diode_ends = [npn_terminals(device) for device in diodes]
     ptat_ends = [npn_terminals(device) for device in ptats]
 
@@ -584,7 +610,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     segments = []
     for index in range(r_ptat["segments"]):
         y = by + 2.3 + (r_ptat["segments"] - 1 - index) * 1.6
-        segment = resistor(drawing, "rsil", r_ptat, seg_right, y, 90)
+        segment = resistor(drawing, "rsil", sizes, "r_ptat", seg_right, y, 90)
         segments.append(sorted(segment.boxes("Metal1"), key=lambda box: box.left))
     for index in range(len(segments) - 1):
         side = 1 if index % 2 == 0 else 0
@@ -608,7 +634,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
         # a stack abuts, each device's source on the drain of the one below
         devices = []
         for name in names:
-            device = mos(drawing, "nmos", sizes[name], x, yn)
+            device = mos(drawing, "nmos", sizes, name, x, yn)
             strips = device.boxes("Metal1")
             x += strips[-1].left - strips[0].left
             devices.append(device)
@@ -673,10 +699,10 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     pmos_left = x
     for name, gate, drain in pmos_rows:
         # the REF riser climbs between two devices, never through one
-        span = drawing.variant("pmos", mos_params(sizes[name])).dbbox().width() + 2.5
+        span = drawing.variant("pmos", mos_params(sizes[name]), f"[{name}]").dbbox().width() + 2.5
         if x < riser_x + 2.0 and x + span > riser_x - 2.0:
             x = riser_x + 2.0
-        device = mos(drawing, "pmos", sizes[name], x, ya)
+        device = mos(drawing, "pmos", sizes, name, x, ya)
         strips = device.boxes("Metal1")
         active = device.boxes("Activ")[0]
         # gate fingers down to the gate bar below the channel
@@ -766,30 +792,46 @@ def riser_spot(left, right, free, others):
     return None
 
 
+def stop(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
 def main():
     try:
         sizes = load(SIZES)
         nmos_groups, pmos_rows = transistors(sizes)
         kit = Kit()
     except (SizesError, LayoutError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+        stop(error)
 
-    # a floorplan that does not close follows from the sizes
+    # a floorplan that does not close, or a PCell that refuses a size, follows from the sizes
     try:
         drawing, linearizer = draw(kit, device_sizes(sizes), nmos_groups, pmos_rows)
     except LayoutError as error:
-        print(f"{SIZES}: {error}", file=sys.stderr)
-        sys.exit(1)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    # no time stamps, so that a rebuild of the same sizes gives the same file
+        stop(f"{SIZES}: {error}")
+
+    # no time stamps, so that a rebuild of the same sizes gives the same file,
+    # and the whole file or none under its name
     options = pya.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    drawing.layout.write(str(GDS), options)
+    partial = GDS.with_name(f".{GDS.name}.partial")
+    try:
+        GDS.parent.mkdir(parents=True, exist_ok=True)
+        drawing.layout.write(str(partial), options)
+        partial.replace(GDS)
+    except (OSError, RuntimeError) as error:
+        with contextlib.suppress(OSError):
+            partial.unlink()
+        stop(f"{GDS}: cannot write the layout ({error.strerror if isinstance(error, OSError) else error})")
     box = drawing.top.dbbox()
     print(f"{GDS}: driver {box.width():.1f} x {box.height():.1f} um, "
           f"linearizer room {linearizer.width():.0f} x {linearizer.height():.0f} um at ({linearizer.left:.1f}, {linearizer.bottom:.1f})")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except Exception as error:
+        # a fault of the script itself is one line too
+        stop(f"{Path(__file__).name}: {type(error).__name__}: {error}")

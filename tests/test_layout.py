@@ -46,16 +46,29 @@ layout.GDS = Path({gds!r})
 nmos, pmos = {nmos!r}, {pmos!r}
 layout.NMOS_ROW = [nmos.get(row[0], row) for row in layout.NMOS_ROW]
 layout.PMOS_ROW = [pmos.get(row[0], row) for row in layout.PMOS_ROW]
+load = layout.load
+
+
+def changed(path):
+    sizes = load(path)
+    for device, fields in {changes!r}.items():
+        sizes[device].update(fields)
+    return sizes
+
+
+layout.load = changed
 layout.main()
 """
 
 
-def draw_rows(tmp_path, nmos=(), pmos=()):
+def draw_rows(tmp_path, nmos=(), pmos=(), changes=None):
+    # changes of sizes go in after gigdrive.sizes has checked them
     gds = tmp_path / "driver.gds"
     script = tmp_path / "rows.py"
     nmos = {row[0]: row for row in nmos}
     pmos = {row[0]: row for row in pmos}
-    script.write_text(ROWS.format(script=str(SCRIPT), sizes=str(SIZES), gds=str(gds), nmos=nmos, pmos=pmos))
+    script.write_text(ROWS.format(script=str(SCRIPT), sizes=str(SIZES), gds=str(gds), nmos=nmos, pmos=pmos,
+                                  changes=changes or {}))
     return klayout(script), gds
 
 
@@ -75,6 +88,14 @@ def test_bad_sizes_stop_the_layout(tmp_path, case, words):
     result = draw(CASES / case, tmp_path / "driver.gds")
     one_line(result, f"{CASES / case}: ", words)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_unwritable_layout(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    result = draw(SIZES, blocker / "driver.gds")
+    one_line(result, f"{blocker / 'driver.gds'}: ", "cannot write the layout (File exists)")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["file"]
 
 
 def test_layout_is_repeatable(tmp_path):
@@ -146,6 +167,20 @@ def test_stacked_nmos_source_gets_a_track(tmp_path):
 def test_row_without_a_route_writes_nothing(tmp_path, nmos, pmos, words):
     result, gds = draw_rows(tmp_path, nmos, pmos)
     one_line(result, words, words)
+    assert not gds.exists()
+
+
+@pytest.mark.parametrize(
+    "changes, words",
+    [
+        ({"r_series": {"l": 0.001}}, "[r_series] l is 0.001u, and the kit's rppd PCell answers 'Length < 0.5'"),
+        ({"r_feedback": {"w": 0.3}}, "[r_feedback] w is 0.3u, and the kit's rppd PCell answers 'Width < 0.5'"),
+        ({"c_in": {"w": 1.0, "l": 1.0}}, "[c_in]: the kit's cmim PCell fails for w=1u l=1u with 'UnboundLocalError: "),
+    ],
+)
+def test_pcell_error_writes_nothing(tmp_path, changes, words):
+    result, gds = draw_rows(tmp_path, changes=changes)
+    one_line(result, f"{SIZES}: {words}", words)
     assert not gds.exists()
 
 
