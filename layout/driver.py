@@ -1,25 +1,38 @@
+import contextlib
+import io
+import json
+import math
+import re
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from gigdrive.netlist import NetlistError, cards  # noqa: E402
 from gigdrive.sizes import SIZES_FILE, load, SizesError  # noqa: E402
 
-# klayout -rd sizes=FILE -rd gds=FILE -rd netlist=FILE names other files, as the tests do
+# klayout -rd sizes=FILE -rd gds=FILE names other files, as the tests do
 SIZES = Path(globals().get("sizes", SIZES_FILE))
 GDS = Path(globals().get("gds", ROOT / "build" / "gds" / "driver.gds"))
-NETLIST = Path(globals().get("netlist", ROOT / "cells" / "driver.spice"))
 
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
-    "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-    "TopVia1": 125, "TopMetal1": 126,
-}
+LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+          "Via4", "Metal5", "TopVia1", "TopMetal1", "NWell"]
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# rule names of each cut in the kit's technology file: size, space, the wide
+# space with the row count past which it applies, and the enclosures by the
+# layers on either side, of which the larger is kept on every side
+CUT_RULES = {
+    "Cont": ("Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_b1_nr", ("Cnt_c", "Cnt_d", "M1_c1")),
+    "Via1": ("V1_a", "V1_b", "V1_b1", "V1_b1_nr", ("V1_c1", "Mn_c1")),
+    "Via2": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr", ("Vn_c1", "Mn_c1")),
+    "Via3": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr", ("Vn_c1", "Mn_c1")),
+    "Via4": ("Vn_a", "Vn_b", "Vn_b1", "Vn_b1_nr", ("Vn_c1", "Mn_c1")),
+    "TopVia1": ("TV1_a", "TV1_b", None, None, ("TV1_c", "TV1_d")),
+}
 
 GRID = 0.005
 RING = 3.0
@@ -35,46 +48,91 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def read_netlist(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise NetlistError(f"{path}: cannot read the netlist ({error.strerror})") from None
-    try:
-        lines = [" ".join(tokens) for _, tokens in cards(text)]
-    except NetlistError as error:
-        raise NetlistError(f"{path}: {error}") from None
-    subckts, current = {}, None
-    for line in lines:
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            current = words[1]
-            subckts[current] = (words[2:], [])
-        elif key == ".ends":
-            current = None
-        elif current is not None and key.startswith("x"):
-            subckts[current][1].append(words)
-        elif current is not None:
-            raise NetlistError(f"{path}: cannot read '{line}'")
-    if "driver" not in subckts:
-        raise NetlistError(f"{path}: no subcircuit driver")
-    return subckts
+class Cut:
+    def __init__(self, rules, name):
+        size, space, wide_space, wide_count, enclosures = CUT_RULES[name]
+        self.size = rules.value(size)
+        self.space = rules.value(space)
+        self.wide_space = rules.value(wide_space) if wide_space else self.space
+        self.wide_count = rules.value(wide_count) if wide_count else math.inf
+        self.enclosure = max(rules.value(key) for key in enclosures)
 
 
-def flatten(subckts, name, mapping):
-    for words in subckts[name][1]:
-        nodes = [word for word in words[1:] if "=" not in word]
-        if not nodes:
-            raise NetlistError(f"instance {words[0]} names no model")
-        model, nets = nodes[-1], [mapping.get(net, net) for net in nodes[:-1]]
-        if model in subckts:
-            ports = subckts[model][0]
-            if len(ports) != len(nets):
-                raise NetlistError(f"instance {words[0]} of {model} has {len(nets)} nets for {len(ports)} ports")
-            yield from flatten(subckts, model, dict(zip(ports, nets)))
-        else:
-            yield words[0][1:].lower(), model, nets
+class Rules:
+    def __init__(self, path):
+        self.path = path
+        try:
+            self.values = json.loads(path.read_text())["techParams"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise LayoutError(f"{path}: cannot read the kit's rule values ({error})") from None
+
+    def value(self, key):
+        number = self.values.get(key)
+        if isinstance(number, bool) or not isinstance(number, (int, float)):
+            raise LayoutError(f"{self.path}: no rule value {key}")
+        return number
+
+
+class Kit:
+    # layer numbers from the kit's layer properties, rule values from the
+    # technology file that its PCells read
+    def __init__(self):
+        if not pya.Technology.has_technology("sg13g2"):
+            raise LayoutError("KLayout has no sg13g2 technology, so KLAYOUT_PATH does not name the kit's klayout folder")
+        properties = Path(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
+        try:
+            nodes = ElementTree.parse(properties).getroot().iter("properties")
+        except (OSError, ElementTree.ParseError) as error:
+            raise LayoutError(f"{properties}: cannot read the kit's layer properties ({error})") from None
+        self.layers = {}
+        for node in nodes:
+            source = re.fullmatch(r"(\d+)/(\d+)", node.findtext("source") or "")
+            if node.findtext("name") and source:
+                self.layers[node.findtext("name")] = (int(source[1]), int(source[2]))
+        for name in LAYERS:
+            for purpose in ("drawing", "pin", "text") if name in METALS else ("drawing",):
+                if f"{name}.{purpose}" not in self.layers:
+                    raise LayoutError(f"{properties}: no layer {name}.{purpose}")
+
+        try:
+            import sg13g2_pycell_lib
+        except ImportError as error:
+            raise LayoutError(f"the kit's PCell library does not import ({error})") from None
+        rules = Rules(Path(sg13g2_pycell_lib.__file__).parent / "sg13g2_tech.json")
+        self.cuts = {name: Cut(rules, name) for name in CUT_RULES}
+
+
+# The MOS rows are drawn from these tables and not from the netlist, so that
+# LVS compares the layout with the netlist writer's output as two separate
+# descriptions of one circuit. nMOS are (name, gate, drain, source) with the
+# body on VSS, pMOS (name, gate, drain) with source and body on VCC. A sizes
+# entry with a device count is drawn as a stack of that many abutting devices.
+NMOS_ROW = [
+    ("m_sense_diode", "SENSE", "SENSE", "VSS"),
+    ("m_sense", "SENSE", "START", "VSS"),
+    ("m_clear", "ENB", "START", "VSS"),
+    ("m_start", "START", "PG", "VSS"),
+    ("m_vbe_off", "ENB", "VBE", "VSS"),
+    ("m_base_off", "ENB", "BASE", "VSS"),
+    ("m_input_stack", "EN", "EN_INPUT", "VSS"),
+    ("m_enable_n", "EN_INPUT", "ENI", "VSS"),
+    ("m_inverter_n", "ENI", "ENB", "VSS"),
+]
+PMOS_ROW = [
+    ("m_source", "PG", "VBE"),
+    ("m_diode", "PG", "PG"),
+    ("m_mirror", "PG", "REF"),
+    ("m_sense_source", "PG", "SENSE"),
+    ("m_pullup", "ENB", "START"),
+    ("m_reference_off", "ENI", "PG"),
+    ("m_input_p", "EN", "EN_INPUT"),
+    ("m_enable_p", "EN_INPUT", "ENI"),
+    ("m_inverter_p", "ENI", "ENB"),
+]
+
+
+class LayoutError(Exception):
+    pass
 
 
 def device_sizes(sizes):
@@ -89,137 +147,114 @@ def device_sizes(sizes):
     return expanded
 
 
-def transistors(path, sizes):
-    # the MOS rows follow the netlist, nMOS as (name, gate, drain, source) and
-    # pMOS as (name, gate, drain) with the source on VCC, every body on its rail
-    nmos_rows, pmos_rows = [], []
-    uses = {}
-    rails = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VCC"}
-    for name, model, nets in flatten(read_netlist(path), "driver", {}):
-        for net in nets:
-            uses[net] = uses.get(net, 0) + 1
-        if model not in rails:
-            continue
-        if len(nets) != 4:
-            raise NetlistError(f"{path}: {name} has {len(nets)} nets, not d g s b")
-        drain, gate, source, body = nets
-        rail = rails[model]
-        if drain == rail and source != rail:
-            drain, source = source, drain
-        if body != rail:
-            raise NetlistError(f"{path}: {name} has body {body}, the layout puts it on {rail}")
-        if model == "sg13_lv_pmos" and source != rail:
-            raise NetlistError(f"{path}: {name} has source {source}, the pMOS row puts every source on {rail}")
-        if model == "sg13_lv_nmos" and source in ("VCC", "BASE"):
-            raise NetlistError(f"{path}: {name} has source {source}, which the nMOS row has no route for")
-        if gate in ("VCC", "VSS", "BASE") or drain == "VCC" or (drain == "BASE" and model == "sg13_lv_pmos"):
-            raise NetlistError(f"{path}: {name} has gate {gate} and drain {drain}, which the bias cell has no route for")
-        if name not in sizes:
-            raise NetlistError(f"{path}: {name} has no sizes")
-        if model == "sg13_lv_nmos":
-            if sizes[name]["ng"] != 1:
-                raise NetlistError(f"{path}: {name} has {sizes[name]['ng']} fingers, the nMOS row draws one")
-            nmos_rows.append((name, gate, drain, source))
-        else:
-            pmos_rows.append((name, gate, drain))
-    return stacks(nmos_rows, uses, sizes), pmos_rows
-
-
-def stacks(nmos_rows, uses, sizes):
-    # nMOS in series on one gate net and of one size are drawn abutting, bottom
-    # device first, when the net between two of them goes nowhere else
-    below, above = {}, {}
-    for lower in nmos_rows:
-        for upper in nmos_rows:
-            net = lower[2]
-            if (upper is not lower and upper[3] == net and upper[1] == lower[1] and uses[net] == 2
-                    and sizes[upper[0]] == sizes[lower[0]]):
-                below[upper[0]] = lower
-                above[lower[0]] = upper
+def transistors(sizes):
+    # nMOS groups as (names from the bottom up, gate, top drain, bottom source)
     groups = []
-    for entry in nmos_rows:
-        if entry[0] in below:
-            continue
-        group = [entry]
-        while group[-1][0] in above:
-            group.append(above[group[-1][0]])
-        groups.append(group)
-    return groups
+    for name, gate, drain, source in NMOS_ROW:
+        if source in ("VCC", "BASE"):
+            raise LayoutError(f"{name} has source {source}, which the nMOS row has no route for")
+        if gate in ("VCC", "VSS", "BASE") or drain == "VCC":
+            raise LayoutError(f"{name} has gate {gate} and drain {drain}, which the bias cell has no route for")
+        if "devices" in sizes[name]:
+            names = [f"{name}_{index}" for index in range(sizes[name]["devices"], 0, -1)]
+        elif sizes[name]["ng"] != 1:
+            raise LayoutError(f"{SIZES}: [{name}] ng is {sizes[name]['ng']}, and the nMOS row draws one finger")
+        else:
+            names = [name]
+        groups.append((names, gate, drain, source))
+    for name, gate, drain in PMOS_ROW:
+        if gate in ("VCC", "VSS", "BASE") or drain in ("VCC", "BASE"):
+            raise LayoutError(f"{name} has gate {gate} and drain {drain}, which the bias cell has no route for")
+    return groups, list(PMOS_ROW)
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, kit):
+        self.kit = kit
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell("driver")
         self.stubs = []
 
-    def layer(self, name, purpose=0):
-        return self.layout.layer(LAYERS[name], purpose)
+    def layer(self, name, purpose="drawing"):
+        return self.layout.layer(*self.kit.layers[f"{name}.{purpose}"])
 
-    def box(self, name, x1, y1, x2, y2, purpose=0):
+    def box(self, name, x1, y1, x2, y2, purpose="drawing"):
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
         self.top.shapes(self.layer(name, purpose)).insert(box)
         return box
 
-    def cuts(self, name, x1, y1, x2, y2, size, space):
-        count_x = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
-        count_y = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
-        start_x = snap((x1 + x2 - count_x * size - (count_x - 1) * space) / 2)
-        start_y = snap((y1 + y2 - count_y * size - (count_y - 1) * space) / 2)
-        for i in range(count_x):
-            for j in range(count_y):
-                x = start_x + i * (size + space)
-                y = start_y + j * (size + space)
-                self.box(name, x, y, x + size, y + size)
+    def cuts(self, name, x1, y1, x2, y2):
+        # cuts within the box, at least one, the wide space once both counts pass the kit's row count
+        cut = self.kit.cuts[name]
+        x1, y1 = math.ceil(x1 / GRID - 1e-6) * GRID, math.ceil(y1 / GRID - 1e-6) * GRID
+        x2, y2 = math.floor(x2 / GRID + 1e-6) * GRID, math.floor(y2 / GRID + 1e-6) * GRID
+        counts = [max(1, int((high - low + cut.space + 1e-6) // (cut.size + cut.space))) for low, high in ((x1, x2), (y1, y2))]
+        space = cut.wide_space if min(counts) > cut.wide_count else cut.space
+        counts = [max(1, int((high - low + space + 1e-6) // (cut.size + space))) for low, high in ((x1, x2), (y1, y2))]
+        starts = []
+        for (low, high), count in zip(((x1, x2), (y1, y2)), counts):
+            spare = high - low - count * cut.size - (count - 1) * space
+            starts.append(low + math.floor(spare / 2 / GRID + 1e-6) * GRID)
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                x = starts[0] + i * (cut.size + space)
+                y = starts[1] + j * (cut.size + space)
+                self.box(name, x, y, x + cut.size, y + cut.size)
+
+    def array(self, name, x1, y1, x2, y2):
+        # cuts filling a metal box, the kit's enclosure in from its snapped edges
+        inset = self.kit.cuts[name].enclosure
+        self.cuts(name, snap(min(x1, x2)) + inset, snap(min(y1, y2)) + inset,
+                  snap(max(x1, x2)) - inset, snap(max(y1, y2)) - inset)
+
+    def cut(self, name, x, y):
+        half = self.kit.cuts[name].size / 2
+        self.box(name, x - half, y - half, x + half, y + half)
 
     def via(self, lower, x1, y1, x2, y2):
         # one cut layer between lower and the metal above, metals drawn on both sides
         index = METALS.index(lower)
-        upper = METALS[index + 1]
         self.box(lower, x1, y1, x2, y2)
-        self.box(upper, x1, y1, x2, y2)
-        if upper == "TopMetal1":
-            self.cuts("TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, 0.42, 0.42)
-        else:
-            # wide arrays take the larger space of V*.b1
-            self.cuts(CUTS[index], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.29)
+        self.box(METALS[index + 1], x1, y1, x2, y2)
+        self.array(CUTS[index], x1, y1, x2, y2)
 
     def stack(self, lower, upper, x1, y1, x2, y2):
         for index in range(METALS.index(lower), METALS.index(upper)):
             self.via(METALS[index], x1, y1, x2, y2)
 
-    def contacts(self, x1, y1, x2, y2):
-        self.cuts("Cont", x1, y1, x2, y2, 0.16, 0.2)
-
-    def ptap(self, x1, y1, x2, y2):
-        # substrate tie strip under Metal1
-        self.box("Activ", x1, y1, x2, y2)
-        self.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-        self.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
-        self.box("Metal1", x1, y1, x2, y2)
-
-    def ntap(self, x1, y1, x2, y2):
-        self.box("Activ", x1, y1, x2, y2)
-        self.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+    def tap(self, pcell, x1, y1, x2, y2):
+        # the kit's tie strip under a Metal1 box of the same size
+        self.place(pcell, {"w": um(x2 - x1), "l": um(y2 - y1)}, x1, y1)
         self.box("Metal1", x1, y1, x2, y2)
 
     def pin(self, metal, net, x1, y1, x2, y2):
-        self.box(metal, x1, y1, x2, y2, 2)
+        self.box(metal, x1, y1, x2, y2, "pin")
         text = pya.DText(net, pya.DTrans(pya.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
-        self.top.shapes(self.layer(metal, 25)).insert(text)
+        self.top.shapes(self.layer(metal, "text")).insert(text)
 
-    def variant(self, pcell, params):
-        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+    def variant(self, pcell, params, device):
+        # A kit PCell given a parameter out of its range prints a line and draws
+        # its own limit instead, and one that fails prints its traceback and
+        # draws nothing. KLayout goes on in both cases, so anything a PCell
+        # prints stops the layout.
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            cell = self.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:
-            raise RuntimeError(f"SG13_dev has no PCell {pcell}")
+            raise LayoutError(f"{device}: SG13_dev has no PCell {pcell}")
+        lines = [re.sub(r"\x1b\[[0-9;]*m", "", line).strip("\a \t") for line in printed.getvalue().splitlines()]
+        lines = [line for line in lines if line]
+        if lines or cell.is_empty():
+            raise LayoutError(pcell_error(device, pcell, params, lines))
         return cell
 
-    def place(self, pcell, params, x, y, rotation=0):
-        cell = self.variant(pcell, params)
+    def place(self, pcell, params, x, y, rotation=0, device=None):
+        device = device or f"{pcell} at x {x:g} y {y:g}"
+        cell = self.variant(pcell, params, device)
         trans = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return Device(self, cell, trans)
@@ -236,7 +271,7 @@ class Drawing:
         for i, (net, x, low, high) in enumerate(self.stubs):
             for other, x2, low2, high2 in self.stubs[i + 1:]:
                 if net != other and abs(x - x2) < STUB + 0.5 and low < high2 + 0.3 and low2 < high + 0.3:
-                    raise RuntimeError(f"risers of {net} and {other} collide at x {x:.2f} and {x2:.2f}")
+                    raise LayoutError(f"risers of {net} and {other} collide at x {x:.2f} and {x2:.2f}")
 
 
 class Device:
@@ -245,15 +280,30 @@ class Device:
         self.cell = cell
         self.trans = trans
 
-    def boxes(self, name, purpose=0):
+    def boxes(self, name):
         layout = self.drawing.layout
-        region = pya.Region(self.cell.begin_shapes_rec(layout.layer(LAYERS[name], purpose)))
+        region = pya.Region(self.cell.begin_shapes_rec(self.drawing.layer(name)))
         region.merge()
         found = [polygon.bbox().to_dtype(layout.dbu).transformed(self.trans) for polygon in region.each()]
         return sorted(found, key=lambda box: (box.left, box.bottom))
 
     def bbox(self):
         return self.cell.dbbox().transformed(self.trans)
+
+
+# the kit's words for a parameter that its PCell draws at a limit instead
+PCELL_FIELDS = {"Width": "w", "Length": "l", "poly space": "ps", "Minimum one finger": "ng"}
+
+
+def pcell_error(device, pcell, params, lines):
+    given = " ".join(f"{key}={value}" for key, value in params.items())
+    if not lines:
+        return f"{device}: the kit's {pcell} PCell draws nothing for {given}"
+    for words, field in PCELL_FIELDS.items():
+        if lines[0].startswith(words):
+            return f"{device} {field} is {params.get(field)}, and the kit's {pcell} PCell answers '{lines[0]}'"
+    # a traceback ends with the exception
+    return f"{device}: the kit's {pcell} PCell fails for {given} with '{lines[-1]}'"
 
 
 def um(value):
@@ -264,12 +314,8 @@ def mos_params(size):
     return {"w": um(size["w"]), "l": um(size["l"]), "ng": size["ng"]}
 
 
-def mos(drawing, kind, size, x, y):
-    return drawing.place(kind, mos_params(size), x, y)
-
-
-def npn(drawing, nx, x, y):
-    return drawing.place("npn13G2", {"Nx": nx}, x, y)
+def mos(drawing, kind, sizes, name, x, y):
+    return drawing.place(kind, mos_params(sizes[name]), x, y, device=f"[{name}]")
 
 
 def npn_terminals(device):
@@ -278,22 +324,24 @@ def npn_terminals(device):
     return strips[0], emitter, strips[-1]
 
 
-def resistor(drawing, kind, size, x, y, rotation=0):
-    return drawing.place(kind, {"w": um(size["w"]), "l": um(size["l"])}, x, y, rotation)
+def resistor(drawing, kind, sizes, name, x, y, rotation=0):
+    size = sizes[name]
+    return drawing.place(kind, {"w": um(size["w"]), "l": um(size["l"])}, x, y, rotation, f"[{name}]")
 
 
-def cmim(drawing, size, x, y):
-    return drawing.place("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y)
+def cmim(drawing, sizes, name, x, y):
+    size = sizes[name]
+    return drawing.place("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y, device=f"[{name}]")
 
 
 def channel(tracks, bottom):
     return {net: bottom + index * TRACK_PITCH + TRACK / 2 for index, net in enumerate(tracks)}
 
 
-def row(drawing, size, x, y, count=None):
+def row(drawing, sizes, name, x, y, count=None):
     devices = []
-    for _ in range(size["instances"] if count is None else count):
-        device = npn(drawing, size["nx"], x, y)
+    for _ in range(sizes[name]["instances"] if count is None else count):
+        device = drawing.place("npn13G2", {"Nx": sizes[name]["nx"]}, x, y, device=f"[{name}]")
         devices.append(device)
         x += device.bbox().width() + 1.0
     return devices
@@ -316,8 +364,8 @@ def emitter_fingers(devices):
     return fingers
 
 
-def draw(sizes, nmos_groups, pmos_rows):
-    drawing = Drawing()
+def draw(kit, sizes, nmos_groups, pmos_rows):
+    drawing = Drawing(kit)
     c_in, c_fb, c_ref = sizes["c_in"], sizes["c_feedback"], sizes["c_ref"]
 
     # floorplan
@@ -331,11 +379,11 @@ def draw(sizes, nmos_groups, pmos_rows):
     strap_top = 8.0
 
     # input, feedback and reference capacitors
-    cap_in = cmim(drawing, c_in, x_left, y_caps)
+    cap_in = cmim(drawing, sizes, "c_in", x_left, y_caps)
     caps_fb = []
     for index in range(c_fb["instances"]):
-        caps_fb.append(cmim(drawing, c_fb, x_fb, y_caps + index * (c_fb["l"] + gap)))
-    cap_ref = cmim(drawing, c_ref, x_left, y_caps + c_in["l"] + gap)
+        caps_fb.append(cmim(drawing, sizes, "c_feedback", x_fb, y_caps + index * (c_fb["l"] + gap)))
+    cap_ref = cmim(drawing, sizes, "c_ref", x_left, y_caps + c_in["l"] + gap)
     plate_in = cap_in.boxes("Metal5")[0]
     plates_fb = [cap.boxes("Metal5")[0] for cap in caps_fb]
     tops_fb = [cap.boxes("TopMetal1")[0] for cap in caps_fb]
@@ -353,17 +401,17 @@ def draw(sizes, nmos_groups, pmos_rows):
     drawing.box("Metal5", plate_in.right - 1.0, y_caps + 5.0, plate_fb.left + 1.0, bridge_top)
 
     # reference transistors beside Q1, all in one row and one orientation
-    q_ref = row(drawing, sizes["q_ref"], x_fb, y_q)
+    q_ref = row(drawing, sizes, "q_ref", x_fb, y_q)
     margin = x_fb - q_ref[0].bbox().left
 
     # Q1 in two halves with the base feed in the gap between them
     count = sizes["q1"]["instances"]
     if count < 2:
-        raise RuntimeError(f"Q1 has {count} instance, and the base feed needs one on each side of it")
-    left = row(drawing, sizes["q1"], q_ref[-1].bbox().right + 1.3 + margin, y_q, (count + 1) // 2)
+        raise LayoutError(f"Q1 has {count} instance, and the base feed needs one on each side of it")
+    left = row(drawing, sizes, "q1", q_ref[-1].bbox().right + 1.3 + margin, y_q, (count + 1) // 2)
     gap_left = left[-1].bbox().right
     gap_right = gap_left + max(FEED_GAP, sizes["r_series"]["w"] + 3.0)
-    right = row(drawing, sizes["q1"], gap_right + margin, y_q, count // 2)
+    right = row(drawing, sizes, "q1", gap_right + margin, y_q, count // 2)
     q1 = left + right
 
     # emitters to the VSS strap on narrow Metal2 and Metal3 fingers, which keep
@@ -374,13 +422,14 @@ def draw(sizes, nmos_groups, pmos_rows):
     for finger_left, finger_right, top in emitter_fingers(q1 + q_ref):
         drawing.box("Metal2", finger_left, strap_top - 1.0, finger_right, top)
         drawing.box("Metal3", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
-        drawing.cuts("Via2", finger_left + 0.06, strap_top - 0.94, finger_right - 0.06, y_q + 0.49, 0.19, 0.29)
+        drawing.array("Via2", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
 
     # Q1 collectors up to the RFOUT bar
+    via1 = kit.cuts["Via1"]
     for device in q1:
         _, _, collector = npn_terminals(device)
         y = collector.center().y
-        drawing.cuts("Via1", collector.left + 0.05, y - 0.095, collector.right - 0.05, y + 0.095, 0.19, 0.22)
+        drawing.cuts("Via1", collector.left + via1.enclosure, y - via1.size / 2, collector.right - via1.enclosure, y + via1.size / 2)
     first_collector = npn_terminals(q1[0])[2]
     rfout_low = first_collector.center().y - 0.1
     rfout_top = y_q + 7.0
@@ -394,7 +443,7 @@ def draw(sizes, nmos_groups, pmos_rows):
 
     # base resistor in the gap, QB at the top on the bar and BASE at the bottom
     # on a stack up to Metal5 that fills the gap
-    r_series = resistor(drawing, "rppd", sizes["r_series"], (gap_left + gap_right) / 2 - sizes["r_series"]["w"] / 2,
+    r_series = resistor(drawing, "rppd", sizes, "r_series", (gap_left + gap_right) / 2 - sizes["r_series"]["w"] / 2,
                         bar_low - 0.53)
     series_base = sorted(r_series.boxes("Metal1"), key=lambda box: box.bottom)[0]
     feed_x1 = npn_terminals(left[-1])[1].right + 0.9
@@ -404,7 +453,7 @@ def draw(sizes, nmos_groups, pmos_rows):
     drawing.stack("Metal1", "Metal5", feed_x1, feed_low, feed_x2, series_base.bottom - 0.3)
 
     # feedback resistor right of the gap, on the RFOUT bar
-    r_fb = resistor(drawing, "rppd", sizes["r_feedback"], gap_right + 5.0, rfout_top + 1.0)
+    r_fb = resistor(drawing, "rppd", sizes, "r_feedback", gap_right + 5.0, rfout_top + 1.0)
     rfb_low, rfb_high = sorted(r_fb.boxes("Metal1"), key=lambda box: box.bottom)
     fb_x1, fb_x2 = rfb_high.left - 1.0, rfb_high.right + 1.0
     fb_y1, fb_y2 = rfb_high.bottom, rfb_high.top + 3.0
@@ -412,7 +461,7 @@ def draw(sizes, nmos_groups, pmos_rows):
     width = max(plate_fb.right + 2.4, q1[-1].bbox().right + 3.0, rfb_low.right + 4.0) + RING
     drawing.box("Metal2", first_collector.left, rfout_low, width, rfout_top)
     drawing.box("Metal3", first_collector.left, rfout_low + 0.16, width, rfout_top)
-    drawing.cuts("Via2", first_collector.left + 0.06, y_q + 1.6, width - 0.5, rfout_top - 0.06, 0.19, 0.29)
+    drawing.array("Via2", first_collector.left, y_q + 1.55, width - 0.45, rfout_top)
     drawing.pin("Metal3", "RFOUT", width - 2.0, rfout_low + 0.16, width, rfout_top)
 
     # BASE up on Metal5 over the bar and the RFOUT bar, then left under c_feedback
@@ -436,13 +485,13 @@ def draw(sizes, nmos_groups, pmos_rows):
     drawing.box("Metal5", base_x1, base_y1, base_x2 - 0.6, plate_in.bottom + 1.0)
 
     # ballast resistor from the BASE stack up to REF
-    r_ballast = resistor(drawing, "rppd", sizes["r_ballast"], base_x1 + 2.0, 16.0)
+    r_ballast = resistor(drawing, "rppd", sizes, "r_ballast", base_x1 + 2.0, 16.0)
     _, ballast_ref = sorted(r_ballast.boxes("Metal1"), key=lambda box: box.bottom)
     ref_high = 27.6
     drawing.box("Metal1", ballast_ref.left, ballast_ref.bottom, ballast_ref.right, ref_high)
 
     # reference base resistor, QREF joins the bases of the reference transistors
-    r_ref_base = resistor(drawing, "rppd", sizes["r_ref_base"], x_fb - 6.0, 18.5)
+    r_ref_base = resistor(drawing, "rppd", sizes, "r_ref_base", x_fb - 6.0, 18.5)
     qref_pad, ref_pad = sorted(r_ref_base.boxes("Metal1"), key=lambda box: box.bottom)
     ref_terminals = [npn_terminals(device) for device in q_ref]
     first_base, last_base = ref_terminals[0][0], ref_terminals[-1][0]
@@ -475,7 +524,7 @@ def draw(sizes, nmos_groups, pmos_rows):
     # input shunt between the VSS ring and c_in, its RFIN end on a stack right under the pin
     shunt_x = RING + 1.0
     shunt_top = in_y + 2.5
-    r_shunt = resistor(drawing, "rppd", sizes["r_input_shunt"], shunt_x, shunt_top - sizes["r_input_shunt"]["l"])
+    r_shunt = resistor(drawing, "rppd", sizes, "r_input_shunt", shunt_x, shunt_top - sizes["r_input_shunt"]["l"])
     shunt_vss, shunt_rfin = sorted(r_shunt.boxes("Metal1"), key=lambda box: box.bottom)
     drawing.stack("Metal1", "TopMetal1", shunt_x - 0.4, shunt_rfin.bottom, shunt_x + 0.9, shunt_rfin.bottom + 1.3)
     drawing.box("Metal1", RING - 0.5, shunt_vss.bottom, shunt_vss.right, shunt_vss.top)
@@ -489,19 +538,19 @@ def draw(sizes, nmos_groups, pmos_rows):
     by = max(plate_ref.top, plate_fb.top) + 2.4
     bias = draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, (riser_x, ref_low), plate_fb)
     if bias["right"] > linearizer.left - 2.0:
-        raise RuntimeError(f"the bias cell reaches x {bias['right']:.1f}, into the linearizer's room")
+        raise LayoutError(f"the bias cell reaches x {bias['right']:.1f}, into the linearizer's room")
     height = max(bias["top"] + 2.0, linearizer.top + 2.0) + RING
 
     # VSS strap and the substrate ring
     drawing.box("Metal1", 0.0, 0.0, width, strap_top)
     drawing.stack("Metal1", "Metal3", 0.0, 0.0, width, strap_top - 1.0)
-    drawing.ptap(1.0, 3.5, width - 1.0, 4.5)
+    drawing.tap("ptap1", 1.0, 3.5, width - 1.0, 4.5)
     drawing.pin("Metal2", "VSS", 0.0, 0.0, width, 3.0)
     for x1, y1, x2, y2 in ((0, 0, RING, height), (width - RING, 0, width, height), (0, height - RING, width, height)):
         drawing.box("Metal1", x1, y1, x2, y2)
-    drawing.ptap(1.0, 4.5, 2.0, height - 1.0)
-    drawing.ptap(width - 2.0, 4.5, width - 1.0, height - 1.0)
-    drawing.ptap(2.0, height - 2.0, width - 2.0, height - 1.0)
+    drawing.tap("ptap1", 1.0, 4.5, 2.0, height - 1.0)
+    drawing.tap("ptap1", width - 2.0, 4.5, width - 1.0, height - 1.0)
+    drawing.tap("ptap1", 2.0, height - 2.0, width - 2.0, height - 1.0)
 
     # VCC and EN leave the bias cell at the left and top edges
     drawing.box("Metal2", 0.0, bias["vcc"][0], bx + 2.0, bias["vcc"][1])
@@ -518,7 +567,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     riser_x, riser_low = riser
     # REF lowest for its riser from below, EN highest for the pin riser above
     nets = ["REF", "VBE", "PG"]
-    ends = [(group[0][1], group[-1][2], group[0][3]) for group in nmos_groups]
+    ends = [(gate, drain, source) for _, gate, drain, source in nmos_groups]
     ends += [(gate, drain) for _, gate, drain in pmos_rows]
     for names in ends:
         nets += [net for net in names if net not in nets + ["EN", "BASE", "VSS", "VCC"]]
@@ -527,8 +576,8 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     ya = max(tracks.values()) + 2.75
 
     # diode transistors in the lower row, PTAT transistors above them
-    diodes = row(drawing, sizes["q_diode"], bx + 4.5, by + 5.6)
-    ptats = row(drawing, sizes["q_ptat"], bx + 4.5, by + 14.1)
+    diodes = row(drawing, sizes, "q_diode", bx + 4.5, by + 5.6)
+    ptats = row(drawing, sizes, "q_ptat", bx + 4.5, by + 14.1)
     diode_ends = [npn_terminals(device) for device in diodes]
     ptat_ends = [npn_terminals(device) for device in ptats]
 
@@ -561,7 +610,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     segments = []
     for index in range(r_ptat["segments"]):
         y = by + 2.3 + (r_ptat["segments"] - 1 - index) * 1.6
-        segment = resistor(drawing, "rsil", r_ptat, seg_right, y, 90)
+        segment = resistor(drawing, "rsil", sizes, "r_ptat", seg_right, y, 90)
         segments.append(sorted(segment.boxes("Metal1"), key=lambda box: box.left))
     for index in range(len(segments) - 1):
         side = 1 if index % 2 == 0 else 0
@@ -579,15 +628,13 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     x = max(riser_x + 4.0, ptats[-1].bbox().right + 3.0)
     nmos_right = x
     # a drain on BASE goes last, where its Metal5 drop to c_feedback crosses no riser
-    for group in sorted(nmos_groups, key=lambda entry: entry[-1][2] == "BASE"):
-        _, gate, _, source = group[0]
-        drain = group[-1][2]
+    for names, gate, drain, source in sorted(nmos_groups, key=lambda group: group[2] == "BASE"):
         if source != "VSS":
             x += 1.0
         # a stack abuts, each device's source on the drain of the one below
         devices = []
-        for entry in group:
-            device = mos(drawing, "nmos", sizes[entry[0]], x, yn)
+        for name in names:
+            device = mos(drawing, "nmos", sizes, name, x, yn)
             strips = device.boxes("Metal1")
             x += strips[-1].left - strips[0].left
             devices.append(device)
@@ -616,7 +663,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
         for finger in polys:
             drawing.box("GatPoly", finger.left, finger.top - 0.1, finger.right, gate_y + 0.18)
         drawing.box("GatPoly", gate_x - 0.18, gate_y - 0.18, polys[-1].center().x + 0.18, gate_y + 0.18)
-        drawing.contacts(gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+        drawing.cut("Cont", gate_x, gate_y)
         gate_pad_x = active.left - 1.0
         drawing.box("Metal1", gate_pad_x - 0.25, gate_y - 0.13, gate_x + 0.13, gate_y + 0.13)
         drawing.via("Metal1", gate_pad_x - 0.25, gate_y - 0.25, gate_pad_x + 0.25, gate_y + 0.25)
@@ -652,10 +699,10 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     pmos_left = x
     for name, gate, drain in pmos_rows:
         # the REF riser climbs between two devices, never through one
-        span = drawing.variant("pmos", mos_params(sizes[name])).dbbox().width() + 2.5
+        span = drawing.variant("pmos", mos_params(sizes[name]), f"[{name}]").dbbox().width() + 2.5
         if x < riser_x + 2.0 and x + span > riser_x - 2.0:
             x = riser_x + 2.0
-        device = mos(drawing, "pmos", sizes[name], x, ya)
+        device = mos(drawing, "pmos", sizes, name, x, ya)
         strips = device.boxes("Metal1")
         active = device.boxes("Activ")[0]
         # gate fingers down to the gate bar below the channel
@@ -673,7 +720,7 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
         for strip in drains:
             centre = strip.center().x
             drawing.box("Metal1", centre - 0.13, mid - 0.2, centre + 0.13, mid + 0.2)
-            drawing.box("Via1", centre - 0.095, mid - 0.095, centre + 0.095, mid + 0.095)
+            drawing.cut("Via1", centre, mid)
         left = drains[0].center().x - 0.15
         spot = drains[-1].center().x + 0.65
         while busy(spot, drain, 1.2):
@@ -690,11 +737,11 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
         left, right = spans[gate]
         drawing.box("GatPoly", left, ya - 0.78, right, ya - 0.40)
         for poly in polys:
-            drawing.contacts(poly.center().x - 0.08, ya - 0.67, poly.center().x + 0.08, ya - 0.51)
+            drawing.cut("Cont", poly.center().x, ya - 0.59)
         others = [span for other, span in spans.items() if other != gate]
         spot = riser_spot(left, right, lambda spot: not busy(spot, gate, 0.9), others)
         if spot is None:
-            raise RuntimeError(f"no room for the {gate} riser on its gate bus")
+            raise LayoutError(f"no room for the {gate} riser on its gate bus")
         spans[gate] = (min(left, spot - 0.25), max(right, spot + 0.25))
         drawing.box("Metal1", spans[gate][0], ya - 0.72, spans[gate][1], ya - 0.46)
         drawing.box("Metal1", spot - 0.25, ya - 1.6, spot + 0.25, ya - 0.46)
@@ -705,15 +752,15 @@ def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
     vcc_high = vcc_low + 3.0
     drawing.box("NWell", pmos_left - 1.0, ya - 0.5, pmos_right, vcc_high + 0.4)
     drawing.box("Metal1", pmos_left - 0.5, vcc_low, pmos_right - 0.5, vcc_high)
-    drawing.ntap(pmos_left, vcc_low + 0.4, pmos_right - 1.0, vcc_high - 0.4)
+    drawing.tap("ntap1", pmos_left, vcc_low + 0.4, pmos_right - 1.0, vcc_high - 0.4)
     drawing.stack("Metal1", "Metal2", bx, vcc_low, pmos_right - 0.5, vcc_high)
 
     # VSS bus of the bias cell, tied to the left ring
     right = max(nmos_right, segments[0][1].right) + 1.0
     drawing.box("Metal1", 0.0, by, right, vss_high)
     drawing.box("Metal2", 0.0, by, right, vss_high)
-    drawing.cuts("Via1", 0.06, by + 0.06, right - 0.06, vss_high - 0.06, 0.19, 0.29)
-    drawing.ptap(RING + 0.5, by + 0.35, right - 0.5, by + 1.15)
+    drawing.array("Via1", 0.0, by, right, vss_high)
+    drawing.tap("ptap1", RING + 0.5, by + 0.35, right - 0.5, by + 1.15)
 
     # EN climbs from its track to the top edge right of both rows
     en_x = max(nmos_right, pmos_right) + 1.0
@@ -745,26 +792,46 @@ def riser_spot(left, right, free, others):
     return None
 
 
+def stop(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
 def main():
     try:
-        sizes = device_sizes(load(SIZES))
-    except SizesError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+        sizes = load(SIZES)
+        nmos_groups, pmos_rows = transistors(sizes)
+        kit = Kit()
+    except (SizesError, LayoutError) as error:
+        stop(error)
+
+    # a floorplan that does not close, or a PCell that refuses a size, follows from the sizes
     try:
-        nmos_groups, pmos_rows = transistors(NETLIST, sizes)
-    except NetlistError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
-    drawing, linearizer = draw(sizes, nmos_groups, pmos_rows)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    # no time stamps, so that a rebuild of the same sizes gives the same file
+        drawing, linearizer = draw(kit, device_sizes(sizes), nmos_groups, pmos_rows)
+    except LayoutError as error:
+        stop(f"{SIZES}: {error}")
+
+    # no time stamps, so that a rebuild of the same sizes gives the same file,
+    # and the whole file or none under its name
     options = pya.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    drawing.layout.write(str(GDS), options)
+    partial = GDS.with_name(f".{GDS.name}.partial")
+    try:
+        GDS.parent.mkdir(parents=True, exist_ok=True)
+        drawing.layout.write(str(partial), options)
+        partial.replace(GDS)
+    except (OSError, RuntimeError) as error:
+        with contextlib.suppress(OSError):
+            partial.unlink()
+        stop(f"{GDS}: cannot write the layout ({error.strerror if isinstance(error, OSError) else error})")
     box = drawing.top.dbbox()
     print(f"{GDS}: driver {box.width():.1f} x {box.height():.1f} um, "
           f"linearizer room {linearizer.width():.0f} x {linearizer.height():.0f} um at ({linearizer.left:.1f}, {linearizer.bottom:.1f})")
 
 
-main()
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        # a fault of the script itself is one line too
+        stop(f"{Path(__file__).name}: {type(error).__name__}: {error}")
