@@ -234,14 +234,6 @@ def drop_defaults(line):
     return "+ " + " ".join(kept) if kept else None
 
 
-def cards(text):
-    # layout/driver.py reads its netlist through this
-    try:
-        return [(card.line, card.words) for card in spice.cards(text)]
-    except SpiceError as error:
-        raise NetlistError(str(error)) from None
-
-
 def parse(text):
     try:
         read = spice.netlist(text)

@@ -228,9 +228,3 @@ def test_reader_refuses_a_file_that_is_not_utf8():
 def test_reader_names_a_missing_file(tmp_path):
     with pytest.raises(spice.SpiceError, match=f"cannot read {tmp_path / 'absent.spice'}"):
         spice.read_text(tmp_path / "absent.spice")
-
-
-def test_cards_keep_their_first_line_for_the_layout_script():
-    assert netlist.cards("* cell\nxq1 A\n+ B B B npn13G2\n") == [(2, ["xq1", "A", "B", "B", "B", "npn13G2"])]
-    with pytest.raises(netlist.NetlistError, match="line 1: continuation with nothing to continue"):
-        netlist.cards("+ A B\n")
