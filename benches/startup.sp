@@ -27,7 +27,12 @@ set wr_singlescale
 set wr_vecnames
 
 * normal current
+* The operating point is solved to reltol 1e-4, because at the default 1e-3
+* the extracted netlist at slow_hot stopped 0.4 % above the current that the
+* dc bench and the end of every transient agree on.
+option reltol=1e-4
 op
+option reltol=1e-3
 let icc_dc_ma = -i(vdd) * 1e3
 let emb_dc_v = v(xdut.xreference.emb)
 print icc_dc_ma

@@ -97,3 +97,8 @@ The table carries the findings against the driver plan, the cases found in a sec
      - medium
      - Each end current is also held against a floor of 4.2 mA, 90 % of the dc bench's least supply current on the extracted netlist.
      - startup bench at every corner: startup_slow_current, startup_fast_current and restart_current.
+   * - 18
+     - The start-up ratios divide by an operating point that ngspice solves only to its default reltol of 1e-3. With the kit's tap cells in the layout, the extracted netlist at slow_hot stopped at 5.248 mA in the startup deck against 5.228 mA in the dc deck and at the end of every transient, so the three ratio rows read 0.9961 (signoff run signoff/driver.toml at commit a501651).
+     - low
+     - The startup deck solves its operating point to reltol 1e-4, which gave 5.2275 mA and ratios of 1.000 at slow_hot and tt.
+     - startup bench at every corner (startup_slow_ramp, startup_fast_ramp, restart_enable).
