@@ -4,7 +4,7 @@ VENV_PYTHON := $(VENV)/bin/python
 KLAYOUT := klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-SIZES := design/driver.toml gigdrive/sizes.py
+SIZES := design/driver.toml gigdrive/sizes.py gigdrive/files.py
 
 .PHONY: design test netlist layout picture environment datasheet clean
 
@@ -16,11 +16,11 @@ $(VENV)/installed: pyproject.toml
 
 environment: $(VENV)/installed
 
-cells/driver.spice: $(SIZES) gigdrive/netlist.py $(VENV)/installed
+cells/driver.spice: $(SIZES) gigdrive/netlist.py gigdrive/spice.py $(VENV)/installed
 	$(VENV_PYTHON) -m gigdrive.netlist
 
 # a fresh copy that sign-off compares with the committed netlist
-build/cells/driver.spice: $(SIZES) gigdrive/netlist.py $(VENV)/installed
+build/cells/driver.spice: $(SIZES) gigdrive/netlist.py gigdrive/spice.py $(VENV)/installed
 	mkdir -p build/cells
 	$(VENV_PYTHON) -m gigdrive.netlist --output $@
 

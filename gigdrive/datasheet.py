@@ -8,9 +8,11 @@ import shutil
 import string
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from gigdrive import files
+from gigdrive.files import FileError
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "driver.toml"
@@ -74,51 +76,18 @@ def shown(path):
         return str(path)
 
 
-def text_of(path):
+def text_of(path, what):
     try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data.count(b"\n", 0, error.start) + 1
-        raise DatasheetError(f"{shown(path)}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
-
-
-def includes(path, data):
-    included = data.get("include", [])
-    if isinstance(included, str):
-        return [included]
-    if not isinstance(included, list):
-        raise DatasheetError(f"{shown(path)}: include is {included!r}, not a path or a list of paths")
-    for position, name in enumerate(included, start=1):
-        if not isinstance(name, str):
-            raise DatasheetError(f"{shown(path)}: include entry {position} is {name!r}, not a path")
-    return included
+        return files.read_text(path, what, shown)
+    except FileError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_configs(path):
-    tables = []
-    seen = set()
-
-    def read(path):
-        if path.resolve() in seen:
-            return
-        seen.add(path.resolve())
-        try:
-            data = tomllib.loads(text_of(path))
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{shown(path)}: {error}") from None
-
-        # included rows come first, as in signoff's own table
-        for name in includes(path, data):
-            read(ROOT / name)
-        tables.append((path, data))
-
-    # includes are taken from the project root, as signoff takes them
-    read(Path(path))
-    return tables
+    try:
+        return files.read_configs([path], ROOT, shown)
+    except FileError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def configuration_name(path, data):
@@ -332,7 +301,7 @@ def read_notes(report, notes, figures, configuration):
 
 
 def read_report(path, configuration):
-    text = text_of(path)
+    text = text_of(path, "the report")
     try:
         report = json.loads(text)
     except json.JSONDecodeError as error:
@@ -362,7 +331,7 @@ def read_report(path, configuration):
 
 def read_values(path, configuration):
     rows = configuration.rows
-    text = text_of(path)
+    text = text_of(path, "the values")
     if not text.strip():
         raise DatasheetError(f"{shown(path)}: empty, without even the header line")
 
@@ -507,7 +476,7 @@ def sentence(run, netlists):
 
 
 def replace_section(path, block, heading=HEADING):
-    lines = text_of(path).splitlines(keepends=True)
+    lines = text_of(path, "the document").splitlines(keepends=True)
     headings = [index for index, line in enumerate(lines) if line.rstrip() == heading]
     if not headings:
         raise DatasheetError(f"{shown(path)}: no line {heading!r}")

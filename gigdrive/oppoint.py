@@ -7,11 +7,11 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from gigdrive import spice
+from gigdrive import files, spice
+from gigdrive.files import FileError
 from gigdrive.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -724,30 +724,14 @@ def read_record(folder):
 
 
 def read_configs(paths):
-    tables = []
-    seen = set()
-
-    def read(path):
-        path = Path(path)
-        if path.resolve() in seen:
-            return
-        seen.add(path.resolve())
-        try:
-            data = tomllib.loads(read_text(path))
-        except tomllib.TOMLDecodeError as error:
-            raise OppointError(f"{path}: {error}") from None
-        include = data.get("include")
-        if include is not None:
-            if not isinstance(include, str):
-                raise OppointError(f"{path}: include is not a path")
-            read(ROOT / include)
+    try:
+        tables = files.read_configs(paths, ROOT)
+    except FileError as error:
+        raise OppointError(str(error)) from None
+    for path, data in tables:
         specs = data.get("spec", [])
         if not isinstance(specs, list) or not all(isinstance(entry, dict) for entry in specs):
             raise OppointError(f"{path}: spec is not a list of tables")
-        tables.append((path, data))
-
-    for path in paths:
-        read(path)
     return tables
 
 

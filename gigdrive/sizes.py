@@ -6,6 +6,9 @@ import tomllib
 from functools import cache
 from pathlib import Path
 
+from gigdrive import files
+from gigdrive.files import FileError
+
 SIZES_FILE = Path(__file__).resolve().parent.parent / "design" / "driver.toml"
 
 BIPOLAR = {"instances": int, "nx": int}
@@ -64,14 +67,9 @@ class SizesError(Exception):
 def load(path=SIZES_FILE, kit=None):
     path = Path(path)
     try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise SizesError(f"{path}: cannot read the sizes file ({error.strerror})") from None
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data[:error.start].count(b"\n") + 1
-        raise SizesError(f"{path}: line {line} is not UTF-8 text") from None
+        text = files.read_text(path, "the sizes file")
+    except FileError as error:
+        raise SizesError(str(error)) from None
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -87,11 +85,21 @@ def kit_file():
 
 
 @cache
-def kit_ranges(path):
+def kit_parameters(path):
     try:
-        table = json.loads(path.read_text())["techParams"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SizesError(f"{path}: cannot read the kit's PCell ranges ({error})") from None
+        table = json.loads(files.read_text(path, "the kit's technology file"))["techParams"]
+    except FileError as error:
+        raise SizesError(str(error)) from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise SizesError(f"{path}: cannot read the kit's technology file ({error})") from None
+    if not isinstance(table, dict):
+        raise SizesError(f"{path}: techParams is not a table")
+    return table
+
+
+@cache
+def kit_ranges(path):
+    table = kit_parameters(path)
 
     def number(key):
         match = re.fullmatch(r"(\d+(?:\.\d*)?(?:e[+-]?\d+)?)([fpnumk]?)", str(table.get(key)))

@@ -1,6 +1,8 @@
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
+
+from gigdrive import files
+from gigdrive.files import FileError
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
@@ -41,16 +43,10 @@ class Netlist:
 
 
 def read_text(path):
-    path = Path(path)
     try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise SpiceError(f"cannot read {path} ({error.strerror})") from None
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data[: error.start].count(b"\n") + 1
-        raise SpiceError(f"{path}, line {line}: byte {error.start} is not UTF-8 text") from None
+        return files.read_text(path, "the netlist")
+    except FileError as error:
+        raise SpiceError(str(error)) from None
 
 
 def place(source, line):

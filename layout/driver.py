@@ -1,6 +1,5 @@
 import contextlib
 import io
-import json
 import math
 import re
 import sys
@@ -11,7 +10,7 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from gigdrive.sizes import SIZES_FILE, load, SizesError  # noqa: E402
+from gigdrive.sizes import SIZES_FILE, SizesError, kit_parameters, load  # noqa: E402
 
 # klayout -rd sizes=FILE -rd gds=FILE names other files, as the tests do
 SIZES = Path(globals().get("sizes", SIZES_FILE))
@@ -62,9 +61,9 @@ class Rules:
     def __init__(self, path):
         self.path = path
         try:
-            self.values = json.loads(path.read_text())["techParams"]
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise LayoutError(f"{path}: cannot read the kit's rule values ({error})") from None
+            self.values = kit_parameters(path)
+        except SizesError as error:
+            raise LayoutError(str(error)) from None
 
     def value(self, key):
         number = self.values.get(key)

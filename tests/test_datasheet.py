@@ -62,6 +62,14 @@ def assert_refused(result, message, target, original):
     assert sorted(path.name for path in target.parent.iterdir() if path.name != "report.json") == [target.name]
 
 
+def refused_document(tmp_path, message, values=VALUES, document="document.md", **inputs):
+    # a run that must stop leaves the document it was given as it was
+    target = tmp_path / "block.md"
+    shutil.copy(CASES / document, target)
+    result = run("--values", values, "--document", target, "--run", "commit 0000000", **inputs)
+    assert_refused(result, message, target, CASES / document)
+
+
 def test_statuses_come_from_the_report():
     assert statuses() == {
         "gain": "met",
@@ -178,7 +186,7 @@ def test_document_section_is_replaced(tmp_path):
 @pytest.mark.parametrize(
     "values, document, message",
     [
-        ("absent.csv", "document.md", r"cannot read tests/cases/datasheet/absent\.csv"),
+        ("absent.csv", "document.md", r"tests/cases/datasheet/absent\.csv: cannot read the values"),
         ("empty.csv", "document.md", r"empty\.csv: empty"),
         ("header_only.csv", "document.md", r"header_only\.csv: no row gain, which tests/cases/datasheet/report\.json has measured"),
         ("missing_column.csv", "document.md", r"missing_column\.csv:1: no unit column"),
@@ -196,10 +204,7 @@ def test_document_section_is_replaced(tmp_path):
     ],
 )
 def test_failure_leaves_the_document_untouched(tmp_path, values, document, message):
-    target = tmp_path / "block.md"
-    shutil.copy(CASES / document, target)
-    result = run("--values", CASES / values, "--document", target, "--run", "commit 0000000")
-    assert_refused(result, message, target, CASES / document)
+    refused_document(tmp_path, message, values=CASES / values, document=document)
 
 
 def drop_spec(report):
@@ -263,24 +268,18 @@ def add_item(entry):
     ],
 )
 def test_a_report_that_cannot_be_read_is_refused(tmp_path, change, message):
-    target = tmp_path / "block.md"
-    shutil.copy(CASES / "document.md", target)
-    result = run("--values", VALUES, "--document", target, "--run", "commit 0000000", report=changed(tmp_path, change))
-    assert_refused(result, message, target, CASES / "document.md")
+    refused_document(tmp_path, message, report=changed(tmp_path, change))
 
 
 @pytest.mark.parametrize(
     "report, message",
     [
-        ("absent.json", r"cannot read tests/cases/datasheet/absent\.json"),
+        ("absent.json", r"tests/cases/datasheet/absent\.json: cannot read the report"),
         ("truncated.json", r"truncated\.json:\d+: not JSON"),
     ],
 )
 def test_a_missing_or_garbled_report_is_refused(tmp_path, report, message):
-    target = tmp_path / "block.md"
-    shutil.copy(CASES / "document.md", target)
-    result = run("--values", VALUES, "--document", target, "--run", "commit 0000000", report=CASES / report)
-    assert_refused(result, message, target, CASES / "document.md")
+    refused_document(tmp_path, message, report=CASES / report)
 
 
 @pytest.mark.parametrize(
@@ -291,20 +290,17 @@ def test_a_missing_or_garbled_report_is_refused(tmp_path, report, message):
     ],
 )
 def test_a_limit_that_cannot_be_read_is_refused(tmp_path, config, message):
-    target = tmp_path / "block.md"
-    shutil.copy(CASES / "document.md", target)
-    result = run("--values", VALUES, "--document", target, "--run", "commit 0000000", config=CASES / config)
-    assert_refused(result, message, target, CASES / "document.md")
+    refused_document(tmp_path, message, config=CASES / config)
 
 
 @pytest.mark.parametrize(
     "option, name, shown, byte",
     [
-        ("--config", "latin1.toml", "latin1.toml:8", "0xb0"),
-        ("--config", "include_latin1.toml", "latin1.toml:8", "0xb0"),
-        ("--values", "latin1.csv", "latin1.csv:4", "0xb5"),
-        ("--report", "latin1.json", "latin1.json:58", "0xb0"),
-        ("--document", "latin1.md", "block.md:3", "0xb0"),
+        ("--config", "latin1.toml", "latin1.toml, line 8", "0xb0"),
+        ("--config", "include_latin1.toml", "latin1.toml, line 8", "0xb0"),
+        ("--values", "latin1.csv", "latin1.csv, line 4", "0xb5"),
+        ("--report", "latin1.json", "latin1.json, line 58", "0xb0"),
+        ("--document", "latin1.md", "block.md, line 3", "0xb0"),
     ],
 )
 def test_a_file_that_is_not_utf8_is_refused(tmp_path, option, name, shown, byte):
@@ -316,7 +312,7 @@ def test_a_file_that_is_not_utf8_is_refused(tmp_path, option, name, shown, byte)
     for key, value in given.items():
         command += [key, str(value)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert_refused(result, rf"{re.escape(shown)}: byte {byte} is not UTF-8", target, original)
+    assert_refused(result, rf"{re.escape(shown)}: byte {byte} is not UTF-8 text", target, original)
 
 
 @pytest.mark.parametrize(
@@ -327,10 +323,7 @@ def test_a_file_that_is_not_utf8_is_refused(tmp_path, option, name, shown, byte)
     ],
 )
 def test_an_include_that_is_not_a_path_is_refused(tmp_path, config, message):
-    target = tmp_path / "block.md"
-    shutil.copy(CASES / "document.md", target)
-    result = run("--values", VALUES, "--document", target, "--run", "commit 0000000", config=CASES / config)
-    assert_refused(result, message, target, CASES / "document.md")
+    refused_document(tmp_path, message, config=CASES / config)
 
 
 def test_document_needs_the_run(tmp_path):

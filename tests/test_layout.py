@@ -73,20 +73,20 @@ def draw_rows(tmp_path, nmos=(), pmos=(), changes=None):
 
 
 @pytest.mark.parametrize(
-    "case, words",
+    "case, place, words",
     [
-        ("absent.toml", "cannot read the sizes file"),
-        ("garbled.toml", "not TOML"),
-        ("missing_field.toml", "is missing"),
-        ("wrong_type.toml", "must be"),
-        ("latin1.toml", "line 1 is not UTF-8 text"),
-        ("tiny_resistor.toml", "[r_series] w is 1e-09, below 0.5"),
-        ("huge_gate.toml", "[m_base_off] w is 1e+12, above 10"),
+        ("absent.toml", ": ", "cannot read the sizes file"),
+        ("garbled.toml", ": ", "not TOML"),
+        ("missing_field.toml", ": ", "is missing"),
+        ("wrong_type.toml", ": ", "must be"),
+        ("latin1.toml", ", line 1: ", "byte 0xb5 is not UTF-8 text"),
+        ("tiny_resistor.toml", ": ", "[r_series] w is 1e-09, below 0.5"),
+        ("huge_gate.toml", ": ", "[m_base_off] w is 1e+12, above 10"),
     ],
 )
-def test_bad_sizes_stop_the_layout(tmp_path, case, words):
+def test_bad_sizes_stop_the_layout(tmp_path, case, place, words):
     result = draw(CASES / case, tmp_path / "driver.gds")
-    one_line(result, f"{CASES / case}: ", words)
+    one_line(result, f"{CASES / case}{place}", words)
     assert list(tmp_path.iterdir()) == []
 
 
@@ -110,7 +110,7 @@ def test_changed_netlist_leaves_the_layout(tmp_path):
     # a copy of the project whose cells/driver.spice splits the input stack and
     # swaps the inverter's nets, drawn against the layout of the project itself
     copy = tmp_path / "copy"
-    for part in ("layout/driver.py", "gigdrive/__init__.py", "gigdrive/sizes.py", "design/driver.toml", "cells/driver.spice"):
+    for part in ("layout/driver.py", "gigdrive/__init__.py", "gigdrive/files.py", "gigdrive/sizes.py", "design/driver.toml", "cells/driver.spice"):
         (copy / part).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / part, copy / part)
     netlist = copy / "cells" / "driver.spice"

@@ -222,9 +222,9 @@ def test_reader_refuses_a_file_that_is_not_utf8():
     path = READER_CASES / "latin1.spice"
     with pytest.raises(spice.SpiceError) as error:
         spice.read_text(path)
-    assert str(error.value) == f"{path}, line 2: byte 20 is not UTF-8 text"
+    assert str(error.value) == f"{path}, line 2: byte 0xe9 is not UTF-8 text"
 
 
 def test_reader_names_a_missing_file(tmp_path):
-    with pytest.raises(spice.SpiceError, match=f"cannot read {tmp_path / 'absent.spice'}"):
+    with pytest.raises(spice.SpiceError, match=f"{tmp_path / 'absent.spice'}: cannot read the netlist"):
         spice.read_text(tmp_path / "absent.spice")

@@ -84,7 +84,10 @@ def test_fractional_count():
 
 
 def test_not_utf8():
-    assert refused(CASES / "latin1.toml").endswith("latin1.toml: line 1 is not UTF-8 text")
+    path = CASES / "latin1.toml"
+    with pytest.raises(sizes.SizesError) as caught:
+        sizes.load(path)
+    assert str(caught.value) == f"{path}, line 1: byte 0xb5 is not UTF-8 text"
 
 
 @pytest.mark.parametrize(
@@ -187,14 +190,14 @@ def test_garbled_kit(tmp_path):
     kit.write_text("{ techParams")
     with pytest.raises(sizes.SizesError) as caught:
         sizes.load(kit=kit)
-    assert str(caught.value).startswith(f"{kit}: cannot read the kit's PCell ranges")
+    assert str(caught.value).startswith(f"{kit}: cannot read the kit's technology file")
 
 
 def test_no_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(sizes.SizesError) as caught:
         sizes.load()
-    assert str(caught.value).startswith(f"{tmp_path / 'nokit' / sizes.KIT_RULES}: cannot read the kit's PCell ranges")
+    assert str(caught.value).startswith(f"{tmp_path / 'nokit' / sizes.KIT_RULES}: cannot read the kit's technology file")
 
 
 def test_no_kit_root(monkeypatch):
