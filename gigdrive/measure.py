@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from gigdrive.stability import greatest_delta, least_k, least_mu, rollett
+from gigdrive.stability import mu as edwards_sinsky
+
 BAND_LOW_HZ = 0.1e9
 BAND_HIGH_HZ = 10e9
 POINTS_PER_DECADE = 20
@@ -141,31 +144,6 @@ def in_band(frequency, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
     return (frequency >= low * (1 - EDGE_TOLERANCE)) & (frequency <= high * (1 + EDGE_TOLERANCE))
 
 
-def rollett(s11, s12, s21, s22):
-    determinant = s11 * s22 - s12 * s21
-    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(determinant) ** 2) / (2 * np.abs(s12 * s21))
-    return k, np.abs(determinant)
-
-
-def edwards_sinsky(s11, s12, s21, s22):
-    determinant = s11 * s22 - s12 * s21
-    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - determinant * np.conj(s11)) + np.abs(s12 * s21))
-
-
-def least_k(frequency, k):
-    index = int(np.argmin(k))
-    return float(k[index]), float(frequency[index])
-
-
-def least_mu(frequency, mu):
-    index = int(np.argmin(mu))
-    return float(mu[index]), float(frequency[index])
-
-
-def greatest_delta(delta):
-    return float(np.max(delta))
-
-
 def stability_figures(frequency, s11, s12, s21, s22):
     s = {"s_1_1": s11, "s_1_2": s12, "s_2_1": s21, "s_2_2": s22}
     with np.errstate(over="ignore"):
@@ -198,7 +176,7 @@ def stability_figures(frequency, s11, s12, s21, s22):
         "f_k_min": f_k_min / 1e9,
         "mu_min": mu_min,
         "f_mu_min": f_mu_min / 1e9,
-        "delta_max": greatest_delta(delta),
+        "delta_max": greatest_delta(frequency, delta)[0],
     }
 
 

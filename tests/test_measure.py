@@ -93,9 +93,10 @@ def test_least_k_picks_the_least(k, index):
     assert measure.least_k(frequency, np.array(k)) == (k[index], frequency[index])
 
 
-@pytest.mark.parametrize("delta, greatest", [([0.9, 0.4, 0.2], 0.9), ([0.2, 0.4, 0.9], 0.9), ([0.4, 1.1, 0.2], 1.1)])
-def test_greatest_delta_picks_the_greatest(delta, greatest):
-    assert measure.greatest_delta(np.array(delta)) == greatest
+@pytest.mark.parametrize("delta, index", [([0.9, 0.4, 0.2], 0), ([0.2, 0.4, 0.9], 2), ([0.4, 1.1, 0.2], 1)])
+def test_greatest_delta_picks_the_greatest(delta, index):
+    frequency = np.array([0.1e9, 1.9e9, 10e9])
+    assert measure.greatest_delta(frequency, np.array(delta)) == (delta[index], frequency[index])
 
 
 def test_example_picks():
