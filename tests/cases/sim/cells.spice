@@ -1,0 +1,1 @@
+* no cells; the RC decks hold every element

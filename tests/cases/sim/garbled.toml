@@ -1,0 +1,7 @@
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2.0
+temp = 27
