@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -247,9 +246,12 @@ def simulate(specification, work):
     return chip_at_carrier(folder / MATCH_FILE, specification.frequency)
 
 
-def write_board(specification, work, output=BOARD_FILE):
+def designed(specification, work):
     s = simulate(specification, work)
-    values = board_values(s, specification.board, specification.frequency, specification.impedance)
+    return board_values(s, specification.board, specification.frequency, specification.impedance)
+
+
+def write_board(specification, values, output=BOARD_FILE):
     text = board_text(values, shown(specification.path), shown(sim.NETLIST), specification.match_corner, specification.frequency)
     output = Path(output)
     partial = output.with_name(output.name + ".partial")
@@ -259,7 +261,6 @@ def write_board(specification, work, output=BOARD_FILE):
         partial.replace(output)
     except OSError as error:
         raise MatchError(f"{output}: cannot write the board include ({error.strerror})") from None
-    return values, s
 
 
 def shown(path):
@@ -277,7 +278,9 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "match", help="run folder parent")
     arguments = parser.parse_args(argv)
     try:
-        values, _ = write_board(specification.load(arguments.specification), arguments.work, arguments.output)
+        found = specification.load(arguments.specification)
+        values = designed(found, arguments.work)
+        write_board(found, values, arguments.output)
     except (MatchError, specification.SpecificationError, sim.SimError, FileError) as error:
         print(f"match: {error}", file=sys.stderr)
         return 1

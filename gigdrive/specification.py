@@ -24,6 +24,12 @@ FIELDS = {
     "board.block_pf": float,
     "board.return_max_nh": float,
     "board.match_corner": str,
+    "current_budget.ceiling_ma": float,
+    "current_budget.spread": float,
+    "current_budget.driven_rise": float,
+    "current_budget.bias_ma": float,
+    "current_budget.lift_mv": float,
+    "current_budget.hot_corner": str,
 }
 
 
@@ -44,6 +50,12 @@ class Specification:
     block: float
     return_max: float
     match_corner: str
+    ceiling: float
+    spread: float
+    driven_rise: float
+    bias_current: float
+    lift: float
+    hot_corner: str
     vce_max: float
     output_power_dbm: float
     gain_db: float
@@ -160,6 +172,12 @@ def load(path=SPECIFICATION_FILE):
         block=values["board.block_pf"] * 1e-12,
         return_max=values["board.return_max_nh"] * 1e-9,
         match_corner=values["board.match_corner"],
+        ceiling=values["current_budget.ceiling_ma"] * 1e-3,
+        spread=values["current_budget.spread"],
+        driven_rise=values["current_budget.driven_rise"],
+        bias_current=values["current_budget.bias_ma"] * 1e-3,
+        lift=values["current_budget.lift_mv"] * 1e-3,
+        hot_corner=values["current_budget.hot_corner"],
         vce_max=vce_max(root),
         output_power_dbm=row_limit(tables, "op1db", "min", path),
         gain_db=row_limit(tables, "gain", "min", path),
