@@ -6,7 +6,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZES := design/driver.toml gigdrive/sizes.py gigdrive/files.py
 
-.PHONY: design test netlist layout picture environment datasheet clean
+.PHONY: design test netlist board layout picture environment datasheet predictions clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,16 @@ build/cells/driver.spice: $(SIZES) gigdrive/netlist.py gigdrive/spice.py $(VENV)
 	mkdir -p build/cells
 	$(VENV_PYTHON) -m gigdrive.netlist --output $@
 
+# the board's match, from the schematic at the match corner
+BOARD_INPUTS := cells/driver.spice design/specification.toml benches/match.sp gigdrive/match.py gigdrive/sim.py gigdrive/specification.py
+
+benches/board.inc: $(BOARD_INPUTS) $(VENV)/installed
+	$(VENV_PYTHON) -m gigdrive.match
+
+# a fresh copy that sign-off compares with the committed board
+build/benches/board.inc: $(BOARD_INPUTS) $(VENV)/installed
+	$(VENV_PYTHON) -m gigdrive.match --output $@ --work build/match
+
 # the kit's layer properties and the rule values that its PCells read
 KIT_LAYERS := $(KLAYOUT_PATH)/tech/sg13g2.lyp
 KIT_RULES := $(KLAYOUT_PATH)/python/sg13g2_pycell_lib/sg13g2_tech.json
@@ -36,18 +46,20 @@ doc/driver.png: build/gds/driver.gds layout/png.py $(KIT_LAYERS)
 
 netlist: cells/driver.spice build/cells/driver.spice
 
+board: benches/board.inc build/benches/board.inc
+
 layout: build/gds/driver.gds
 
 picture: doc/driver.png
 
-# main job: netlists, layout and the tt benches on the extracted driver
+# main job: sizes and match, netlists, layout checked and extracted, predictions against simulation
 design: netlist layout
+	$(VENV_PYTHON) -m gigdrive size
 	signoff run signoff/driver.toml --only drc,lvs,pex
-	signoff sim signoff/driver.toml sparam --corner tt
-	signoff sim signoff/driver.toml dc --corner tt
+	$(VENV_PYTHON) -m gigdrive report
 
 # every test, then the sign-off, whose last line decides
-test: build/cells/driver.spice layout
+test: build/cells/driver.spice build/benches/board.inc layout
 	$(VENV_PYTHON) -m pytest -q tests
 	signoff run signoff/driver.toml
 
@@ -59,6 +71,11 @@ datasheet:
 		--report build/signoff/driver_crossings/report.json \
 		--values build/signoff/driver_crossings/spec/values.csv --config signoff/driver_crossings.toml \
 		--run "commit $$(git rev-parse --short HEAD), \`signoff run signoff/driver_crossings.toml\`"
+
+# prediction report with its plots, at a clean commit
+predictions:
+	$(VENV_PYTHON) -m gigdrive report --document doc/predictions.md \
+		--run "commit $$(git rev-parse --short HEAD), \`python -m gigdrive report\`"
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings against the driver plan, the cases found in a second reading of it, and the cases found when the first core was run again on its extracted netlist. Rows 13 to 17 answer findings 11, 12 and 13 of the review of the linearity changes (Design review of the driver plan, section Review of the linearity changes). Each row names the failing case, its severity, the fix in the design and the test or run that covers it. A row whose covering run needs a part that is not built yet names that part, and the part stands in signoff/pending.
+The table carries the findings against the driver plan, the cases found in a second reading of it, the cases found when the first core was run again on its extracted netlist, and those found while the sizing tool was built (rows 19 and 20). Rows 13 to 17 answer findings 11, 12 and 13 of the review of the linearity changes (Design review of the driver plan, section Review of the linearity changes). Each row names the failing case, its severity, the fix in the design and the test or run that covers it. A row whose covering run needs a part that is not built yet names that part, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The table carries the findings against the driver plan, the cases found in a sec
      - Low-band stability was left to lossless board parts, which cannot change K.
      - medium
      - K is closed on chip by the feedback branch and r_series. The board's L and C stay ideal and lossless. The determinant is read with the board and at the chip pins.
-     - sparam and sparam_chip benches at every CI corner (stability_k, stability_delta, stability_delta_chip), and the unit test test_k_unchanged_by_lossless_embedding of gigdrive.measure, in which a series L and shunt C leave K unchanged and move the determinant.
+     - sparam and sparam_chip benches at every CI corner (stability_k, stability_delta, stability_delta_chip), and the unit tests test_k_unchanged_by_lossless_embedding of gigdrive.measure and test_k_unchanged_by_lossless_embedding_while_the_determinant_changes of gigdrive.stability, in which a series L, a shunt C and a lossless line leave K unchanged and move the determinant.
    * - 6
      - The load line breaks the 1.6 V collector limit at the high supply.
      - medium
      - The load line takes the smaller of VCC_min minus Vknee and 1.6 V minus VCC_max.
-     - Waits for gigdrive.loadline and the linearity bench (vce_peak and the least base current). Both stand in signoff/pending, as loadline:module and the linearity rows.
+     - tests/test_loadline.py, with the swing on each side of the bound and each bound just passed. The sizing table of python -m gigdrive size gives the 0.34 V collector bound and a 57.8 ohm optimum load, against about 142 ohm that the conjugate match puts at the collector, and doc/predictions.md gives the hand peak collector voltage at every corner. The simulated peak and the least base current wait for the linearity bench, whose rows stand in signoff/pending.
    * - 7
      - The leakage budget held only for short switches, since a longer sg13_lv_nmos leaks more when off.
      - medium
@@ -65,8 +65,8 @@ The table carries the findings against the driver plan, the cases found in a sec
    * - 11
      - Gain and output power could be signed off with different off-chip matches.
      - medium
-     - One board file holds the choke, the DC block and the match. Every bench that drives the block through the board includes it unchanged, and the datasheet prints its values. sparam_chip and sparam_wide read the chip at its pins with a feed and a block outside their bands, and do not include it.
-     - sparam, sparam_return, dc and startup include the board file. The linearity bench will include the same file.
+     - One board file holds the choke, the DC block and the match. gigdrive.match writes it from design/specification.toml and the schematic, and sign-off rebuilds it and compares it with the committed file. Every bench that drives the block through the board includes it unchanged, and the datasheet prints its values. sparam_chip and sparam_wide read the chip at its pins with a feed and a block outside their bands, and do not include it.
+     - sparam, sparam_return, dc and startup include the board file, and the rebuilt check of signoff run signoff/driver.toml compares it. The linearity bench will include the same file.
    * - 12
      - Gain and stability were read with no inductance in the VSS return, which is shared by both ports.
      - medium
@@ -102,3 +102,13 @@ The table carries the findings against the driver plan, the cases found in a sec
      - low
      - The startup deck solves its operating point to reltol 1e-4, which gave 5.2275 mA and ratios of 1.000 at slow_hot and tt.
      - startup bench at every corner (startup_slow_ramp, startup_fast_ramp, restart_enable).
+   * - 19
+     - K is read over a sweep by picking its least value, and on a stable design stability_k cannot tell the least from the greatest, since both exceed 1.
+     - medium
+     - gigdrive.stability holds the one set of sweep picks, which the sparam post script imports. A bare npn13G2 (Nx=4 at 3.6 mA, base through an ideal tee, collector on 300 ohm) is conditionally stable inside the band, K falling from 2.9 at 0.1 GHz to 0.10 at 5.6 GHz, and its S-parameters are written by the project's own deck into tests/cases/stability.
+     - The [[fault]] k_sweep_swap of signoff/driver.toml swaps least and greatest in the picks, and test_bare_npn13g2_is_conditionally_stable_inside_the_band fails on it (faults check of signoff run signoff/driver.toml).
+   * - 20
+     - On the schematic at fast_hot_low, a bench whose emitters return through an inductor finds no operating point. sparam_return and benches/match.sp stop after gmin stepping, source stepping and the transient operating point fail. The same deck converges with the inductor replaced by a 0 V source, or with gmin at 1e-15, and the extracted netlist converges at every corner and crossing. Found by python -m gigdrive.sim.
+     - low
+     - Not mended. The signed-off rows are read on the extracted netlist, and gigdrive.match runs benches/match.sp at tt only.
+     - None yet for the schematic. The crossings run (signoff run signoff/driver_crossings.toml) covers sparam_return at fast_hot_low on the extracted netlist.

@@ -143,16 +143,16 @@ The first core's figures are those of the failing case in the review table (row 
 
 ## Evaluation board
 
-The sparam, sparam_return, dc and startup benches include benches/board.inc unchanged, at every corner and mismatch sample. The sparam_chip and sparam_wide benches read the chip at its pins instead, with a feed and a block large enough to vanish from their bands. The board's parts are ideal and lossless. The match is the simultaneous conjugate match at 1.9 GHz of the schematic netlist of commit 1cc11c8 at tt, mounted with half of the greatest VSS return inductance, with the choke and the DC block taken into the output network, rounded to three digits. It was worked out from one ngspice sp run of the chip's S-parameters by the equations of the fundamentals tutorial (Fundamentals of RF amplifier design, chapter 1, equations 3 and 4), with a script outside the repository. The project has no generator for it until gigdrive.match. The same calculation on the schematic of commit a2cc685, which adds r_input_shunt, gives l_input 5.28 nH, c_input 1.54 pF, l_output 7.09 nH and c_output 1.15 pF, within 2 % of the board's values, and the board was left as it is.
+The sparam, sparam_return, dc and startup benches include benches/board.inc unchanged, at every corner and mismatch sample. The sparam_chip and sparam_wide benches read the chip at its pins instead, with a feed and a block large enough to vanish from their bands. The board's parts are ideal and lossless. The choke, the DC block and the greatest return inductance are given in design/specification.toml. The match is written by gigdrive.match. It is the simultaneous conjugate match at 1.9 GHz (Fundamentals of RF amplifier design, chapter 1, equations 3 and 4) of the schematic netlist at tt, simulated by benches/match.sp with half of the greatest VSS return inductance, with the choke and the DC block taken into the output network and each value rounded to three digits. Sign-off rebuilds the file and compares it with the committed one.
 
 | Part | Value | Place |
 |---|---|---|
 | l_choke | 100 nH | VCC to RFOUT |
 | c_block | 100 pF | RFOUT to the output match |
-| l_output | 7.22 nH | series, output match |
+| l_output | 7.09 nH | series, output match |
 | c_output | 1.15 pF | shunt at the 50 ohm output port |
-| c_input | 1.56 pF | shunt at the 50 ohm input port |
-| l_input | 5.33 nH | series, input port to RFIN |
+| c_input | 1.54 pF | shunt at the 50 ohm input port |
+| l_input | 5.28 nH | series, input port to RFIN |
 | l_return_max | 0.1 nH | VSS to board ground, in the sparam_return bench |
 
 The determinant with the board comes close to 1 because the match reflects nearly all power far from 1.9 GHz. A lossless board cannot make an unconditionally stable chip conditionally stable, and the chip's own determinant stays below 0.49 at every CI corner (stability_delta_chip).
