@@ -26,12 +26,13 @@ def inputs(arguments):
     corners = list(sim.read_corners(found.configurations, kit).values())
     if arguments.corners:
         names = [name.strip() for name in arguments.corners.split(",")]
-        corners = sim.chosen({corner.name: corner for corner in corners}, names, "corner", found.path)
+        corners = sim.chosen({corner.name: corner for corner in corners}, names, "corner", specification.shown(found.path))
     return found, design, kit, corners
 
 
 def size(arguments):
     found, design, _, corners = inputs(arguments)
+    sizing.typical_and_hot(found, corners)
     values = match.designed(found, arguments.out)
     lines = sizing.size(found, design, corners, values)
     match.write_board(found, values, arguments.board)
@@ -59,6 +60,9 @@ def predict_command(arguments):
 
 def report_command(arguments):
     found, design, kit, corners = inputs(arguments)
+    typical = {corner.name: corner for corner in corners}.get(found.match_corner)
+    if arguments.document and typical is None:
+        raise report.ReportError(f"{specification.shown(found.path)}: board.match_corner: corner {found.match_corner} is not among the corners run, and the plots are drawn there")
     board = match.read_board()
     predictions = predicted_all(found, design, corners, board)
     ci_names = {corner.name for corner in report.ci_corners_of(kit)}
@@ -69,9 +73,6 @@ def report_command(arguments):
 
     if arguments.document:
         # the chip at the carrier for the circles, with no return inductance as in the hand model
-        typical = {corner.name: corner for corner in corners}.get(found.match_corner)
-        if typical is None:
-            raise report.ReportError(f"corner {found.match_corner} is not among the corners run, and the plots are drawn there")
         carrier = sim.Bench(report.CARRIER_BENCH, report.ROOT / "benches" / f"{report.CARRIER_BENCH}.sp")
         sim.run(carrier, typical, arguments.out / report.CARRIER_BENCH / typical.name, kit, arguments.netlist, ["l_return_match=0"])
         report.write_document(arguments.document, arguments.run, found, corners, predictions, table, ci_names, arguments.out)

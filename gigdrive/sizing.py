@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass
 
 from gigdrive import loadline, predict, report
+from gigdrive.specification import shown
 
 MODELS = ("libs.tech", "ngspice", "models")
 CARD = "sg13g2_hbt_mod.lib"
@@ -58,6 +59,24 @@ def current_bound(specification, hot, lift):
     )
 
 
+def emitter_units(current, limit):
+    # The ratio is rounded to nine digits before the ceiling is taken, because
+    # 2 x 9 mA over 3 mA comes out as 6.000000000000001 and would ask for a seventh unit.
+    return math.ceil(round(2 * current / limit, 9))
+
+
+def mirror_sigma(sigma, reference, output):
+    return sigma * math.sqrt(1 / reference + 1 / output)
+
+
+def typical_and_hot(specification, corners):
+    by_name = {corner.name: corner for corner in corners}
+    for field, name in (("board.match_corner", specification.match_corner), ("current_budget.hot_corner", specification.hot_corner)):
+        if name not in by_name:
+            raise SizingError(f"{shown(specification.path)}: {field}: no corner {name} among the corners sized")
+    return by_name[specification.match_corner], by_name[specification.hot_corner]
+
+
 def ptat_length(specification, design, corner, target):
     # r_ptat's length that puts Q1 at the target current, by bisection on the hand model
     root = specification.kit_root.parent
@@ -78,11 +97,7 @@ def ptat_length(specification, design, corner, target):
 
 
 def size(specification, design, corners, board):
-    by_name = {corner.name: corner for corner in corners}
-    for name in (specification.match_corner, specification.hot_corner):
-        if name not in by_name:
-            raise SizingError(f"{specification.path}: no corner {name} in the configurations")
-    typical, hot = by_name[specification.match_corner], by_name[specification.hot_corner]
+    typical, hot = typical_and_hot(specification, corners)
     supplies = [corner.vdd for corner in corners]
     power = 10 ** (specification.output_power_dbm / 10) * 1e-3
     lines = []
@@ -119,10 +134,10 @@ def size(specification, design, corners, board):
     # emitter area and mirror spread
     limit = emitter_current_limit(specification)
     units = design["q1"]["instances"] * design["q1"]["nx"]
-    least = math.ceil(2 * target / limit)
+    least = emitter_units(target, limit)
     lines.append(Line("Q1 emitter units (Nx)", f"peak 2 I over the card's {limit * 1e3:g} mA per Nx", f"at least {least}", f"{units}"))
     sigma = area_sigma(specification)
-    spread = sigma * math.sqrt(1 / design["q_ref"]["instances"] + 1 / design["q1"]["instances"])
+    spread = mirror_sigma(sigma, design["q_ref"]["instances"], design["q1"]["instances"])
     lines.append(Line("mirror ratio sigma", f"{sigma * 100:g} % x sqrt(1/{design['q_ref']['instances']} + 1/{design['q1']['instances']})", f"{spread * 100:.1f} %", "-"))
     return lines
 
