@@ -331,6 +331,12 @@ def write_document(path, run, specification, corners, predictions, table, ci_nam
     targets = {"circles": path.with_name("predictions_circles.png"), "k": path.with_name("predictions_k.png")}
     partial = {name: target.with_name(target.stem + ".partial.png") for name, target in targets.items()}
     partial_text = path.with_name(path.name + ".partial")
+
+    # A target that is a folder would stop the replacing halfway, after
+    # some of the files had already been changed, so it is refused first.
+    for target in (*targets.values(), path):
+        if target.exists() and not target.is_file():
+            raise ReportError(f"{target}: not a file, so the document and its plots are not written")
     try:
         plots.stability_circles(partial["circles"], drawn, points, f"Stability circles at {specification.frequency / 1e9:g} GHz, {typical}")
         plots.k_against_frequency(partial["k"], curves, (BAND[0], BAND[-1]), "Rollett K")

@@ -60,8 +60,8 @@ def current_bound(specification, hot, lift):
 
 
 def emitter_units(current, limit):
-    # The ratio is rounded to nine digits before the ceiling is taken, because
-    # 2 x 9 mA over 3 mA comes out as 6.000000000000001 and would ask for a seventh unit.
+    # The ratio is rounded to nine digits before the ceiling is taken, because a current
+    # of 6 x 1.5 mA lands one rounding step above 9 mA and would ask for a seventh unit.
     return math.ceil(round(2 * current / limit, 9))
 
 

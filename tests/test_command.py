@@ -1,5 +1,4 @@
 import csv
-import re
 from pathlib import Path
 
 import pytest
@@ -49,7 +48,12 @@ def assert_unchanged(folder, earlier):
 
 
 def table_rows(text):
-    return [[cell.strip() for cell in line.strip("|").split("|")] for line in text.splitlines() if line.startswith("| ") ]
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in text.splitlines() if line.startswith("| ")]
+
+
+def figure_rows(text, name):
+    block = text.split(f"\n{name}: ", 1)[1].split("\n\n", 2)[1]
+    return {row[0]: row for row in table_rows(block)}
 
 
 # predict
@@ -200,6 +204,8 @@ def test_report_on_two_corners_writes_the_document_and_its_plots(tmp_path, capsy
     for corner in ("tt", "slow_cold"):
         found = [row for row in rows if row[0] == f"{corner} (CI)"]
         assert len(found) == len(report.FIGURES) + 1
-    current = next(row for row in rows if row[0] == "tt (CI)" and re.fullmatch(r"[+-]\d+\.\d %", row[3]) and row[2] == f"{simulated[('dc', 'tt', 'iq1_ma')]:.3f}")
-    guess, value = float(current[1]), float(current[2])
-    assert float(current[3].rstrip(" %")) == pytest.approx(100 * (guess - value) / value, abs=0.15)
+    for corner in ("tt", "slow_cold"):
+        current = figure_rows(text, "iq1_ma")[f"{corner} (CI)"]
+        assert current[2] == f"{simulated[('dc', corner, 'iq1_ma')]:.3f}"
+        guess, value = float(current[1]), float(current[2])
+        assert float(current[3].removesuffix(" %")) == pytest.approx(100 * (guess - value) / value, abs=0.15)

@@ -347,6 +347,33 @@ def test_document_in_a_missing_folder_fails_without_leftovers(tmp_path, found, c
     assert not path.parent.exists()
 
 
+@pytest.mark.parametrize("name", ["predictions.md", "predictions_k.png"])
+def test_document_over_a_folder_fails_and_leaves_the_other_files(tmp_path, found, corners, typical, name):
+    out = run_folder(tmp_path)
+    path, earlier = earlier_files(tmp_path)
+    (path.parent / name).unlink()
+    (path.parent / name).mkdir()
+    del earlier[path.parent / name]
+    with pytest.raises(ReportError, match=f"{name}: not a file"):
+        report.write_document(path, "run", found, [corners["tt"]], predictions_for(typical), simulated_table(typical), {"tt"}, out)
+    assert sorted(path.parent.iterdir()) == sorted([*earlier, path.parent / name])
+    for earlier_path, text in earlier.items():
+        assert earlier_path.read_text() == text
+
+
+def test_write_failing_midway_leaves_no_partial_files(tmp_path, found, corners, typical, monkeypatch):
+    def full_disk(path, *arguments):
+        Path(path).write_bytes(b"\x89PNG")
+        raise OSError(28, "No space left on device")
+
+    out = run_folder(tmp_path)
+    path, earlier = earlier_files(tmp_path)
+    monkeypatch.setattr(plots, "k_against_frequency", full_disk)
+    with pytest.raises(ReportError, match="predictions.md: cannot write the document or its plots \\(No space left on device\\)"):
+        report.write_document(path, "run", found, [corners["tt"]], predictions_for(typical), simulated_table(typical), {"tt"}, out)
+    assert_unchanged(path.parent, earlier)
+
+
 def test_plots_are_written_as_png(tmp_path):
     circles = [("source", "source", 0.2 + 0.1j, 1.4, False), ("load", "load", -0.3 + 0.2j, 1.8, True)]
     points = [("source reflection", "source", 0.5 - 0.2j), ("load reflection", "load", 0.1 + 0.4j)]

@@ -70,9 +70,10 @@ def test_current_bound_falls_with_the_lift_by_exp_of_dv_over_vt(found, corners):
 
 @pytest.mark.parametrize(
     "current, units",
-    [(4.5e-3, 3), (4.5001e-3, 4), (6e-3, 4), (6.0001e-3, 5), (9e-3, 6), (9.0001e-3, 7), (1.5e-3, 1), (1.5001e-3, 2)],
+    [(4.5e-3, 3), (4.5001e-3, 4), (6e-3, 4), (6.0001e-3, 5), (6 * 1.5e-3, 6), (9.0001e-3, 7), (1.5e-3, 1), (1.5001e-3, 2)],
 )
 def test_emitter_units_take_the_ceiling_just_past_a_whole_number(current, units):
+    # 6 x 1.5 mA is 0.009000000000000001 in floating point, which is not past 9 mA
     assert sizing.emitter_units(current, 3e-3) == units
 
 
