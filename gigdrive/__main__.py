@@ -69,6 +69,9 @@ def report_command(arguments):
     benches = sim.chosen(sim.read_benches(sim.BENCHES), list(report.BENCHES), "bench", sim.BENCHES)
     rows = sim.sweep(benches, corners, arguments.out, kit, arguments.netlist, workers=arguments.workers)
     table = report.compared(corners, predictions, report.simulated(rows))
+    print("Miss of each figure at each corner, prediction minus simulation (per cent for currents)")
+    print(report.corner_misses_text(table, corners, ci_names))
+    print()
     print(report.summary_text(table))
 
     if arguments.document:

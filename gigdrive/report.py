@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gigdrive import loadline, match, measure, predict, sim, stability
+from gigdrive import loadline, match, measure, powerseries, predict, sim, stability
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("sparam", "sparam_chip", "dc")
@@ -220,16 +220,25 @@ def table_text(header, rows):
 def misses_text(table, corners, ci_names):
     blocks = []
     for figure in FIGURES:
-        unit = f" ({figure.unit})" if figure.unit else ""
         rows = []
         for found, corner, guess, value, difference in table:
             if found is not figure:
                 continue
             where = f"{corner} (CI)" if corner in ci_names else corner
             rows.append([where, number(guess, figure.digits), number(value, figure.digits), miss_text(figure, difference)])
-        heading = f"{figure.name}: {figure.about}{unit}"
+        about = figure.about[0].upper() + figure.about[1:]
+        heading = f"### {figure.name}\n\n{about}{', in ' + figure.unit if figure.unit else ''}."
         blocks.append(heading + "\n\n" + table_text(["Corner", "Predicted", "Simulated", "Miss"], rows))
     return "\n\n".join(blocks)
+
+
+def corner_misses_text(table, corners, ci_names):
+    cells = {(found.name, corner): miss_text(found, difference) for found, corner, _, _, difference in table}
+    rows = []
+    for corner in corners:
+        where = f"{corner.name} (CI)" if corner.name in ci_names else corner.name
+        rows.append([where] + [cells.get((figure.name, corner.name), "-") for figure in FIGURES])
+    return table_text(["Corner"] + [figure.name for figure in FIGURES], rows)
 
 
 def summary_text(table):
@@ -274,7 +283,7 @@ The tables and plots below come from {run}. The corners marked CI are those of t
 
 ## Load line
 
-The load line has no simulated figure to compare with until the linearity bench prints vce_peak_v and op1db_dbm, and both stand in signoff/pending until then. OP1dB and OIP3 from a power-series fit to simulated compression wait for the same bench. The table gives the peak collector voltage that the hand model's Q1 current reaches on the collector's load, limited by that current or by the knee at {knee:g} V, and the power that reaches the board at that swing.
+The load line has no simulated figure to compare with until the linearity bench prints vce_peak_v and op1db_dbm, and both stand in signoff/pending until then. OP1dB and OIP3 from a power-series fit to simulated compression wait for the same bench. A memoryless stage with only a third-order term would put OIP3 {ratio:.2f} dB above OP1dB (gigdrive.powerseries), and the bench will show how far the core's memory and higher orders move it. The table gives the peak collector voltage that the hand model's Q1 current reaches on the collector's load, limited by that current or by the knee at {knee:g} V, and the power that reaches the board at that swing.
 
 {load_line}
 
@@ -298,6 +307,7 @@ def document_text(run, specification, corners, predictions, table, ci_names):
         misses=misses_text(table, corners, ci_names),
         load_line=load_line_text(corners, predictions, ci_names),
         knee=specification.knee,
+        ratio=powerseries.output_ratio_db(),
         frequency=specification.frequency / 1e9,
         typical=specification.match_corner,
     )

@@ -9,7 +9,7 @@ from gigdrive.specification import shown
 MODELS = ("libs.tech", "ngspice", "models")
 CARD = "sg13g2_hbt_mod.lib"
 MISMATCH_CARD = "sg13g2_hbt_mod_mismatch.lib"
-LENGTH_STEPS = 60
+LENGTH_STEPS = 30
 
 
 class SizingError(Exception):

@@ -161,6 +161,18 @@ def test_summary_and_misses_name_the_worst_corner_and_the_ci_corners():
     assert "| slow_cold | 18.50 | 19.10 | -0.60 |" in misses
 
 
+def test_corner_misses_give_each_corner_one_row_of_misses():
+    predictions = full_predictions(["tt", "slow_cold"], 19.0)
+    predictions["slow_cold"]["gain_db"] = 18.5
+    simulations = full_simulations(["tt", "slow_cold"], 19.1)
+    table = report.compared([corner("tt"), corner("slow_cold")], predictions, simulations)
+    text = report.corner_misses_text(table, [corner("tt"), corner("slow_cold")], {"tt"})
+    rows = [line.strip("|").split("|") for line in text.splitlines()]
+    assert [cell.strip() for cell in rows[0]] == ["Corner"] + [figure.name for figure in report.FIGURES]
+    assert [cell.strip() for cell in rows[2]][:2] == ["tt (CI)", "-0.10"]
+    assert [cell.strip() for cell in rows[3]][:2] == ["slow_cold", "-0.60"]
+
+
 # board impedances
 
 def test_looking_into_output_against_the_board_by_hand():
