@@ -4,6 +4,12 @@ VENV_PYTHON := $(VENV)/bin/python
 KLAYOUT := klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# Magic, run by signoff, crashes without a HOME, so an empty one gets a folder in the build tree
+ifeq ($(HOME),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
 SIZES := design/driver.toml gigdrive/sizes.py gigdrive/files.py
 
 .PHONY: design test netlist board layout picture environment datasheet predictions clean
