@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gigdrive import files
-from gigdrive.files import FileError
+from gigdrive.files import FileError, shown
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "driver.toml"
@@ -66,14 +66,6 @@ class Configuration:
     name: str
     corners: list
     rows: dict
-
-
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def text_of(path, what):

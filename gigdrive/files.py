@@ -1,9 +1,36 @@
+import re
 import tomllib
 from pathlib import Path
 
 
+ROOT = Path(__file__).resolve().parents[1]
+
+
 class FileError(Exception):
     pass
+
+
+def shown(path):
+    # a path inside the project is shown from its root
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def read_kit_text(path, what):
+    # The kit's model cards carry Latin-1 micro and degree signs in their
+    # comments, so they are read as Latin-1, which any byte is.
+    try:
+        return Path(path).read_bytes().decode("latin-1")
+    except OSError as error:
+        raise FileError(f"{path}: cannot read {what} ({error.strerror})") from None
+
+
+def subcircuit_text(text, name):
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s(.*?)^\.ends", text, re.S | re.M | re.I)
+    return found.group(1) if found else None
 
 
 def read_text(path, what="the file", shown=str):

@@ -3,6 +3,8 @@ import math
 import numbers
 from dataclasses import dataclass
 
+from gigdrive import arguments
+
 
 class LoadLineError(Exception):
     pass
@@ -31,19 +33,11 @@ class Corner:
 
 
 def real(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise LoadLineError(f"{name} is {value!r}, not a number")
-    value = float(value)
-    if not math.isfinite(value):
-        raise LoadLineError(f"{name} is {value}, not a finite number")
-    return value
+    return arguments.real(name, value, LoadLineError)
 
 
 def positive(name, value, unit=""):
-    value = real(name, value)
-    if value <= 0:
-        raise LoadLineError(f"{name} is {value:g}{' ' + unit if unit else ''}, not positive")
-    return value
+    return arguments.positive(name, value, LoadLineError, unit)
 
 
 def complex_number(name, value):

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gigdrive import files, measure, sim, specification, stability
-from gigdrive.files import FileError
+from gigdrive import files, measure, sim, specification, spice, stability
+from gigdrive.files import FileError, shown
 
 ROOT = Path(__file__).resolve().parent.parent
 BOARD_FILE = ROOT / "benches" / "board.inc"
@@ -23,9 +23,9 @@ def conjugate_match(s11, s12, s21, s22):
     k, delta = stability.rollett(s11, s12, s21, s22)
     if not (k > 1 and delta < 1):
         raise MatchError(f"no simultaneous conjugate match: K = {k:.4g} and |D| = {delta:.4g}")
-    determinant = s11 * s22 - s12 * s21
-    b1 = 1 + abs(s11) ** 2 - abs(s22) ** 2 - abs(determinant) ** 2
-    b2 = 1 + abs(s22) ** 2 - abs(s11) ** 2 - abs(determinant) ** 2
+    determinant = stability.determinant(s11, s12, s21, s22)
+    b1 = float(stability.b1(s11, s12, s21, s22))
+    b2 = float(stability.b2(s11, s12, s21, s22))
     c1 = s11 - determinant * np.conj(s22)
     c2 = s22 - determinant * np.conj(s11)
     source = (b1 - math.copysign(1, b1) * math.sqrt(b1**2 - 4 * abs(c1) ** 2)) / (2 * c1)
@@ -152,7 +152,7 @@ def read_board(path=BOARD_FILE):
             raise MatchError(f"{path}, line {number}: not a '.param NAME = VALUE' line")
         try:
             values[fields[1]] = spice_number(fields[3])
-        except ValueError:
+        except (ValueError, spice.SpiceError):
             raise MatchError(f"{path}, line {number}: {fields[1]} reads {fields[3]!r}, not a number") from None
     missing = [name for name in BOARD_PARAMETERS if name not in values]
     if missing:
@@ -160,13 +160,11 @@ def read_board(path=BOARD_FILE):
     return values
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 BOARD_PARAMETERS = ("l_choke", "c_block", "l_input", "c_input", "l_output", "c_output", "l_return_max")
 
 
 def spice_number(text):
-    scale = SUFFIX.get(text[-1:].lower(), None)
-    value = float(text[:-1]) * scale if scale else float(text)
+    value = spice.number(text)
     if not math.isfinite(value) or value <= 0:
         raise ValueError(text)
     return value
@@ -261,14 +259,6 @@ def write_board(specification, values, output=BOARD_FILE):
         partial.replace(output)
     except OSError as error:
         raise MatchError(f"{output}: cannot write the board include ({error.strerror})") from None
-
-
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def main(argv=None):

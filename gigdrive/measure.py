@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gigdrive.stability import greatest_delta, least_k, least_mu, rollett
+from gigdrive import stability
+from gigdrive.stability import rollett
 from gigdrive.stability import mu as edwards_sinsky
 
 BAND_LOW_HZ = 0.1e9
@@ -168,16 +169,10 @@ def stability_figures(frequency, s11, s12, s21, s22):
             "is too large for K and mu",
             point=index,
         )
-    k_min, f_k_min = least_k(frequency, k)
-    mu_min, f_mu_min = least_mu(frequency, mu)
 
-    return {
-        "k_min": k_min,
-        "f_k_min": f_k_min / 1e9,
-        "mu_min": mu_min,
-        "f_mu_min": f_mu_min / 1e9,
-        "delta_max": greatest_delta(frequency, delta)[0],
-    }
+    # the picks themselves are the stability module's
+    figures = stability.sweep(frequency, s11, s12, s21, s22)
+    return {name: figures[name] for name in ("k_min", "f_k_min", "mu_min", "f_mu_min", "delta_max")}
 
 
 def located(path, error, lines):

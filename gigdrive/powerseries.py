@@ -1,8 +1,9 @@
 import math
-import numbers
 from dataclasses import dataclass
 
 import numpy as np
+
+from gigdrive import arguments
 
 # amplitude ratio of 1 dB of compression
 ONE_DB = 10**-0.05
@@ -38,19 +39,11 @@ class Fit:
 
 
 def real(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise PowerSeriesError(f"{name} is {value!r}, not a number")
-    value = float(value)
-    if not math.isfinite(value):
-        raise PowerSeriesError(f"{name} is {value}, not a finite number")
-    return value
+    return arguments.real(name, value, PowerSeriesError)
 
 
 def positive(name, value):
-    value = real(name, value)
-    if value <= 0:
-        raise PowerSeriesError(f"{name} is {value:g}, not positive")
-    return value
+    return arguments.positive(name, value, PowerSeriesError)
 
 
 def coefficients(a1, a3):

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from gigdrive import files
+from gigdrive.files import FileError
+
 KIT = "ihp-sg13g2"
 MODELS = Path(KIT) / "libs.tech" / "ngspice" / "models"
 BOLTZMANN = 1.380649e-23
@@ -179,12 +182,10 @@ def define(scope, pairs, path, overrides=None):
 # kit files
 
 def kit_lines(path):
-    # The kit's HBT card carries Latin-1 micro and degree signs in its
-    # comments, so the model files are read as Latin-1, which any byte is.
     try:
-        text = path.read_bytes().decode("latin-1")
-    except OSError as error:
-        raise PredictError(f"{path}: cannot read the kit's model file ({error.strerror})") from None
+        text = files.read_kit_text(path, "the kit's model file")
+    except FileError as error:
+        raise PredictError(str(error)) from None
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
         stripped = raw.split(";", 1)[0].strip()

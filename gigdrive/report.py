@@ -53,10 +53,6 @@ def corner_record(corner):
     return record
 
 
-def thermal_voltage(celsius):
-    return predict.BOLTZMANN * (celsius + predict.KELVIN) / predict.CHARGE
-
-
 def looking_into_output(board, frequency, z0):
     network = match.output_network(board, frequency)
     a, b, c, d = network[0, 0], network[0, 1], network[1, 0], network[1, 1]
@@ -81,7 +77,7 @@ def collector_load(specification, design, corner, iq1, board):
     kit = predict.Kit(specification.kit_root.parent, corner_record(corner))
     board_admittance = 1 / looking_into_output(board, specification.frequency, specification.impedance)
     resistance, capacitance = feedback_branch(design, kit)
-    gain = -iq1 / thermal_voltage(corner.temp) / board_admittance.real
+    gain = -iq1 / predict.thermal_voltage(corner.temp) / board_admittance.real
     feedback = loadline.feedback_admittance(resistance, capacitance, specification.frequency, gain)
     total = board_admittance.real + feedback.real
     return 1 / total, board_admittance.real / total

@@ -3,8 +3,8 @@ import math
 import re
 from dataclasses import dataclass
 
-from gigdrive import loadline, predict, report
-from gigdrive.specification import shown
+from gigdrive import files, loadline, predict, report
+from gigdrive.files import FileError, shown
 
 MODELS = ("libs.tech", "ngspice", "models")
 CARD = "sg13g2_hbt_mod.lib"
@@ -27,10 +27,9 @@ class Line:
 def kit_text(specification, name):
     path = specification.kit_root.joinpath(*MODELS, name)
     try:
-        # Latin-1, because the kit's cards carry degree and micro signs in comments
-        return path, path.read_bytes().decode("latin-1")
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read the model card ({error.strerror})") from None
+        return path, files.read_kit_text(path, "the model card")
+    except FileError as error:
+        raise SizingError(str(error)) from None
 
 
 def emitter_current_limit(specification):
@@ -44,8 +43,8 @@ def emitter_current_limit(specification):
 
 def area_sigma(specification):
     path, text = kit_text(specification, MISMATCH_CARD)
-    subcircuit = re.search(r"^\.subckt\s+npn13G2\s(.*?)^\.ends", text, re.S | re.M | re.I)
-    found = subcircuit and re.search(r"qarea\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", subcircuit.group(1))
+    subcircuit = files.subcircuit_text(text, "npn13G2")
+    found = subcircuit and re.search(r"qarea\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", subcircuit)
     if not found:
         raise SizingError(f"{path}: npn13G2: no area mismatch qarea = 'agauss(1, SIGMA, ...)'")
     return float(found.group(1))
@@ -53,7 +52,7 @@ def area_sigma(specification):
 
 def current_bound(specification, hot, lift):
     # inequality 1: I (1 + s) r exp(dV / VT) + Ib at most the ceiling at the hot corner
-    vt = report.thermal_voltage(hot.temp)
+    vt = predict.thermal_voltage(hot.temp)
     return (specification.ceiling - specification.bias_current) / (
         (1 + specification.spread) * specification.driven_rise * math.exp(lift / vt)
     )
@@ -112,7 +111,7 @@ def size(specification, design, corners, board):
     # the board's share of the load, with the feedback branch beside it
     kit = predict.Kit(specification.kit_root.parent, report.corner_record(typical))
     resistance, capacitance = report.feedback_branch(design, kit)
-    gain = -line.current / report.thermal_voltage(typical.temp) * line.load
+    gain = -line.current / predict.thermal_voltage(typical.temp) * line.load
     feedback = loadline.feedback_admittance(resistance, capacitance, specification.frequency, gain)
     wanted = loadline.board_load(line.load, feedback)
     present = report.looking_into_output(board, specification.frequency, specification.impedance)

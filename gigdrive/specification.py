@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gigdrive import files
-from gigdrive.files import FileError
+from gigdrive.files import FileError, shown
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIFICATION_FILE = ROOT / "design" / "specification.toml"
@@ -65,14 +65,6 @@ class Specification:
         return {"choke": self.choke, "block": self.block, "return_max": self.return_max}
 
 
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def field(table, name, path):
     value = table
     for part in name.split("."):
@@ -112,14 +104,13 @@ def kit_root(kit, path):
 
 def vce_max(root):
     # the card's own limit, from the npn13G2 subcircuit
-    # The kit's model cards carry Latin-1 degree and micro signs in comments.
     card = root / HBT_CARD
     try:
-        text = card.read_bytes().decode("latin-1")
-    except OSError as error:
-        raise SpecificationError(f"{card}: cannot read the npn13G2 model card ({error.strerror})") from None
-    subcircuit = re.search(r"^\.subckt\s+npn13G2\s(.*?)^\.ends", text, re.S | re.M | re.I)
-    found = subcircuit and re.search(r"\bvce_max\s*=\s*([0-9.eE+-]+)", subcircuit.group(1))
+        text = files.read_kit_text(card, "the npn13G2 model card")
+    except FileError as error:
+        raise SpecificationError(str(error)) from None
+    subcircuit = files.subcircuit_text(text, "npn13G2")
+    found = subcircuit and re.search(r"\bvce_max\s*=\s*([0-9.eE+-]+)", subcircuit)
     if not found:
         raise SpecificationError(f"{card}: npn13G2: no vce_max")
     return float(found.group(1))

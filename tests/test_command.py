@@ -32,21 +32,6 @@ def earlier_board(tmp_path):
     return path
 
 
-def earlier_document(tmp_path):
-    folder = tmp_path / "doc"
-    folder.mkdir()
-    earlier = {folder / "predictions.md": "earlier document\n", folder / "predictions_circles.png": "earlier circles\n", folder / "predictions_k.png": "earlier K\n"}
-    for path, text in earlier.items():
-        path.write_text(text)
-    return folder / "predictions.md", earlier
-
-
-def assert_unchanged(folder, earlier):
-    assert sorted(folder.iterdir()) == sorted(earlier)
-    for path, text in earlier.items():
-        assert path.read_text() == text
-
-
 def table_rows(text):
     return [[cell.strip() for cell in line.strip("|").split("|")] for line in text.splitlines() if line.startswith("| ")]
 
@@ -135,11 +120,11 @@ def test_size_writes_the_board_and_prints_the_table(tmp_path, capsys):
 # report
 
 @pytest.mark.parametrize("case, words", BAD_SPECIFICATIONS)
-def test_report_with_a_bad_specification_leaves_the_document(tmp_path, capsys, case, words):
-    document, earlier = earlier_document(tmp_path)
+def test_report_with_a_bad_specification_leaves_the_document(tmp_path, capsys, case, words, earlier):
+    document = earlier.document
     status = main(["report", "--specification", str(CASES / case), "--out", str(tmp_path / "out"), "--document", str(document)])
     refused(capsys, status, "report", words)
-    assert_unchanged(document.parent, earlier)
+    earlier.assert_unchanged()
     assert not (tmp_path / "out").exists()
 
 
@@ -150,20 +135,20 @@ def test_report_with_a_bad_specification_leaves_the_document(tmp_path, capsys, c
         ("slow_cold", "design/specification.toml: board.match_corner: corner tt is not among the corners run"),
     ],
 )
-def test_report_with_bad_corners_leaves_the_document(tmp_path, capsys, corners, words):
-    document, earlier = earlier_document(tmp_path)
+def test_report_with_bad_corners_leaves_the_document(tmp_path, capsys, corners, words, earlier):
+    document = earlier.document
     status = main(["report", "--corners", corners, "--out", str(tmp_path / "out"), "--document", str(document)])
     refused(capsys, status, "report", words)
-    assert_unchanged(document.parent, earlier)
+    earlier.assert_unchanged()
     assert not (tmp_path / "out").exists()
 
 
-def test_report_with_a_missing_netlist_leaves_the_document(tmp_path, capsys):
-    document, earlier = earlier_document(tmp_path)
+def test_report_with_a_missing_netlist_leaves_the_document(tmp_path, capsys, earlier):
+    document = earlier.document
     status = main(["report", "--corners", "tt", "--netlist", str(tmp_path / "absent.spice"), "--out", str(tmp_path / "out"), "--document", str(document)])
     refused(capsys, status, "report", f"{tmp_path / 'absent.spice'}: cannot read the netlist")
     assert not (tmp_path / "out").exists()
-    assert_unchanged(document.parent, earlier)
+    earlier.assert_unchanged()
 
 
 @pytest.mark.parametrize("workers", ["0", "two"])

@@ -51,3 +51,23 @@ def test_garbled_configuration_fails(tmp_path):
     (tmp_path / "top.toml").write_text("include = \n")
     with pytest.raises(FileError, match=r"top\.toml: "):
         files.read_configs([tmp_path / "top.toml"], tmp_path)
+
+
+def test_kit_text_is_read_as_latin1(tmp_path):
+    path = tmp_path / "card.lib"
+    path.write_bytes(b"* Temp: -40\xb0C\n.subckt npn13G2 c b e\nq1 c b e model\n.ends\n")
+    text = files.read_kit_text(path, "the model card")
+    assert "-40°C" in text
+    assert files.subcircuit_text(text, "npn13G2").strip() == "q1 c b e model"
+    assert files.subcircuit_text(text, "npn13G2l") is None
+
+
+def test_a_missing_kit_file_names_what_was_read(tmp_path):
+    with pytest.raises(FileError) as caught:
+        files.read_kit_text(tmp_path / "absent.lib", "the model card")
+    assert str(caught.value) == f"{tmp_path / 'absent.lib'}: cannot read the model card (No such file or directory)"
+
+
+def test_paths_inside_the_project_are_shown_from_its_root(tmp_path):
+    assert files.shown(files.ROOT / "design" / "driver.toml") == "design/driver.toml"
+    assert files.shown(tmp_path / "x.toml") == str(tmp_path / "x.toml")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gigdrive import measure
+from gigdrive import measure, stability
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -90,13 +90,13 @@ def test_k_and_delta_against_hand_calculation():
 @pytest.mark.parametrize("k, index", [([0.7, 1.2, 1.5], 0), ([1.5, 1.2, 0.7], 2), ([1.2, 0.7, 1.5], 1)])
 def test_least_k_picks_the_least(k, index):
     frequency = np.array([0.1e9, 1.9e9, 10e9])
-    assert measure.least_k(frequency, np.array(k)) == (k[index], frequency[index])
+    assert stability.least_k(frequency, np.array(k)) == (k[index], frequency[index])
 
 
 @pytest.mark.parametrize("delta, index", [([0.9, 0.4, 0.2], 0), ([0.2, 0.4, 0.9], 2), ([0.4, 1.1, 0.2], 1)])
 def test_greatest_delta_picks_the_greatest(delta, index):
     frequency = np.array([0.1e9, 1.9e9, 10e9])
-    assert measure.greatest_delta(frequency, np.array(delta)) == (delta[index], frequency[index])
+    assert stability.greatest_delta(frequency, np.array(delta)) == (delta[index], frequency[index])
 
 
 def test_example_picks():
@@ -327,7 +327,7 @@ def test_mu_agrees_with_k_and_delta_at_every_point(path):
 @pytest.mark.parametrize("mu, index", [([0.7, 1.2, 1.5], 0), ([1.5, 1.2, 0.7], 2), ([1.2, 0.7, 1.5], 1)])
 def test_least_mu_picks_the_least(mu, index):
     frequency = np.array([0.001e9, 1.9e9, 50e9])
-    assert measure.least_mu(frequency, np.array(mu)) == (mu[index], frequency[index])
+    assert stability.least_mu(frequency, np.array(mu)) == (mu[index], frequency[index])
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["stable_first", "stable_last"])

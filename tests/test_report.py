@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from gigdrive import match, plots, predict, report, sim, sizes, specification
+from gigdrive import match, plots, predict, report
 from gigdrive.report import ReportError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,27 +22,6 @@ CURRENT = FIGURES["iq1_ma"]
 
 OUTPUT_BOARD = {"l_choke": 100e-9, "c_block": 100e-12, "l_output": 7e-9, "c_output": 1.2e-12}
 INPUT_BOARD = {"c_input": 1.5e-12, "l_input": 5e-9}
-
-
-@pytest.fixture(scope="module")
-def found():
-    return specification.load()
-
-
-@pytest.fixture(scope="module")
-def design(found):
-    return sizes.load(found.sizes)
-
-
-@pytest.fixture(scope="module")
-def corners(found):
-    kit = sim.kit(found.kit_root.parent, found.kit_root.name)
-    return sim.read_corners(found.configurations, kit)
-
-
-@pytest.fixture(scope="module")
-def board():
-    return match.read_board()
 
 
 @pytest.fixture(scope="module")
@@ -206,7 +185,7 @@ def test_presented_reflections_by_hand():
 
 def test_thermal_voltage_at_85_c():
     # k T / q at 358.15 K
-    assert report.thermal_voltage(85.0) == pytest.approx(30.863e-3, rel=1e-4)
+    assert predict.thermal_voltage(85.0) == pytest.approx(30.863e-3, rel=1e-4)
 
 
 # hand predictions
@@ -294,24 +273,9 @@ def run_folder(tmp_path, match_case="match.dat", sparam_case=MEASURE_CASES / "sp
     return out
 
 
-def earlier_files(tmp_path):
-    folder = tmp_path / "doc"
-    folder.mkdir()
-    earlier = {folder / "predictions.md": "earlier document\n", folder / "predictions_circles.png": "earlier circles\n", folder / "predictions_k.png": "earlier K\n"}
-    for path, text in earlier.items():
-        path.write_text(text)
-    return folder / "predictions.md", earlier
-
-
-def assert_unchanged(folder, earlier):
-    assert sorted(folder.iterdir()) == sorted(earlier)
-    for path, text in earlier.items():
-        assert path.read_text() == text
-
-
-def test_document_and_plots_are_written_from_the_run_folders(tmp_path, found, corners, typical):
+def test_document_and_plots_are_written_from_the_run_folders(tmp_path, found, corners, typical, earlier):
     out = run_folder(tmp_path)
-    path, _ = earlier_files(tmp_path)
+    path = earlier.document
     report.write_document(path, "run 7 of the test", found, [corners["tt"]], predictions_for(typical), simulated_table(typical), {"tt"}, out)
 
     text = path.read_text()
@@ -333,22 +297,22 @@ def test_document_and_plots_are_written_from_the_run_folders(tmp_path, found, co
         ("match.dat", MEASURE_CASES / "zero_reverse.dat", "sparam.dat: K has no finite value at 1.77828 GHz"),
     ],
 )
-def test_bad_run_folder_fails_and_leaves_the_document(tmp_path, found, corners, typical, match_case, sparam_case, words):
+def test_bad_run_folder_fails_and_leaves_the_document(tmp_path, found, corners, typical, match_case, sparam_case, words, earlier):
     out = run_folder(tmp_path, match_case, sparam_case)
-    path, earlier = earlier_files(tmp_path)
+    path = earlier.document
     with pytest.raises(ReportError) as error:
         report.write_document(path, "run", found, [corners["tt"]], predictions_for(typical), simulated_table(typical), {"tt"}, out)
     assert words in str(error.value)
     assert "\n" not in str(error.value)
-    assert_unchanged(path.parent, earlier)
+    earlier.assert_unchanged()
 
 
-def test_document_without_the_match_corner_fails(tmp_path, found, corners, typical):
+def test_document_without_the_match_corner_fails(tmp_path, found, corners, typical, earlier):
     out = run_folder(tmp_path)
-    path, earlier = earlier_files(tmp_path)
+    path = earlier.document
     with pytest.raises(ReportError, match="corner tt is not among the corners run"):
         report.write_document(path, "run", found, [corners["slow_cold"]], {"slow_cold": typical}, [], {"tt"}, out)
-    assert_unchanged(path.parent, earlier)
+    earlier.assert_unchanged()
 
 
 def test_document_in_a_missing_folder_fails_without_leftovers(tmp_path, found, corners, typical):
@@ -360,30 +324,30 @@ def test_document_in_a_missing_folder_fails_without_leftovers(tmp_path, found, c
 
 
 @pytest.mark.parametrize("name", ["predictions.md", "predictions_k.png"])
-def test_document_over_a_folder_fails_and_leaves_the_other_files(tmp_path, found, corners, typical, name):
+def test_document_over_a_folder_fails_and_leaves_the_other_files(tmp_path, found, corners, typical, name, earlier):
     out = run_folder(tmp_path)
-    path, earlier = earlier_files(tmp_path)
+    path = earlier.document
     (path.parent / name).unlink()
     (path.parent / name).mkdir()
-    del earlier[path.parent / name]
+    del earlier.texts[path.parent / name]
     with pytest.raises(ReportError, match=f"{name}: not a file"):
         report.write_document(path, "run", found, [corners["tt"]], predictions_for(typical), simulated_table(typical), {"tt"}, out)
-    assert sorted(path.parent.iterdir()) == sorted([*earlier, path.parent / name])
-    for earlier_path, text in earlier.items():
+    assert sorted(path.parent.iterdir()) == sorted([*earlier.texts, path.parent / name])
+    for earlier_path, text in earlier.texts.items():
         assert earlier_path.read_text() == text
 
 
-def test_write_failing_midway_leaves_no_partial_files(tmp_path, found, corners, typical, monkeypatch):
+def test_write_failing_midway_leaves_no_partial_files(tmp_path, found, corners, typical, monkeypatch, earlier):
     def full_disk(path, *arguments):
         Path(path).write_bytes(b"\x89PNG")
         raise OSError(28, "No space left on device")
 
     out = run_folder(tmp_path)
-    path, earlier = earlier_files(tmp_path)
+    path = earlier.document
     monkeypatch.setattr(plots, "k_against_frequency", full_disk)
     with pytest.raises(ReportError, match="predictions.md: cannot write the document or its plots \\(No space left on device\\)"):
         report.write_document(path, "run", found, [corners["tt"]], predictions_for(typical), simulated_table(typical), {"tt"}, out)
-    assert_unchanged(path.parent, earlier)
+    earlier.assert_unchanged()
 
 
 def test_plots_are_written_as_png(tmp_path):

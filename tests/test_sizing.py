@@ -4,32 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from gigdrive import match, predict, report, sim, sizes, sizing, specification
+from gigdrive import predict, report, sizing
 from gigdrive.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "report"
-
-
-@pytest.fixture(scope="module")
-def found():
-    return specification.load()
-
-
-@pytest.fixture(scope="module")
-def design(found):
-    return sizes.load(found.sizes)
-
-
-@pytest.fixture(scope="module")
-def corners(found):
-    kit = sim.kit(found.kit_root.parent, found.kit_root.name)
-    return sim.read_corners(found.configurations, kit)
-
-
-@pytest.fixture(scope="module")
-def board():
-    return match.read_board()
 
 
 @pytest.fixture(scope="module")
