@@ -58,7 +58,7 @@ def test_kit_text_is_read_as_latin1(tmp_path):
     path.write_bytes(b"* Temp: -40\xb0C\n.subckt npn13G2 c b e\nq1 c b e model\n.ends\n")
     text = files.read_kit_text(path, "the model card")
     assert "-40°C" in text
-    assert files.subcircuit_text(text, "npn13G2").strip() == "q1 c b e model"
+    assert files.subcircuit_text(text, "npn13G2").split() == ["c", "b", "e", "q1", "c", "b", "e", "model"]
     assert files.subcircuit_text(text, "npn13G2l") is None
 
 
