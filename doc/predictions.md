@@ -3,7 +3,7 @@
 
 gigdrive predicts the driver's figures by hand before it simulates them. The bias currents come from the delta-Vbe reference and the two mirrors solved on the kit's model cards. The two-port comes from a nodal network of hybrid-pi and passive elements at each corner's operating point, and the board's gain from that two-port embedded in benches/board.inc. The load line takes the board's load at the collector beside the feedback branch. The simulated figures are ngspice runs of the sparam, sparam_chip and dc benches on the schematic netlist cells/driver.spice, made by gigdrive.sim at the corners of the sign-off and crossings configurations that the tables list. A miss is the prediction minus the simulation, in per cent of the simulation for currents.
 
-The tables and plots below come from commit bd0a05d, `python -m gigdrive report`. The corners marked CI are those of the sign-off configuration.
+The tables and plots below come from commit b9dd08f, `python -m gigdrive report`. The corners marked CI are those of the sign-off configuration.
 
 ## Largest misses
 
