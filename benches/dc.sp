@@ -17,6 +17,11 @@ rload load 0 50
 * choke current, which is Q1's collector current at DC
 vchoke supply choke 0
 
+* Newton starts from the working state of Q1's base and of the reference,
+* because from zero some samples at fast_hot_low on the schematic never converge
+.nodeset v(xdut.base)=0.74 v(xdut.qb)=0.74 v(xdut.ref)=0.74 v(xdut.qref)=0.74
+.nodeset v(xdut.xreference.pg)={vdd - 0.6} v(xdut.xreference.vbe)=0.7 v(xdut.xreference.emb)=0.07
+
 .control
 option numdgt=7
 

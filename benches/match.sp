@@ -9,6 +9,11 @@ cblock rfout pin 1
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 pin 0 dc 0 ac 0 portnum 2 z0 50
 
+* Newton starts from the working state of Q1's base and of the reference,
+* because from zero some samples at fast_hot_low on the schematic never converge
+.nodeset v(xdut.base)=0.74 v(xdut.qb)=0.74 v(xdut.ref)=0.74 v(xdut.qref)=0.74
+.nodeset v(xdut.xreference.pg)={vdd - 0.6} v(xdut.xreference.vbe)=0.7 v(xdut.xreference.emb)=0.07
+
 .control
 set wr_singlescale
 set wr_vecnames
