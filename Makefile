@@ -44,7 +44,7 @@ build/benches/board.inc: $(BOARD_INPUTS) $(VENV)/installed
 KIT_LAYERS := $(KLAYOUT_PATH)/tech/sg13g2.lyp
 KIT_RULES := $(KLAYOUT_PATH)/python/sg13g2_pycell_lib/sg13g2_tech.json
 
-build/gds/driver.gds: $(SIZES) layout/driver.py $(KIT_LAYERS) $(KIT_RULES)
+build/gds/driver.gds build/gds/driver_wires.toml &: $(SIZES) layout/driver.py $(KIT_LAYERS) $(KIT_RULES)
 	$(KLAYOUT) -zz -r layout/driver.py
 
 doc/driver.png: build/gds/driver.gds layout/png.py $(KIT_LAYERS)

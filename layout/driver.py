@@ -16,6 +16,9 @@ from gigdrive.sizes import SIZES_FILE, SizesError, kit_parameters, load  # noqa:
 SIZES = Path(globals().get("sizes", SIZES_FILE))
 GDS = Path(globals().get("gds", ROOT / "build" / "gds" / "driver.gds"))
 
+# Q1's base bar and emitter fingers beside the layout, read by gigdrive.wires
+WIRES = GDS.with_name(f"{GDS.stem}_wires.toml")
+
 LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
           "Via4", "Metal5", "TopVia1", "TopMetal1", "NWell"]
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -203,12 +206,13 @@ class Drawing:
                 x = starts[0] + i * (cut.size + space)
                 y = starts[1] + j * (cut.size + space)
                 self.box(name, x, y, x + cut.size, y + cut.size)
+        return counts[0] * counts[1]
 
     def array(self, name, x1, y1, x2, y2):
         # cuts filling a metal box, the kit's enclosure in from its snapped edges
         inset = self.kit.cuts[name].enclosure
-        self.cuts(name, snap(min(x1, x2)) + inset, snap(min(y1, y2)) + inset,
-                  snap(max(x1, x2)) - inset, snap(max(y1, y2)) - inset)
+        return self.cuts(name, snap(min(x1, x2)) + inset, snap(min(y1, y2)) + inset,
+                         snap(max(x1, x2)) - inset, snap(max(y1, y2)) - inset)
 
     def cut(self, name, x, y):
         half = self.kit.cuts[name].size / 2
@@ -418,10 +422,19 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
     for device in q1 + q_ref:
         _, emitter, _ = npn_terminals(device)
         drawing.box("Metal1", emitter.left, emitter.bottom, emitter.right, emitter.top)
-    for finger_left, finger_right, top in emitter_fingers(q1 + q_ref):
-        drawing.box("Metal2", finger_left, strap_top - 1.0, finger_right, top)
-        drawing.box("Metal3", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
-        drawing.array("Via2", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
+    fingers = []
+    for device in q1 + q_ref:
+        # lengths from the top of the VSS strap, where Metal2 and Metal3 leave it
+        _, emitter, _ = npn_terminals(device)
+        drawn = []
+        for finger_left, finger_right, top in emitter_fingers([device]):
+            drawing.box("Metal2", finger_left, strap_top - 1.0, finger_right, top)
+            drawing.box("Metal3", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
+            vias = drawing.array("Via2", finger_left, strap_top - 1.0, finger_right, y_q + 0.55)
+            drawn.append({"width_um": finger_right - finger_left, "metal2_um": top - strap_top + 1.0,
+                          "metal3_um": y_q + 0.55 - strap_top + 1.0,
+                          "emitter_um": emitter.center().y - strap_top + 1.0, "via2": vias})
+        fingers.append(drawn)
 
     # Q1 collectors up to the RFOUT bar
     via1 = kit.cuts["Via1"]
@@ -438,13 +451,13 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
     # capacitance than the bar's resistance costs gain.
     bar_high = npn_terminals(q1[0])[0].top
     bar_low = bar_high - BASE_BAR
-    drawing.box("Metal1", npn_terminals(q1[0])[0].left, bar_low, npn_terminals(q1[-1])[0].right, bar_high)
+    bar = drawing.box("Metal1", npn_terminals(q1[0])[0].left, bar_low, npn_terminals(q1[-1])[0].right, bar_high)
 
     # base resistor in the gap, QB at the top on the bar and BASE at the bottom
     # on a stack up to Metal5 that fills the gap
     r_series = resistor(drawing, "rppd", sizes, "r_series", (gap_left + gap_right) / 2 - sizes["r_series"]["w"] / 2,
                         bar_low - 0.53)
-    series_base = sorted(r_series.boxes("Metal1"), key=lambda box: box.bottom)[0]
+    series_base, series_bar = sorted(r_series.boxes("Metal1"), key=lambda box: box.bottom)
     feed_x1 = npn_terminals(left[-1])[1].right + 0.9
     feed_x2 = npn_terminals(right[0])[1].left - 0.9
     feed_low = strap_top + 1.0
@@ -559,7 +572,16 @@ def draw(kit, sizes, nmos_groups, pmos_rows):
     drawing.pin("Metal3", "EN", en_x - 0.4, height - 2.0, en_x + 0.4, height)
 
     drawing.check_stubs()
-    return drawing, linearizer
+
+    # LVS merges Q1's parallel instances and binds no name to a drawn device,
+    # so the netlist writer's xq1_1 onwards are taken in drawing order, left half then right
+    wires = {
+        "base_bar": {"left_um": bar.left, "right_um": bar.right, "width_um": bar.height(),
+                     "feed_um": series_bar.center().x},
+        "q1": [{"instance": f"xq1_{index + 1}", "tap_um": npn_terminals(device)[0].center().x, "finger": fingers[index]}
+               for index, device in enumerate(q1)],
+    }
+    return drawing, linearizer, wires
 
 
 def draw_bias(drawing, sizes, nmos_groups, pmos_rows, bx, by, riser, plate_fb):
@@ -791,6 +813,20 @@ def riser_spot(left, right, free, others):
     return None
 
 
+def wires_text(wires):
+    number = lambda value: f"{value:.4f}".rstrip("0").rstrip(".") if isinstance(value, float) else str(value)
+    shown = lambda path: path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else str(path)
+    lines = [f"# generated by layout/driver.py with {shown(GDS)} from {shown(SIZES)}, not to be edited by hand",
+             "# x from the layout's origin, finger lengths and the emitter's centre from the top of the VSS strap, in um",
+             "", "[base_bar]"]
+    lines += [f"{key} = {number(value)}" for key, value in wires["base_bar"].items()]
+    for instance in wires["q1"]:
+        lines += ["", "[[q1]]", f'instance = "{instance["instance"]}"', f"tap_um = {number(instance['tap_um'])}"]
+        for finger in instance["finger"]:
+            lines += ["", "[[q1.finger]]"] + [f"{key} = {number(value)}" for key, value in finger.items()]
+    return "\n".join(lines) + "\n"
+
+
 def stop(message):
     print(message, file=sys.stderr)
     sys.exit(1)
@@ -806,7 +842,7 @@ def main():
 
     # a floorplan that does not close, or a PCell that refuses a size, follows from the sizes
     try:
-        drawing, linearizer = draw(kit, device_sizes(sizes), nmos_groups, pmos_rows)
+        drawing, linearizer, wires = draw(kit, device_sizes(sizes), nmos_groups, pmos_rows)
     except LayoutError as error:
         stop(f"{SIZES}: {error}")
 
@@ -815,13 +851,17 @@ def main():
     options = pya.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     partial = GDS.with_name(f".{GDS.name}.partial")
+    wires_partial = WIRES.with_name(f".{WIRES.name}.partial")
     try:
         GDS.parent.mkdir(parents=True, exist_ok=True)
         drawing.layout.write(str(partial), options)
+        wires_partial.write_text(wires_text(wires))
         partial.replace(GDS)
+        wires_partial.replace(WIRES)
     except (OSError, RuntimeError) as error:
-        with contextlib.suppress(OSError):
-            partial.unlink()
+        for path in (partial, wires_partial):
+            with contextlib.suppress(OSError):
+                path.unlink()
         stop(f"{GDS}: cannot write the layout ({error.strerror if isinstance(error, OSError) else error})")
     box = drawing.top.dbbox()
     print(f"{GDS}: driver {box.width():.1f} x {box.height():.1f} um, "

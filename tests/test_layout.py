@@ -2,9 +2,13 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
+
+from gigdrive import sizes as sizes_file
+from gigdrive import wires
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizes"
@@ -15,11 +19,18 @@ SIZES = ROOT / "design" / "driver.toml"
 ENVIRONMENT = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
 
 
+def started(command, environment=ENVIRONMENT, cwd=ROOT):
+    # each KLayout start has a TMPDIR of its own, since KLayout starts side by side
+    # delete each other's PCell temp files
+    with tempfile.TemporaryDirectory() as temporary:
+        return subprocess.run(command, capture_output=True, text=True, env=dict(environment, TMPDIR=temporary), cwd=cwd)
+
+
 def klayout(script, *defines, cwd=ROOT):
     command = ["klayout", "-zz"]
     for define in defines:
         command += ["-rd", define]
-    return subprocess.run(command + ["-r", str(script)], capture_output=True, text=True, env=ENVIRONMENT, cwd=cwd)
+    return started(command + ["-r", str(script)], cwd=cwd)
 
 
 def draw(sizes, gds, script=SCRIPT):
@@ -88,6 +99,21 @@ def test_bad_sizes_stop_the_layout(tmp_path, case, place, words):
     result = draw(CASES / case, tmp_path / "driver.gds")
     one_line(result, f"{CASES / case}{place}", words)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_wire_geometry_beside_the_layout(tmp_path):
+    result = draw(SIZES, tmp_path / "driver.gds")
+    assert result.returncode == 0, result.stderr
+    geometry = wires.read_geometry(tmp_path / "driver_wires.toml")
+
+    # Q1 in drawing order, fed between its two halves
+    count = sizes_file.load(SIZES)["q1"]["instances"]
+    assert [instance.name for instance in geometry.instances] == [f"xq1_{index}" for index in range(1, count + 1)]
+    taps = [instance.tap for instance in geometry.instances]
+    assert taps == sorted(taps)
+    assert taps[(count + 1) // 2 - 1] < geometry.feed < taps[(count + 1) // 2]
+    assert geometry.left < taps[0] and taps[-1] < geometry.right
+    assert all(finger.metal3 > 0 and finger.vias > 0 for instance in geometry.instances for finger in instance.fingers)
 
 
 def test_unwritable_layout(tmp_path):
@@ -232,8 +258,7 @@ def kit_copy(tmp_path):
 def draw_with_kit(tmp_path, kit):
     gds = tmp_path / "driver.gds"
     command = ["klayout", "-zz", "-rd", f"sizes={SIZES}", "-rd", f"gds={gds}", "-r", str(SCRIPT)]
-    result = subprocess.run(command, capture_output=True, text=True, env=dict(ENVIRONMENT, KLAYOUT_PATH=str(kit)), cwd=ROOT)
-    return result, gds
+    return started(command, dict(ENVIRONMENT, KLAYOUT_PATH=str(kit))), gds
 
 
 def test_no_kit_writes_nothing(tmp_path):
