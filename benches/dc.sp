@@ -30,7 +30,8 @@ op
 let icc_ma = -i(vdd) * 1e3
 let iq1_ma = i(vchoke) * 1e3
 let ibias_ma = icc_ma - iq1_ma
-print icc_ma iq1_ma ibias_ma
+let delta_vbe_mv = v(xdut.xreference.emb) * 1e3
+print icc_ma iq1_ma ibias_ma delta_vbe_mv
 
 * EN at the high level, 0.7 VCC
 alterparam en_level = 0.7

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings against the driver plan, the cases found in a second reading of it, the cases found when the first core was run again on its extracted netlist, and those found while the sizing tool was built (rows 19 and 20). Rows 13 to 17 answer findings 11, 12 and 13 of the review of the linearity changes (Design review of the driver plan, section Review of the linearity changes). Each row names the failing case, its severity, the fix in the design and the test or run that covers it. A row whose covering run needs a part that is not built yet names that part, and the part stands in signoff/pending.
+The table carries the findings against the driver plan, the cases found in a second reading of it, the cases found when the first core was run again on its extracted netlist, those found while the sizing tool was built (rows 19 and 20), and findings 18 to 22 of the review of the repaired core (rows 20 to 24). Rows 13 to 17 answer findings 11, 12 and 13 of the review of the linearity changes (Design review of the driver plan, section Review of the linearity changes). Each row names the failing case, its severity, the fix in the design and the test or run that covers it. A row whose covering run needs a part that is not built yet names that part, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,27 @@ The table carries the findings against the driver plan, the cases found in a sec
      - gigdrive.stability holds the one set of sweep picks, which the sparam post script imports. A bare npn13G2 (Nx=4 at 3.6 mA, base through an ideal tee, collector on 300 ohm) is conditionally stable inside the band, K falling from 2.9 at 0.1 GHz to 0.10 at 5.6 GHz, and its S-parameters are written by the project's own deck into tests/cases/stability.
      - The [[fault]] k_sweep_swap of signoff/driver.toml swaps least and greatest in the picks, and test_bare_npn13g2_is_conditionally_stable_inside_the_band fails on it (faults check of signoff run signoff/driver.toml).
    * - 20
-     - On the schematic at fast_hot_low, a bench whose emitters return through an inductor finds no operating point. sparam_return and benches/match.sp stop after gmin stepping, source stepping and the transient operating point fail. The same deck converges with the inductor replaced by a 0 V source, or with gmin at 1e-15, and the extracted netlist converges at every corner and crossing. Found by python -m gigdrive.sim.
+     - On the schematic at fast_hot_low, a bench whose emitters return through an inductor finds no operating point. sparam_return and benches/match.sp stop after gmin stepping, source stepping and the transient operating point fail, and 5 of 30 mismatch samples of sparam_return fail as well. The log shows the HBT self-heating node reaching NaN. A start from the zero-current state lands on the working state, so the reference has no second state and the miss is Newton's start. Found by python -m gigdrive.sim. Finding 19.
+     - medium
+     - Every bench whose operating point is its starting point (sparam, sparam_return, sparam_chip, sparam_wide, dc, match.sp and the enable bench) sets a .nodeset of 0.74 V on BASE, QB, REF and QREF, VCC less 0.6 V on the reference's PG node, 0.7 V on VBE and 0.07 V on EMB. The startup bench's ramps still start from discharged nodes, because a nodeset there would hide a start-up fault. The start stays sensitive, and the miss stands in signoff/pending. VBIC starts every HBT at its critical voltage whatever the nodeset, and ngspice puts a NaN on a self-heating node back to zero only once in a run, so a second NaN stops every later method. With a nodeset on BASE, QB and REF alone, 2 of 31 runs still failed at fast_hot_low. Values from 0.72 V to 0.78 V on Q1's base and the reference each left one to three of the 62 runs of sparam_return and match.sp at fast_hot_low failing, each at other samples, so the value of the plan was kept.
+     - sparam_return on the schematic at the twelve corners of the crossings configuration, nominal and 30 samples each (signoff sim signoff/driver_crossings.toml sparam_return sparam --schematic --samples 30 with every corner, commit 6957ed3): 370 of 372 runs converge. fast_hot_low sample 5 and slow_hot sample 9 find no operating point and are listed misses. match.sp on the schematic at fast_hot_low, nominal and 30 samples, run through a scratch configuration outside the project with l_return_match at 0.05 nH: all 31 converge. Every signed-off run on the extracted netlist converges.
+   * - 21
+     - In-band K falls below 1 under mismatch at a corner no configuration ran. With MOS ff, HBT bcs, RES wcs, CAP bcs, 1.26 V and -40 °C the extracted netlist gave K = 1.0048 at 1.78 GHz, and 4 of 30 samples fell below 1 (least 0.9966). Only r_feedback and r_series load the stage near 2 GHz, and cold fast HBTs raise gm while slow rppd weakens the feedback. Finding 18.
+     - high
+     - That corner is the crossing hbt_fast_res_slow_cold. r_series went from 0.5 um to 0.6 um, the cheaper of the two candidates in gain, and the board was matched again. K is at least 1.033 at every crossing on the extracted netlist before mismatch, and the least of 30 samples at hbt_fast_res_slow_cold is 1.025. Gain at slow_hot fell by 0.48 dB on the board and by 0.37 dB with the VSS return.
+     - stability_k_mismatch at slow_cold in CI and stability_k_mismatch_crossing in the crossings run (signoff run signoff/driver_crossings.toml), both locked. The gain cost is in the datasheet, section Stability margin.
+   * - 22
+     - The gain rows hold only with a ground that a plain package does not give. Gain at slow_hot on the extracted netlist was 16.35 dB with 0.1 nH in the VSS return, 14.32 dB with 0.3 nH and 12.66 dB with 0.5 nH. Finding 20.
+     - medium
+     - The datasheet states the VSS return as a package requirement of at most 0.1 nH, with the number of parallel down-bonds that reach it worked by hand.
+     - signoff sim signoff/driver.toml sparam_return --at l_return_max=0,0.1n,0.2n,0.3n,0.5n at tt and slow_hot, tabulated in the datasheet, section Package ground.
+   * - 23
+     - Q1's current spreads more under mismatch than the mirror alone. 100 samples of the dc bench at fast_hot gave a sigma of 8.1 % against the mirror's 6.2 %, because the delta-Vbe pair adds about 3.4 %. Finding 21.
+     - medium
+     - The datasheet states the whole spread, with the mirror's and the delta-Vbe pair's shares, each beside its hand figure. The linearity study states OP1dB at the least Q1 current of a 30-sample draw at slow_cold as well as at the nominal. That waits for the linearity bench, whose rows stand in signoff/pending.
+     - A 100-sample draw of the dc bench at fast_hot and slow_cold, in the datasheet, section Mismatch of Q1's current.
+   * - 24
+     - The signed-off figures leave out the wires to every npn13G2 terminal. signoff's pex note says that Magic extracts no resistance in them, so Q1's base bar and emitter fingers are missing. Finding 22.
      - low
-     - Not mended. The signed-off rows are read on the extracted netlist, and gigdrive.match runs benches/match.sp at tt only.
-     - None yet for the schematic. The crossings run (signoff run signoff/driver_crossings.toml) covers sparam_return at fast_hot_low on the extracted netlist.
+     - A 'tool:' row in signoff/pending keeps the item open. The wires bench stands in. It rewrites Q1's instances of the schematic onto their own base-bar nodes and emitter-finger resistors, from the geometry that the layout script writes beside the GDS and the kit's sheet and via resistances, and runs sparam_return on that netlist beside the plain schematic.
+     - The wires bench at slow_hot and fast_hot (signoff sim signoff/driver.toml wires --schematic), in the datasheet, section Wire resistance at the npn13G2 terminals, and tests/test_wires.py.

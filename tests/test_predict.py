@@ -85,8 +85,8 @@ def test_mirror_equations_at_tt(kit_root, design):
     assert 3 * (q_ref.ic + q_ref.ib) + 20 * q1.ib == pytest.approx(point.bias.iref, rel=1e-9)
     assert point.bias.iq1 == pytest.approx(20 * q1.ic)
 
-    # r_ballast 138.37 ohm and r_series 49.90 ohm carry Q1's base current
-    assert point.vref - 20 * q1.ib * (138.37 + 49.90) == pytest.approx(q1.vbe, abs=2e-6)
+    # r_ballast 138.37 ohm and r_series 56.38 ohm carry Q1's base current
+    assert point.vref - 20 * q1.ib * (138.37 + 56.38) == pytest.approx(q1.vbe, abs=2e-6)
 
     # r_ref_base, 260 ohm/sq * 8 / 0.512 plus 140 ohm of contacts, carries q_ref's
     assert point.vref - 3 * q_ref.ib * 4202.5 == pytest.approx(q_ref.vbe, abs=2e-6)
