@@ -342,27 +342,28 @@ def spec_names(*files):
     return names
 
 
-# The fixtures are the report and values of the sign-off runs of commit b498f3a.
+# The fixtures are the report and values of the sign-off runs of commit 2d00a06.
 def test_every_spec_row_of_the_driver_appears():
     rows = rows_of(FIXTURES / "driver" / "values.csv", FIXTURES / "driver" / "report.json", datasheet.CONFIG)
     assert list(rows) == spec_names("driver.spec.toml", "driver.limits.toml", "driver.toml")
     assert rows["gain"]["Status"] == "met"
-    assert [rows["gain"][column] for column in ("slow_hot", "Worst", "Where")] == ["17.59", "17.59", "slow_hot"]
+    assert [rows["gain"][column] for column in ("slow_hot", "Worst", "Where")] == ["17.07", "17.07", "slow_hot"]
     assert rows["op1db"]["Status"] == "not measured, pending: the linearity bench is not built yet; it comes with the linearizer"
     assert rows["am_pm"]["Status"] == "not measured (stretch)"
     assert rows["input_return_loss"]["Status"] == "met (stretch)"
-    assert [rows["gain_mismatch_slow_hot"][corner] for corner in ("tt", "slow_hot")] == ["", "least 17.02, greatest 18.07, 30 samples"]
+    assert [rows["gain_mismatch_slow_hot"][corner] for corner in ("tt", "slow_hot")] == ["", "least 16.48, greatest 17.56, 30 samples"]
 
 
 def test_every_spec_row_of_the_crossings_appears():
     config = ROOT / "signoff" / "driver_crossings.toml"
     header, rows = parsed(datasheet.datasheet(FIXTURES / "driver_crossings" / "values.csv", config, FIXTURES / "driver_crossings" / "report.json"))
-    assert list(rows) == spec_names("driver.spec.toml", "driver_crossings.toml")
-    assert header[3:14] == [
-        "tt", "fast_hot_low", "slow_cold_high", "hbt_slow_passive_fast", "hbt_fast_passive_slow",
+    assert list(rows) == spec_names("driver.spec.toml", "driver_crossings.limits.toml", "driver_crossings.toml")
+    assert header[3:15] == [
+        "tt", "fast_hot_low", "slow_cold_high", "hbt_slow_passive_fast", "hbt_fast_passive_slow", "hbt_fast_res_slow_cold",
         "fast_cold", "slow_hot", "mos_sf_cold", "mos_sf_hot", "mos_fs_cold", "mos_fs_hot",
     ]
-    assert [rows["output_return_loss"][column] for column in ("fast_cold", "Worst", "Where", "Status")] == ["-9.580", "-9.580", "fast_cold", "missed (stretch)"]
+    assert [rows["output_return_loss"][column] for column in ("fast_cold", "Worst", "Where", "Status")] == ["-11.13", "-11.13", "fast_cold", "met (stretch)"]
+    assert rows["stability_k_mismatch_crossing"]["hbt_fast_res_slow_cold"] == "least 1.025, greatest 1.039, 30 samples"
 
 
 def test_the_driver_report_is_refused_for_the_crossings():
