@@ -3,17 +3,17 @@
 
 gigdrive predicts the driver's figures by hand before it simulates them. The bias currents come from the delta-Vbe reference and the two mirrors solved on the kit's model cards. The two-port comes from a nodal network of hybrid-pi and passive elements at each corner's operating point, and the board's gain from that two-port embedded in benches/board.inc. The load line takes the board's load at the collector beside the feedback branch. The simulated figures are ngspice runs of the sparam, sparam_chip and dc benches on the schematic netlist cells/driver.spice, made by gigdrive.sim at the corners of the sign-off and crossings configurations that the tables list. A miss is the prediction minus the simulation, in per cent of the simulation for currents.
 
-The tables and plots below come from commit b9dd08f, `python -m gigdrive report`. The corners marked CI are those of the sign-off configuration.
+The tables and plots below come from commit 3295151, `python -m gigdrive report`. The corners marked CI are those of the sign-off configuration.
 
 ## Largest misses
 
 | Figure | Unit | Largest miss | At |
 |---|---|---|---|
-| gain_db | dB | +0.17 | slow_cold |
-| k_min | - | -0.0051 | fast_hot |
-| f_k_min | GHz | -0.193 | slow_hot |
+| gain_db | dB | +0.18 | slow_cold |
+| k_min | - | -0.0057 | fast_hot |
+| f_k_min | GHz | +0.000 | hbt_slow_passive_fast |
 | delta_max | - | +0.0000 | slow_cold |
-| delta_max_chip | - | +0.0037 | fast_hot |
+| delta_max_chip | - | +0.0039 | mos_sf_hot |
 | iq1_ma | mA | +6.5 % | slow_cold |
 | icc_ma | mA | +6.4 % | slow_cold |
 
@@ -25,19 +25,20 @@ Transducer gain at the carrier on the board, in dB.
 
 | Corner | Predicted | Simulated | Miss |
 |---|---|---|---|
-| tt (CI) | 19.53 | 19.42 | +0.11 |
-| slow_cold (CI) | 19.55 | 19.38 | +0.17 |
-| fast_hot (CI) | 19.51 | 19.45 | +0.06 |
-| slow_hot (CI) | 17.94 | 17.78 | +0.16 |
-| fast_hot_low | 19.47 | 19.36 | +0.11 |
-| slow_cold_high | 19.60 | 19.50 | +0.10 |
-| hbt_slow_passive_fast | 19.13 | 19.02 | +0.11 |
-| hbt_fast_passive_slow | 19.80 | 19.67 | +0.12 |
-| fast_cold | 20.78 | 20.72 | +0.07 |
-| mos_sf_cold | 20.19 | 20.06 | +0.14 |
-| mos_sf_hot | 18.79 | 18.74 | +0.05 |
-| mos_fs_cold | 20.19 | 20.04 | +0.15 |
-| mos_fs_hot | 18.79 | 18.71 | +0.08 |
+| tt (CI) | 19.14 | 19.03 | +0.11 |
+| slow_cold (CI) | 19.10 | 18.93 | +0.18 |
+| fast_hot (CI) | 19.20 | 19.15 | +0.05 |
+| slow_hot (CI) | 17.49 | 17.34 | +0.15 |
+| fast_hot_low | 19.16 | 19.05 | +0.11 |
+| slow_cold_high | 19.15 | 19.05 | +0.10 |
+| hbt_slow_passive_fast | 18.77 | 18.67 | +0.11 |
+| hbt_fast_passive_slow | 19.41 | 19.30 | +0.12 |
+| hbt_fast_res_slow_cold | 20.38 | 20.30 | +0.07 |
+| fast_cold | 20.52 | 20.45 | +0.07 |
+| mos_sf_cold | 19.84 | 19.69 | +0.14 |
+| mos_sf_hot | 18.41 | 18.36 | +0.05 |
+| mos_fs_cold | 19.84 | 19.68 | +0.16 |
+| mos_fs_hot | 18.41 | 18.34 | +0.07 |
 
 ### k_min
 
@@ -45,19 +46,20 @@ Least Rollett K from 0.1 GHz to 10 GHz.
 
 | Corner | Predicted | Simulated | Miss |
 |---|---|---|---|
-| tt (CI) | 1.0329 | 1.0360 | -0.0031 |
-| slow_cold (CI) | 1.0209 | 1.0249 | -0.0040 |
-| fast_hot (CI) | 1.0374 | 1.0425 | -0.0051 |
-| slow_hot (CI) | 1.0504 | 1.0536 | -0.0031 |
-| fast_hot_low | 1.0365 | 1.0392 | -0.0027 |
-| slow_cold_high | 1.0217 | 1.0253 | -0.0036 |
-| hbt_slow_passive_fast | 1.0519 | 1.0552 | -0.0034 |
-| hbt_fast_passive_slow | 1.0122 | 1.0153 | -0.0030 |
-| fast_cold | 1.0184 | 1.0215 | -0.0031 |
-| mos_sf_cold | 1.0189 | 1.0223 | -0.0034 |
-| mos_sf_hot | 1.0434 | 1.0481 | -0.0047 |
-| mos_fs_cold | 1.0189 | 1.0225 | -0.0036 |
-| mos_fs_hot | 1.0434 | 1.0483 | -0.0049 |
+| tt (CI) | 1.0590 | 1.0626 | -0.0036 |
+| slow_cold (CI) | 1.0475 | 1.0517 | -0.0042 |
+| fast_hot (CI) | 1.0635 | 1.0693 | -0.0057 |
+| slow_hot (CI) | 1.0808 | 1.0846 | -0.0038 |
+| fast_hot_low | 1.0629 | 1.0662 | -0.0033 |
+| slow_cold_high | 1.0481 | 1.0517 | -0.0035 |
+| hbt_slow_passive_fast | 1.0716 | 1.0754 | -0.0038 |
+| hbt_fast_passive_slow | 1.0438 | 1.0471 | -0.0034 |
+| hbt_fast_res_slow_cold | 1.0296 | 1.0325 | -0.0030 |
+| fast_cold | 1.0403 | 1.0432 | -0.0030 |
+| mos_sf_cold | 1.0433 | 1.0469 | -0.0036 |
+| mos_sf_hot | 1.0717 | 1.0771 | -0.0054 |
+| mos_fs_cold | 1.0433 | 1.0471 | -0.0038 |
+| mos_fs_hot | 1.0717 | 1.0773 | -0.0057 |
 
 ### f_k_min
 
@@ -65,19 +67,20 @@ Frequency of the least K, in GHz.
 
 | Corner | Predicted | Simulated | Miss |
 |---|---|---|---|
-| tt (CI) | 1.995 | 1.995 | +0.000 |
-| slow_cold (CI) | 1.585 | 1.585 | +0.000 |
-| fast_hot (CI) | 2.239 | 2.239 | +0.000 |
-| slow_hot (CI) | 1.585 | 1.778 | -0.193 |
-| fast_hot_low | 2.239 | 2.239 | +0.000 |
-| slow_cold_high | 1.585 | 1.585 | +0.000 |
-| hbt_slow_passive_fast | 1.585 | 1.585 | +0.000 |
-| hbt_fast_passive_slow | 2.239 | 2.239 | +0.000 |
-| fast_cold | 2.239 | 2.239 | +0.000 |
-| mos_sf_cold | 1.778 | 1.778 | +0.000 |
-| mos_sf_hot | 1.995 | 1.995 | +0.000 |
-| mos_fs_cold | 1.778 | 1.778 | +0.000 |
-| mos_fs_hot | 1.995 | 1.995 | +0.000 |
+| tt (CI) | 1.413 | 1.413 | +0.000 |
+| slow_cold (CI) | 1.259 | 1.259 | +0.000 |
+| fast_hot (CI) | 1.778 | 1.778 | +0.000 |
+| slow_hot (CI) | 1.259 | 1.259 | +0.000 |
+| fast_hot_low | 1.778 | 1.778 | +0.000 |
+| slow_cold_high | 1.259 | 1.259 | +0.000 |
+| hbt_slow_passive_fast | 1.122 | 1.122 | +0.000 |
+| hbt_fast_passive_slow | 1.778 | 1.778 | +0.000 |
+| hbt_fast_res_slow_cold | 1.585 | 1.585 | +0.000 |
+| fast_cold | 1.585 | 1.585 | +0.000 |
+| mos_sf_cold | 1.413 | 1.413 | +0.000 |
+| mos_sf_hot | 1.585 | 1.585 | +0.000 |
+| mos_fs_cold | 1.413 | 1.413 | +0.000 |
+| mos_fs_hot | 1.585 | 1.585 | +0.000 |
 
 ### delta_max
 
@@ -85,19 +88,20 @@ Greatest determinant magnitude on the board.
 
 | Corner | Predicted | Simulated | Miss |
 |---|---|---|---|
-| tt (CI) | 0.9979 | 0.9979 | +0.0000 |
-| slow_cold (CI) | 0.9978 | 0.9978 | +0.0000 |
-| fast_hot (CI) | 0.9981 | 0.9980 | +0.0000 |
-| slow_hot (CI) | 0.9976 | 0.9976 | +0.0000 |
-| fast_hot_low | 0.9980 | 0.9980 | +0.0000 |
-| slow_cold_high | 0.9978 | 0.9978 | +0.0000 |
-| hbt_slow_passive_fast | 0.9980 | 0.9980 | +0.0000 |
-| hbt_fast_passive_slow | 0.9978 | 0.9978 | +0.0000 |
-| fast_cold | 0.9982 | 0.9982 | +0.0000 |
-| mos_sf_cold | 0.9980 | 0.9980 | +0.0000 |
-| mos_sf_hot | 0.9978 | 0.9978 | +0.0000 |
-| mos_fs_cold | 0.9980 | 0.9980 | +0.0000 |
-| mos_fs_hot | 0.9978 | 0.9978 | +0.0000 |
+| tt (CI) | 0.9972 | 0.9972 | +0.0000 |
+| slow_cold (CI) | 0.9971 | 0.9970 | +0.0000 |
+| fast_hot (CI) | 0.9974 | 0.9974 | +0.0000 |
+| slow_hot (CI) | 0.9968 | 0.9968 | +0.0000 |
+| fast_hot_low | 0.9974 | 0.9974 | +0.0000 |
+| slow_cold_high | 0.9971 | 0.9971 | +0.0000 |
+| hbt_slow_passive_fast | 0.9974 | 0.9973 | +0.0000 |
+| hbt_fast_passive_slow | 0.9971 | 0.9971 | +0.0000 |
+| hbt_fast_res_slow_cold | 0.9972 | 0.9972 | +0.0000 |
+| fast_cold | 0.9976 | 0.9976 | +0.0000 |
+| mos_sf_cold | 0.9973 | 0.9973 | +0.0000 |
+| mos_sf_hot | 0.9971 | 0.9971 | +0.0000 |
+| mos_fs_cold | 0.9973 | 0.9973 | +0.0000 |
+| mos_fs_hot | 0.9971 | 0.9971 | +0.0000 |
 
 ### delta_max_chip
 
@@ -105,19 +109,20 @@ Greatest determinant magnitude at the chip pins.
 
 | Corner | Predicted | Simulated | Miss |
 |---|---|---|---|
-| tt (CI) | 0.4594 | 0.4568 | +0.0026 |
-| slow_cold (CI) | 0.4690 | 0.4678 | +0.0013 |
-| fast_hot (CI) | 0.4505 | 0.4468 | +0.0037 |
-| slow_hot (CI) | 0.4740 | 0.4727 | +0.0012 |
-| fast_hot_low | 0.4495 | 0.4462 | +0.0033 |
-| slow_cold_high | 0.4699 | 0.4678 | +0.0021 |
-| hbt_slow_passive_fast | 0.4311 | 0.4282 | +0.0029 |
-| hbt_fast_passive_slow | 0.4849 | 0.4824 | +0.0025 |
-| fast_cold | 0.4687 | 0.4650 | +0.0037 |
-| mos_sf_cold | 0.4639 | 0.4607 | +0.0032 |
-| mos_sf_hot | 0.4601 | 0.4564 | +0.0037 |
-| mos_fs_cold | 0.4639 | 0.4607 | +0.0032 |
-| mos_fs_hot | 0.4601 | 0.4566 | +0.0035 |
+| tt (CI) | 0.4575 | 0.4550 | +0.0026 |
+| slow_cold (CI) | 0.4669 | 0.4659 | +0.0011 |
+| fast_hot (CI) | 0.4486 | 0.4447 | +0.0039 |
+| slow_hot (CI) | 0.4734 | 0.4722 | +0.0012 |
+| fast_hot_low | 0.4476 | 0.4443 | +0.0033 |
+| slow_cold_high | 0.4678 | 0.4657 | +0.0021 |
+| hbt_slow_passive_fast | 0.4286 | 0.4258 | +0.0028 |
+| hbt_fast_passive_slow | 0.4835 | 0.4810 | +0.0025 |
+| hbt_fast_res_slow_cold | 0.4684 | 0.4659 | +0.0025 |
+| fast_cold | 0.4652 | 0.4615 | +0.0036 |
+| mos_sf_cold | 0.4609 | 0.4580 | +0.0030 |
+| mos_sf_hot | 0.4590 | 0.4550 | +0.0039 |
+| mos_fs_cold | 0.4609 | 0.4579 | +0.0030 |
+| mos_fs_hot | 0.4590 | 0.4552 | +0.0037 |
 
 ### iq1_ma
 
@@ -125,19 +130,20 @@ Q1 collector current with no drive, in mA.
 
 | Corner | Predicted | Simulated | Miss |
 |---|---|---|---|
-| tt (CI) | 5.670 | 5.539 | +2.4 % |
-| slow_cold (CI) | 4.827 | 4.533 | +6.5 % |
-| fast_hot (CI) | 6.725 | 6.730 | -0.1 % |
-| slow_hot (CI) | 5.043 | 4.907 | +2.8 % |
-| fast_hot_low | 6.675 | 6.544 | +2.0 % |
-| slow_cold_high | 4.858 | 4.717 | +3.0 % |
-| hbt_slow_passive_fast | 6.563 | 6.375 | +2.9 % |
-| hbt_fast_passive_slow | 4.979 | 4.885 | +1.9 % |
-| fast_cold | 6.393 | 6.274 | +1.9 % |
-| mos_sf_cold | 5.475 | 5.185 | +5.6 % |
-| mos_sf_hot | 5.789 | 5.788 | +0.0 % |
-| mos_fs_cold | 5.475 | 5.156 | +6.2 % |
-| mos_fs_hot | 5.789 | 5.758 | +0.6 % |
+| tt (CI) | 5.662 | 5.531 | +2.4 % |
+| slow_cold (CI) | 4.819 | 4.526 | +6.5 % |
+| fast_hot (CI) | 6.718 | 6.724 | -0.1 % |
+| slow_hot (CI) | 5.029 | 4.894 | +2.8 % |
+| fast_hot_low | 6.668 | 6.538 | +2.0 % |
+| slow_cold_high | 4.850 | 4.710 | +3.0 % |
+| hbt_slow_passive_fast | 6.548 | 6.361 | +2.9 % |
+| hbt_fast_passive_slow | 4.975 | 4.881 | +1.9 % |
+| hbt_fast_res_slow_cold | 4.836 | 4.768 | +1.4 % |
+| fast_cold | 6.389 | 6.270 | +1.9 % |
+| mos_sf_cold | 5.470 | 5.181 | +5.6 % |
+| mos_sf_hot | 5.779 | 5.778 | +0.0 % |
+| mos_fs_cold | 5.470 | 5.152 | +6.2 % |
+| mos_fs_hot | 5.779 | 5.748 | +0.5 % |
 
 ### icc_ma
 
@@ -145,19 +151,20 @@ VCC current with no drive, in mA.
 
 | Corner | Predicted | Simulated | Miss |
 |---|---|---|---|
-| tt (CI) | 6.199 | 6.058 | +2.3 % |
-| slow_cold (CI) | 5.278 | 4.961 | +6.4 % |
-| fast_hot (CI) | 7.348 | 7.354 | -0.1 % |
-| slow_hot (CI) | 5.516 | 5.370 | +2.7 % |
-| fast_hot_low | 7.298 | 7.158 | +1.9 % |
-| slow_cold_high | 5.309 | 5.158 | +2.9 % |
-| hbt_slow_passive_fast | 7.175 | 6.973 | +2.9 % |
-| hbt_fast_passive_slow | 5.444 | 5.343 | +1.9 % |
-| fast_cold | 6.985 | 6.857 | +1.9 % |
-| mos_sf_cold | 5.987 | 5.675 | +5.5 % |
-| mos_sf_hot | 6.328 | 6.327 | +0.0 % |
-| mos_fs_cold | 5.987 | 5.644 | +6.1 % |
-| mos_fs_hot | 6.328 | 6.294 | +0.5 % |
+| tt (CI) | 6.191 | 6.051 | +2.3 % |
+| slow_cold (CI) | 5.271 | 4.955 | +6.4 % |
+| fast_hot (CI) | 7.341 | 7.348 | -0.1 % |
+| slow_hot (CI) | 5.503 | 5.357 | +2.7 % |
+| fast_hot_low | 7.291 | 7.152 | +1.9 % |
+| slow_cold_high | 5.302 | 5.151 | +2.9 % |
+| hbt_slow_passive_fast | 7.159 | 6.958 | +2.9 % |
+| hbt_fast_passive_slow | 5.440 | 5.340 | +1.9 % |
+| hbt_fast_res_slow_cold | 5.287 | 5.215 | +1.4 % |
+| fast_cold | 6.981 | 6.854 | +1.9 % |
+| mos_sf_cold | 5.982 | 5.671 | +5.5 % |
+| mos_sf_hot | 6.318 | 6.317 | +0.0 % |
+| mos_fs_cold | 5.982 | 5.639 | +6.1 % |
+| mos_fs_hot | 6.318 | 6.284 | +0.5 % |
 
 ## Load line
 
@@ -165,19 +172,20 @@ The load line has no simulated figure to compare with until the linearity bench 
 
 | Corner | VCC (V) | Q1 current (mA) | Collector load (ohm) | Peak collector voltage (V) | Swing limit | Power into the board (dBm) |
 |---|---|---|---|---|---|---|
-| tt (CI) | 1.20 | 5.67 | 123.6 | 1.90 | current | 2.4 |
-| slow_cold (CI) | 1.14 | 4.83 | 124.9 | 1.74 | current | 1.1 |
-| fast_hot (CI) | 1.26 | 6.72 | 122.1 | 2.08 | current | 3.8 |
-| slow_hot (CI) | 1.14 | 5.04 | 125.0 | 1.77 | current | 1.5 |
-| fast_hot_low | 1.14 | 6.67 | 122.1 | 1.88 | knee | 2.9 |
-| slow_cold_high | 1.26 | 4.86 | 124.9 | 1.87 | current | 1.1 |
-| hbt_slow_passive_fast | 1.20 | 6.56 | 122.0 | 2.00 | knee | 3.5 |
-| hbt_fast_passive_slow | 1.20 | 4.98 | 124.9 | 1.82 | current | 1.4 |
-| fast_cold | 1.26 | 6.39 | 122.0 | 2.04 | current | 3.3 |
-| mos_sf_cold | 1.14 | 5.47 | 123.6 | 1.82 | current | 2.1 |
-| mos_sf_hot | 1.26 | 5.79 | 123.7 | 1.98 | current | 2.6 |
-| mos_fs_cold | 1.14 | 5.47 | 123.6 | 1.82 | current | 2.1 |
-| mos_fs_hot | 1.26 | 5.79 | 123.7 | 1.98 | current | 2.6 |
+| tt (CI) | 1.20 | 5.66 | 111.6 | 1.83 | current | 2.0 |
+| slow_cold (CI) | 1.14 | 4.82 | 112.7 | 1.68 | current | 0.7 |
+| fast_hot (CI) | 1.26 | 6.72 | 110.4 | 2.00 | current | 3.4 |
+| slow_hot (CI) | 1.14 | 5.03 | 112.7 | 1.71 | current | 1.1 |
+| fast_hot_low | 1.14 | 6.67 | 110.4 | 1.88 | current | 3.3 |
+| slow_cold_high | 1.26 | 4.85 | 112.7 | 1.81 | current | 0.7 |
+| hbt_slow_passive_fast | 1.20 | 6.55 | 110.3 | 1.92 | current | 3.2 |
+| hbt_fast_passive_slow | 1.20 | 4.98 | 112.7 | 1.76 | current | 1.0 |
+| hbt_fast_res_slow_cold | 1.26 | 4.84 | 112.7 | 1.81 | current | 0.7 |
+| fast_cold | 1.26 | 6.39 | 110.3 | 1.96 | current | 2.9 |
+| mos_sf_cold | 1.14 | 5.47 | 111.6 | 1.75 | current | 1.7 |
+| mos_sf_hot | 1.26 | 5.78 | 111.7 | 1.91 | current | 2.2 |
+| mos_fs_cold | 1.14 | 5.47 | 111.6 | 1.75 | current | 1.7 |
+| mos_fs_hot | 1.26 | 5.78 | 111.7 | 1.91 | current | 2.2 |
 
 ## Plots
 
