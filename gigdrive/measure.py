@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gigdrive import linearity
 from gigdrive import stability
 from gigdrive.stability import rollett
 from gigdrive.stability import mu as edwards_sinsky
@@ -198,11 +199,15 @@ def sparam_figures(path, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
 
 
 def sparam_path(name):
+    return run_path(name, SPARAM_FILE)
+
+
+def run_path(name, default):
     folder = os.environ.get("SIGNOFF_DIR")
     if name is None:
         if not folder:
-            raise MeasureError(f"no file named and SIGNOFF_DIR is not set to find {SPARAM_FILE}")
-        return Path(folder) / SPARAM_FILE
+            raise MeasureError(f"no file named and SIGNOFF_DIR is not set to find {default}")
+        return Path(folder) / default
     # The post script starts in the project root, so a relative name is
     # taken from the run folder whenever SIGNOFF_DIR is set.
     return Path(folder or ".") / name
@@ -225,6 +230,24 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
+def duration(text):
+    if not NUMBER.fullmatch(text) or not 0 < float(text) < 1e-3:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a time in seconds below 1 ms")
+    return float(text)
+
+
+def whole(text):
+    if not re.fullmatch(r"[1-9]\d{0,5}", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of periods")
+    return int(text)
+
+
+def linearity_run(name, settle, periods):
+    path = run_path(name, linearity.DATA_FILE)
+    result = linearity.analysed(path, settle, periods, linearity.feed_resistance(os.environ))
+    print("\n".join(f"{key} = {value!r}" for key, value in linearity.figures(result).items()))
+
+
 def band_edge(text):
     if not NUMBER.fullmatch(text) or not 0 < float(text) < math.inf:
         raise argparse.ArgumentTypeError(f"{text!r} is not a positive frequency in Hz")
@@ -245,6 +268,12 @@ def main(argv=None):
         metavar=("LOW", "HIGH"),
         help=f"band edges in Hz, adding mu to the figures (default {BAND_LOW_HZ:g} {BAND_HIGH_HZ:g}, without mu)",
     )
+    command = commands.add_parser(
+        "linearity", help="compression, AM-PM and two-tone intercepts from the linearity bench's wrdata"
+    )
+    command.add_argument("file", nargs="?")
+    command.add_argument("--settle", type=duration, required=True, help="settling of each step in seconds")
+    command.add_argument("--periods", type=whole, required=True, help="carrier periods in each single-tone window")
     arguments = parser.parse_args(argv)
     if arguments.command == "sparam" and arguments.band and arguments.band[0] >= arguments.band[1]:
         low, high = arguments.band
@@ -253,7 +282,9 @@ def main(argv=None):
     try:
         if arguments.command == "sparam":
             sparam(arguments.file, arguments.band)
-    except MeasureError as error:
+        else:
+            linearity_run(arguments.file, arguments.settle, arguments.periods)
+    except (MeasureError, linearity.LinearityError) as error:
         print(f"measure {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
