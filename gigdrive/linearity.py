@@ -184,11 +184,18 @@ def steady_runs(waveforms):
     return runs
 
 
+# Where a ramp ends between two simulator points, linearize leaves the gate
+# slightly off its level, and steady_runs joins that sample to the run when
+# it lies within LEVEL_TOLERANCE. A gate is therefore read as 0 or 1 within
+# the same tolerance.
 def segment_kind(path, gates, time):
-    tone, lower, wide = gates
+    levels = []
     for name, value in zip(("tone", "lower", "wide"), gates):
-        if value not in (0.0, 1.0):
+        level = float(round(value))
+        if level not in (0.0, 1.0) or abs(value - level) > LEVEL_TOLERANCE:
             raise LinearityError(f"{path}: gate {name} reads {value:g} at {time * 1e9:.4g} ns, neither 0 nor 1")
+        levels.append(level)
+    tone, lower, wide = levels
     kinds = {(1.0, 0.0, 0.0): "single", (1.0, 1.0, 0.0): "narrow", (0.0, 0.0, 1.0): "wide", (0.0, 0.0, 0.0): "off"}
     key = (tone, lower, wide)
     if key not in kinds:
