@@ -135,6 +135,11 @@ def read(path):
     if not lines:
         raise LinearityError(f"{path}: empty file")
 
+    # A row cut inside its last number still reads as a number, so a file
+    # whose last line has no line end is taken as cut short.
+    if not text.endswith(b"\n"):
+        raise LinearityError(f"{path}:{lines[-1][0]}: the last line has no line end, so the file is cut short")
+
     header_number, header = lines[0]
     names = header.split()
     if not names or names[0] != "time":
