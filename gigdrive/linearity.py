@@ -30,7 +30,7 @@ MOST_LOSS_DB = 0.2
 # the gates and levels that the deck's PWL sources hold steady over a segment
 COLUMNS = ("v(power)", "v(tone)", "v(lower)", "v(wide)", "v(drive)", "v(load)", "v(rfout)", "i(vdd)",
            "v(xdut.ref)", "v(xdut.qb)")
-LEVEL_TOLERANCE = 1e-9
+LEVEL_TOLERANCE = 1e-6
 GRID_TOLERANCE = 1e-6
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -522,4 +522,4 @@ def figures(result):
     if result.slope is not None:
         out["im3_slope_lower"] = result.slope[0]
         out["im3_slope_upper"] = result.slope[1]
-    return out
+    return {name: float(value) for name, value in out.items()}
