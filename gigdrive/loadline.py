@@ -91,6 +91,15 @@ def load_line(vcc_min, vcc_max, knee, vce_max, power):
     return LoadLine(usable.volts, usable.bound, load, class_a_current(usable.volts, load))
 
 
+def over_corners(corners, knee, vce_max, power_dbm):
+    # supply range of the corners, power in dBm
+    supplies = [corner.vdd for corner in corners]
+    if not supplies:
+        raise LoadLineError("corners is empty")
+    power_dbm = real("power_dbm", power_dbm)
+    return load_line(min(supplies), max(supplies), knee, vce_max, 10 ** (power_dbm / 10) * 1e-3)
+
+
 def feedback_admittance(resistance, capacitance, frequency, gain):
     resistance = positive("resistance", resistance, "ohm")
     capacitance = positive("capacitance", capacitance, "F")

@@ -98,11 +98,10 @@ def ptat_length(specification, design, corner, target):
 def size(specification, design, corners, board):
     typical, hot = typical_and_hot(specification, corners)
     supplies = [corner.vdd for corner in corners]
-    power = 10 ** (specification.output_power_dbm / 10) * 1e-3
     lines = []
 
     # load line
-    line = loadline.load_line(min(supplies), max(supplies), specification.knee, specification.vce_max, power)
+    line = loadline.over_corners(corners, specification.knee, specification.vce_max, specification.output_power_dbm)
     bound = {"knee": "VCC_min - Vknee", "collector": "vce_max - VCC_max"}.get(line.bound, line.bound)
     lines.append(Line("usable collector swing", f"smaller of {min(supplies) - specification.knee:.3f} V and {specification.vce_max - max(supplies):.3f} V", f"{line.swing:.3f} V ({bound})", "-"))
     lines.append(Line("optimum load", f"V^2 / (2 P), P = {specification.output_power_dbm:g} dBm", f"{line.load:.1f} ohm", "-"))

@@ -24,6 +24,7 @@ FIELDS = {
     "board.block_pf": float,
     "board.return_max_nh": float,
     "board.match_corner": str,
+    "board.collector_ohm": float,
     "current_budget.ceiling_ma": float,
     "current_budget.spread": float,
     "current_budget.driven_rise": float,
@@ -31,6 +32,7 @@ FIELDS = {
     "current_budget.lift_mv": float,
     "current_budget.hot_corner": str,
 }
+OPTIONAL = {"board.collector_ohm"}
 
 
 class SpecificationError(Exception):
@@ -50,6 +52,7 @@ class Specification:
     block: float
     return_max: float
     match_corner: str
+    collector: float | None
     ceiling: float
     spread: float
     driven_rise: float
@@ -69,6 +72,8 @@ def field(table, name, path):
     value = table
     for part in name.split("."):
         if not isinstance(value, dict) or part not in value:
+            if name in OPTIONAL:
+                return None
             raise SpecificationError(f"{shown(path)}: {name}: missing")
         value = value[part]
     kind = FIELDS[name]
@@ -163,6 +168,7 @@ def load(path=SPECIFICATION_FILE):
         block=values["board.block_pf"] * 1e-12,
         return_max=values["board.return_max_nh"] * 1e-9,
         match_corner=values["board.match_corner"],
+        collector=values["board.collector_ohm"],
         ceiling=values["current_budget.ceiling_ma"] * 1e-3,
         spread=values["current_budget.spread"],
         driven_rise=values["current_budget.driven_rise"],

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -27,6 +28,15 @@ def test_plan_supply_bound_by_collector():
     power = 0.34**2 / (2 * 50.0)
     assert power == pytest.approx(1.156e-3, rel=1e-12)
     assert 10 * math.log10(power / 1e-3) == pytest.approx(0.63, abs=0.005)
+
+
+def test_load_line_over_corners_takes_their_supply_range():
+    # 1.6 V - 1.26 V leaves 0.34 V, and 0.34^2 / (2 x 1 mW) = 57.8 ohm
+    corners = [SimpleNamespace(vdd=vdd) for vdd in (1.2, 1.26, 1.14)]
+    line = loadline.over_corners(corners, 0.4, VCE_MAX, 0.0)
+    assert line.load == pytest.approx(57.8, rel=1e-12)
+    assert line.bound == "collector"
+    assert refused(loadline.over_corners, [], 0.4, VCE_MAX, 0.0) == "corners is empty"
 
 
 def test_bound_by_knee():

@@ -29,6 +29,22 @@ def test_committed_specification_reads():
     assert loaded.output_power_dbm == 0
     assert loaded.gain_db == 15
     assert loaded.board == {"choke": pytest.approx(100e-9), "block": pytest.approx(100e-12), "return_max": pytest.approx(0.1e-9)}
+    assert loaded.collector is None
+
+
+@pytest.mark.parametrize("value, ohms", [("57.8", 57.8), ("1e-300", 1e-300), ("1.7976931348623157e308", 1.7976931348623157e308)])
+def test_collector_resistance_inside_its_bounds_reads(tmp_path, value, ohms):
+    path = written(tmp_path, COMMITTED.replace('match_corner = "tt"', f'match_corner = "tt"\ncollector_ohm = {value}', 1))
+    assert specification.load(path).collector == ohms
+
+
+@pytest.mark.parametrize(
+    "value, shown",
+    [("0", "0"), ("-0.0", "-0.0"), ("-1e-300", "-1e-300"), ("inf", "inf"), ("nan", "nan"), ('"60"', "'60'"), ("true", "True")],
+)
+def test_collector_resistance_past_its_bounds_fails(tmp_path, value, shown):
+    path = written(tmp_path, COMMITTED.replace('match_corner = "tt"', f'match_corner = "tt"\ncollector_ohm = {value}', 1))
+    assert refused(path) == f"{path}: board.collector_ohm: {shown} is not a positive number"
 
 
 def test_a_kit_this_tool_does_not_model_fails(tmp_path):
