@@ -31,7 +31,7 @@ build/cells/driver.spice: $(SIZES) gigdrive/netlist.py gigdrive/spice.py $(VENV)
 	$(VENV_PYTHON) -m gigdrive.netlist --output $@
 
 # the board's match, from the schematic at the match corner
-BOARD_INPUTS := cells/driver.spice design/specification.toml benches/match.sp gigdrive/match.py gigdrive/sim.py gigdrive/specification.py
+BOARD_INPUTS := cells/driver.spice design/specification.toml benches/match.sp gigdrive/match.py gigdrive/loadline.py gigdrive/sim.py gigdrive/specification.py
 
 benches/board.inc: $(BOARD_INPUTS) $(VENV)/installed
 	$(VENV_PYTHON) -m gigdrive.match

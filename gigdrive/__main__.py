@@ -33,12 +33,12 @@ def inputs(arguments):
 def size(arguments):
     found, design, _, corners = inputs(arguments)
     sizing.typical_and_hot(found, corners)
-    values = match.designed(found, arguments.out)
+    values, collector = match.designed(found, arguments.out)
     lines = sizing.size(found, design, corners, values)
-    match.write_board(found, values, arguments.board)
+    match.write_board(found, values, collector, arguments.board)
     print(sizing.text(lines))
     print()
-    print(f"{match.shown(arguments.board)}: " + ", ".join(f"{name} {match.spice_text(values[name], 'H' if name.startswith('l_') else 'F')}" for name in match.BOARD_PARAMETERS))
+    print(f"{match.shown(arguments.board)}: " + ", ".join(f"{name} {match.spice_text(values[name], match.unit(name))}" for name in match.board_parameters(values)))
 
 
 def predicted_all(found, design, corners, board):

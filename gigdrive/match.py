@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gigdrive import files, measure, sim, specification, spice, stability
+from gigdrive import files, loadline, measure, sim, specification, spice, stability
 from gigdrive.files import FileError, shown
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,9 +12,20 @@ BOARD_FILE = ROOT / "benches" / "board.inc"
 MATCH_BENCH = "match"
 MATCH_FILE = "match.dat"
 DIGITS = 3
+SETTLED = 1e-12
+ITERATIONS = 1000
+
+# Each port has one shunt C, named for the side of its L-section where it
+# sits, and the file gives the parameters in this order.
+SHUNTS = {"input": ("c_input", "c_input_chip"), "output": ("c_output", "c_output_chip")}
+BOARD_ORDER = ("l_choke", "c_block", "l_input", "input", "l_output", "output", "l_return_max")
 
 
 class MatchError(Exception):
+    pass
+
+
+class ReachError(MatchError):
     pass
 
 
@@ -37,8 +48,62 @@ def impedance(gamma, z0):
     return z0 * (1 + gamma) / (1 - gamma)
 
 
+def admittance(gamma, z0):
+    return (1 - gamma) / (z0 * (1 + gamma))
+
+
 def reflection(z, z0):
     return (z - z0) / (z + z0)
+
+
+def input_reflection(s, load):
+    s11, s12, s21, s22 = s
+    return s11 + s12 * s21 * load / (1 - s22 * load)
+
+
+def output_reflection(s, source):
+    s11, s12, s21, s22 = s
+    return s22 + s12 * s21 * source / (1 - s11 * source)
+
+
+def board_admittance(s, source, collector, z0):
+    # the board's admittance at RFOUT that leaves 1/R beside the chip's own
+    chip = complex(admittance(output_reflection(s, source), z0))
+    return 1 / collector - chip, chip
+
+
+def collector_load(s, source, collector, z0):
+    board, chip = board_admittance(s, source, collector, z0)
+    if not board.real > 0:
+        raise ReachError(
+            f"1/R for R = {collector:.6g} ohm is {1e3 / collector:.6g} mS, not above the chip's output conductance "
+            f"of {chip.real * 1e3:.6g} mS, so no passive board gives R"
+        )
+    return (1 - z0 * board) / (1 + z0 * board)
+
+
+def load_line_match(s, collector, z0):
+    # The board may be active on the way. The chip's output conductance from a
+    # 50 ohm source can be well above that from the settled source, and only
+    # the settled board has to be passive.
+    source = 0j
+    step = math.inf
+    for _ in range(ITERATIONS):
+        board, _ = board_admittance(s, source, collector, z0)
+        load = (1 - z0 * board) / (1 + z0 * board)
+        moved = complex(input_reflection(s, load)).conjugate()
+        step = abs(moved - source)
+        source = moved
+        if step < SETTLED or not math.isfinite(step):
+            break
+    if not step < SETTLED:
+        raise MatchError(f"the input match under the load for {collector:.6g} ohm at the collector moved {step:.3g} in its last of {ITERATIONS} steps, not below {SETTLED:g}")
+
+    # passive at the end
+    load = complex(collector_load(s, source, collector, z0))
+    if abs(source) >= 1:
+        raise MatchError(f"the chip's input reflects {abs(source):.6g} under the load for {collector:.6g} ohm at the collector, so no passive source matches it")
+    return source, load
 
 
 def l_network(target, z0, frequency):
@@ -57,6 +122,39 @@ def l_network(target, z0, frequency):
     return capacitance, inductance
 
 
+def l_network_chip(target, z0, frequency):
+    # A series L from z0 and a shunt C at the chip present
+    # jwC + 1/(z0 + jwL), which reaches only a parallel resistance above z0
+    # and a capacitive remainder.
+    omega = 2 * math.pi * frequency
+    wanted = 1 / target
+    if not 0 < wanted.real < 1 / z0:
+        raise MatchError(f"a series L and shunt C from {z0:g} ohm cannot reach {target:.4g} ohm (parallel resistance not above {z0:g})")
+    reactance = math.sqrt(z0 / wanted.real - z0 * z0)
+    inductance = reactance / omega
+    capacitance = (wanted.imag + reactance * wanted.real / z0) / omega
+    if capacitance <= 0:
+        raise MatchError(f"a series L and shunt C from {z0:g} ohm cannot reach {target:.4g} ohm (shunt C not positive)")
+    return capacitance, inductance
+
+
+def chip_side(target, z0):
+    # Each passive target is reached by one orientation only. The chip-side
+    # shunt C adds capacitive susceptance alone, so an inductive target is
+    # judged by its series resistance and a capacitive one by its parallel resistance.
+    if target.real <= 0:
+        return False
+    if target.imag > 0:
+        return target.real >= z0
+    return 1 / (1 / target).real >= z0
+
+
+def section(target, z0, frequency):
+    if chip_side(target, z0):
+        return True, *l_network_chip(target, z0, frequency)
+    return False, *l_network(target, z0, frequency)
+
+
 def output_target(load, choke, block, frequency):
     # the choke and the DC block sit between the chip and the L-network
     omega = 2 * math.pi * frequency
@@ -68,20 +166,29 @@ def rounded(value):
     return float(f"{value:.{DIGITS}g}")
 
 
-def board_values(s, board, frequency, z0):
-    source, load = conjugate_match(*s)
-    c_input, l_input = l_network(impedance(source, z0), z0, frequency)
-    target = output_target(impedance(load, z0), board["choke"], board["block"], frequency)
-    c_output, l_output = l_network(target, z0, frequency)
-    return {
-        "l_choke": board["choke"],
-        "c_block": board["block"],
-        "l_input": rounded(l_input),
-        "c_input": rounded(c_input),
-        "l_output": rounded(l_output),
-        "c_output": rounded(c_output),
-        "l_return_max": board["return_max"],
+def board_from(source, load, board, frequency, z0):
+    values = {"l_choke": board["choke"], "c_block": board["block"]}
+    targets = {
+        "input": impedance(source, z0),
+        "output": output_target(impedance(load, z0), board["choke"], board["block"], frequency),
     }
+    for port, target in targets.items():
+        try:
+            at_chip, capacitance, inductance = section(target, z0, frequency)
+        except MatchError as error:
+            raise MatchError(f"{port} network: {error}") from None
+        values[f"l_{port}"] = rounded(inductance)
+        values[SHUNTS[port][at_chip]] = rounded(capacitance)
+    values["l_return_max"] = board["return_max"]
+    return {name: values[name] for name in board_parameters(values)}
+
+
+def conjugate_board(s, board, frequency, z0):
+    return board_from(*conjugate_match(*s), board, frequency, z0)
+
+
+def load_line_board(s, board, frequency, z0, collector):
+    return board_from(*load_line_match(s, collector, z0), board, frequency, z0)
 
 
 # two-port algebra for the board's networks
@@ -121,25 +228,71 @@ def abcd_to_s(abcd, z0):
     return np.moveaxis(np.array([[s11, s12], [s21, s22]]), (0, 1), (-2, -1))
 
 
+def looking_into(abcd, termination):
+    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
+    return (a * termination + b) / (c * termination + d)
+
+
+def looking_back(abcd, termination):
+    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
+    return (d * termination + b) / (c * termination + a)
+
+
+def shunt_name(values, port):
+    at_port, at_chip = SHUNTS[port]
+    if at_port in values and at_chip in values:
+        raise MatchError(f"both .param {at_port} and .param {at_chip}, where the {port} has one shunt C")
+    if at_port not in values and at_chip not in values:
+        raise MatchError(f"no .param {at_port} or .param {at_chip}")
+    return at_chip if at_chip in values else at_port
+
+
+def board_parameters(values):
+    names = []
+    for name in BOARD_ORDER:
+        if name in SHUNTS:
+            names.append(shunt_name(values, name))
+        elif name in values:
+            names.append(name)
+        else:
+            raise MatchError(f"no .param {name}")
+    return names
+
+
 def input_network(values, frequency):
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    return cascade(shunt(1j * omega * values["c_input"]), series(1j * omega * values["l_input"]))
+    inductor = series(1j * omega * values["l_input"])
+    if shunt_name(values, "input") == "c_input_chip":
+        return cascade(inductor, shunt(1j * omega * values["c_input_chip"]))
+    return cascade(shunt(1j * omega * values["c_input"]), inductor)
 
 
 def output_network(values, frequency):
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    return cascade(
-        shunt(1 / (1j * omega * values["l_choke"])),
-        series(1 / (1j * omega * values["c_block"])),
-        series(1j * omega * values["l_output"]),
-        shunt(1j * omega * values["c_output"]),
-    )
+    feed = (shunt(1 / (1j * omega * values["l_choke"])), series(1 / (1j * omega * values["c_block"])))
+    inductor = series(1j * omega * values["l_output"])
+    if shunt_name(values, "output") == "c_output_chip":
+        return cascade(*feed, shunt(1j * omega * values["c_output_chip"]), inductor)
+    return cascade(*feed, inductor, shunt(1j * omega * values["c_output"]))
 
 
 def embed(chip, values, frequency, z0):
     # the bench's board: source, board_input, chip, board_output, load
     chip = s_to_abcd(np.asarray(chip, dtype=complex), z0)
     return abcd_to_s(cascade(input_network(values, frequency), chip, output_network(values, frequency)), z0)
+
+
+def collector_resistance(s, values, frequency, z0):
+    # the board's and the chip's admittance at RFOUT together, with the chip's input on the board's source
+    source = reflection(looking_back(input_network(values, frequency), z0), z0)
+    chip = admittance(output_reflection(s, source), z0)
+    board = 1 / looking_into(output_network(values, frequency), z0)
+    return float(1 / (chip + board).real)
+
+
+def transducer_gain_db(s, values, frequency, z0):
+    embedded = embed(np.array(s, dtype=complex).reshape(1, 2, 2), values, [frequency], z0)[0]
+    return 20 * math.log10(abs(embedded[1, 0]))
 
 
 def read_board(path=BOARD_FILE):
@@ -154,13 +307,11 @@ def read_board(path=BOARD_FILE):
             values[fields[1]] = spice_number(fields[3])
         except (ValueError, spice.SpiceError):
             raise MatchError(f"{path}, line {number}: {fields[1]} reads {fields[3]!r}, not a number") from None
-    missing = [name for name in BOARD_PARAMETERS if name not in values]
-    if missing:
-        raise MatchError(f"{path}: no .param {missing[0]}")
+    try:
+        board_parameters(values)
+    except MatchError as error:
+        raise MatchError(f"{path}: {error}") from None
     return values
-
-
-BOARD_PARAMETERS = ("l_choke", "c_block", "l_input", "c_input", "l_output", "c_output", "l_return_max")
 
 
 def spice_number(text):
@@ -175,49 +326,55 @@ def spice_text(value, unit):
     return f"{rounded(value / scale[1]):g}{scale[0]}"
 
 
-BOARD_TEXT = """\
+def unit(name):
+    return "H" if name.startswith("l_") else "F"
+
+
+BOARD_HEADER = """\
 * generated by python -m gigdrive.match from {specification}, not to be edited by hand
 * Evaluation board parts, one fixed set for every bench, corner and sample.
-* The match is the simultaneous conjugate match at {frequency:g} GHz (Fundamentals
-* of RF amplifier design, chapter 1, equations 3 and 4) of the schematic netlist
+* The output is a load-line match at {frequency:g} GHz that gives {collector:.4g} ohm at the
+* collector, counted with the chip's own output conductance, and the input is
+* conjugately matched under that load. The chip is the schematic netlist
 * {netlist} at the {corner} corner, simulated by benches/match.sp with the
 * emitters returned through {return_match:g} nH, half of l_return_max. The choke and
-* the DC block are taken into the output network. Each port is a shunt C at the
-* 50 ohm side and a series L to the chip, rounded to {digits} digits.
-.param l_choke = {l_choke}
-.param c_block = {c_block}
-.param l_input = {l_input}
-.param c_input = {c_input}
-.param l_output = {l_output}
-.param c_output = {c_output}
-.param l_return_max = {l_return_max}
-
-.subckt board_input source chip
-c1 source 0 {{c_input}}
-l1 source chip {{l_input}}
-.ends board_input
-
-.subckt board_output chip load supply
-l1 supply chip {{l_choke}}
-c1 chip match {{c_block}}
-l2 match load {{l_output}}
-c2 load 0 {{c_output}}
-.ends board_output
+* the DC block are taken into the output network. Each port is a series L and
+* a shunt C, rounded to {digits} digits. The C sits at the chip side (c_input_chip,
+* c_output_chip) where the port's target is inductive with a series resistance
+* of at least {z0:g} ohm or capacitive with a parallel resistance of at least
+* {z0:g} ohm, and at the {z0:g} ohm side (c_input, c_output) otherwise.
 """
 
+INPUT_SECTIONS = {
+    "c_input": ("c1 source 0 {c_input}", "l1 source chip {l_input}"),
+    "c_input_chip": ("l1 source chip {l_input}", "c1 chip 0 {c_input_chip}"),
+}
 
-def board_text(values, specification, netlist, corner, frequency):
-    units = {name: ("H" if name.startswith("l_") else "F") for name in BOARD_PARAMETERS}
-    return BOARD_TEXT.format(
-        specification=specification,
-        netlist=netlist,
-        corner=corner,
-        frequency=frequency / 1e9,
-        return_match=values["l_return_max"] / 2 / 1e-9,
-        digits=DIGITS,
-        **{name: spice_text(values[name], units[name]) for name in BOARD_PARAMETERS},
-    )
+OUTPUT_SECTIONS = {
+    "c_output": ("l2 match load {l_output}", "c2 load 0 {c_output}"),
+    "c_output_chip": ("c2 match 0 {c_output_chip}", "l2 match load {l_output}"),
+}
 
+
+def board_text(values, collector, specification, netlist, corner, frequency, z0):
+    names = board_parameters(values)
+    lines = [
+        BOARD_HEADER.format(
+            specification=specification,
+            netlist=netlist,
+            corner=corner,
+            frequency=frequency / 1e9,
+            collector=collector,
+            return_match=values["l_return_max"] / 2 / 1e-9,
+            z0=z0,
+            digits=DIGITS,
+        ).rstrip("\n")
+    ]
+    lines += [f".param {name} = {spice_text(values[name], unit(name))}" for name in names]
+    lines += ["", ".subckt board_input source chip", *INPUT_SECTIONS[shunt_name(values, "input")], ".ends board_input"]
+    lines += ["", ".subckt board_output chip load supply", "l1 supply chip {l_choke}", "c1 chip match {c_block}"]
+    lines += [*OUTPUT_SECTIONS[shunt_name(values, "output")], ".ends board_output"]
+    return "\n".join(lines) + "\n"
 
 
 def chip_at_carrier(path, frequency):
@@ -241,16 +398,50 @@ def simulate(specification, work):
     folder = Path(work) / MATCH_BENCH / specification.match_corner
     half = specification.return_max / 2
     sim.run(bench, corners[specification.match_corner], folder, kit, params=[f"l_return_match={half:.6g}"])
-    return chip_at_carrier(folder / MATCH_FILE, specification.frequency)
+    return chip_at_carrier(folder / MATCH_FILE, specification.frequency), list(corners.values())
+
+
+def collector_target(specification, corners):
+    if specification.collector is not None:
+        return specification.collector
+    try:
+        return loadline.over_corners(corners, specification.knee, specification.vce_max, specification.output_power_dbm).load
+    except loadline.LoadLineError as error:
+        raise MatchError(f"{shown(specification.path)}: board.collector_ohm: not given, and the load line has no optimum load ({error})") from None
+
+
+def load_line_values(specification, s, collector):
+    try:
+        return load_line_board(s, specification.board, specification.frequency, specification.impedance, collector)
+    except MatchError as error:
+        given = "" if specification.collector is not None else "not given, so R is the load line's optimum load, and "
+        raise MatchError(f"{shown(specification.path)}: board.collector_ohm: {given}{error}") from None
 
 
 def designed(specification, work):
-    s = simulate(specification, work)
-    return board_values(s, specification.board, specification.frequency, specification.impedance)
+    s, corners = simulate(specification, work)
+    collector = collector_target(specification, corners)
+    return load_line_values(specification, s, collector), collector
 
 
-def write_board(specification, values, output=BOARD_FILE):
-    text = board_text(values, shown(specification.path), shown(sim.NETLIST), specification.match_corner, specification.frequency)
+def compared(specification, work):
+    s, corners = simulate(specification, work)
+    boards = {
+        "load_line": load_line_values(specification, s, collector_target(specification, corners)),
+        "conjugate": conjugate_board(s, specification.board, specification.frequency, specification.impedance),
+    }
+    figures = {}
+    for name, values in boards.items():
+        figures[f"gain_{name}_db"] = transducer_gain_db(s, values, specification.frequency, specification.impedance)
+    for name, values in boards.items():
+        figures[f"collector_{name}_ohm"] = collector_resistance(s, values, specification.frequency, specification.impedance)
+    return figures
+
+
+def write_board(specification, values, collector, output=BOARD_FILE):
+    text = board_text(
+        values, collector, shown(specification.path), shown(sim.NETLIST), specification.match_corner, specification.frequency, specification.impedance
+    )
     output = Path(output)
     partial = output.with_name(output.name + ".partial")
     try:
@@ -266,15 +457,20 @@ def main(argv=None):
     parser.add_argument("--specification", type=Path, default=specification.SPECIFICATION_FILE)
     parser.add_argument("--output", type=Path, default=BOARD_FILE, help="board include (default benches/board.inc)")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "match", help="run folder parent")
+    parser.add_argument("--compare", action="store_true", help="gain and collector resistance of the load-line and conjugate boards, no board written")
     arguments = parser.parse_args(argv)
     try:
         found = specification.load(arguments.specification)
-        values = designed(found, arguments.work)
-        write_board(found, values, arguments.output)
+        if arguments.compare:
+            figures = compared(found, arguments.work)
+        else:
+            values, collector = designed(found, arguments.work)
+            write_board(found, values, collector, arguments.output)
+            figures = {"collector_ohm": collector, **values}
     except (MatchError, specification.SpecificationError, sim.SimError, FileError) as error:
         print(f"match: {error}", file=sys.stderr)
         return 1
-    print("\n".join(f"{name} = {values[name]:.6g}" for name in BOARD_PARAMETERS))
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     return 0
 
 

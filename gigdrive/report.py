@@ -54,15 +54,11 @@ def corner_record(corner):
 
 
 def looking_into_output(board, frequency, z0):
-    network = match.output_network(board, frequency)
-    a, b, c, d = network[0, 0], network[0, 1], network[1, 0], network[1, 1]
-    return (a * z0 + b) / (c * z0 + d)
+    return match.looking_into(match.output_network(board, frequency), z0)
 
 
 def looking_back_from_input(board, frequency, z0):
-    network = match.input_network(board, frequency)
-    a, b, c, d = network[0, 0], network[0, 1], network[1, 0], network[1, 1]
-    return (d * z0 + b) / (c * z0 + a)
+    return match.looking_back(match.input_network(board, frequency), z0)
 
 
 def feedback_branch(design, kit):

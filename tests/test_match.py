@@ -1,12 +1,17 @@
 import cmath
 import math
+import subprocess
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from gigdrive import match
-from gigdrive.match import MatchError
+from gigdrive.match import MatchError, ReachError
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "match"
 Z0 = 50.0
 CARRIER = 1.9e9
 OMEGA = 2 * math.pi * CARRIER
@@ -14,6 +19,15 @@ OMEGA = 2 * math.pi * CARRIER
 # a bilateral two-port with K = 1.23 and |D| = 0.33 at the carrier
 BILATERAL = (0.6 * cmath.exp(-2.6j), 0.05 * cmath.exp(0.9j), 4.0 * cmath.exp(1.9j), 0.45 * cmath.exp(-0.9j))
 BOARD = {"choke": 100e-9, "block": 100e-12, "return_max": 0.1e-9}
+
+# a two-port with no reverse transmission, whose output admittance is that of S22 alone
+UNILATERAL = (0.5 * cmath.exp(-2.0j), 0j, 3.0 * cmath.exp(2.2j), 0.7 * cmath.exp(-0.3j))
+
+# a conditionally stable two-port on which the input match settles only after some 500 steps
+SLOW = (0.74 - 0.2j, 0.05 - 0.16j, -1.87 - 0.07j, 0.035 - 0.1j)
+
+# the driver's S-parameters at tt to three digits
+DRIVER = (0.092 - 0.203j, 0.053 + 0.019j, -5.78 + 3.69j, 0.168 - 0.370j)
 
 
 def two_port(s11, s12, s21, s22):
@@ -29,6 +43,48 @@ def maximum_available_gain(s11, s12, s21, s22):
     determinant = s11 * s22 - s12 * s21
     k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(determinant) ** 2) / (2 * abs(s12 * s21))
     return abs(s21) / abs(s12) * (k - math.sqrt(k * k - 1))
+
+
+def exact_board(source, load):
+    # the board's values unrounded, for the reflections given
+    values = {"l_choke": BOARD["choke"], "c_block": BOARD["block"], "l_return_max": BOARD["return_max"]}
+    targets = {
+        "input": match.impedance(source, Z0),
+        "output": match.output_target(match.impedance(load, Z0), BOARD["choke"], BOARD["block"], CARRIER),
+    }
+    for port, target in targets.items():
+        at_chip, capacitance, inductance = match.section(target, Z0, CARRIER)
+        values[match.SHUNTS[port][at_chip]] = capacitance
+        values[f"l_{port}"] = inductance
+    return values
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / z for z in impedances)
+
+
+def scikit_rf():
+    try:
+        import skrf
+    except ImportError as error:
+        pytest.fail(f"scikit-rf of the test extras is not importable ({error}), install it with pip install -e '.[test]'")
+    return skrf
+
+
+def scikit_rf_board(skrf, values):
+    # the board's ports built from scikit-rf's own lumped elements, each from its 50 ohm side
+    frequency = skrf.Frequency.from_f([CARRIER], unit="Hz")
+    line = skrf.media.DefinedGammaZ0(frequency=frequency, z0=Z0)
+    if "c_input_chip" in values:
+        board_input = line.inductor(values["l_input"]) ** line.shunt_capacitor(values["c_input_chip"])
+    else:
+        board_input = line.shunt_capacitor(values["c_input"]) ** line.inductor(values["l_input"])
+    if "c_output_chip" in values:
+        matched = line.shunt_capacitor(values["c_output_chip"]) ** line.inductor(values["l_output"])
+    else:
+        matched = line.inductor(values["l_output"]) ** line.shunt_capacitor(values["c_output"])
+    board_output = line.shunt_inductor(values["l_choke"]) ** line.capacitor(values["c_block"]) ** matched
+    return frequency, board_input, board_output
 
 
 def test_unilateral_match_is_the_conjugate_of_each_port():
@@ -55,12 +111,9 @@ def test_matched_two_port_reflects_nothing_and_gives_maximum_available_gain():
 
 
 def test_board_networks_built_from_the_match_terminate_the_chip_in_z0():
-    values = match.board_values(BILATERAL, BOARD, CARRIER, Z0)
-    exact = dict(values)
-    source, load = match.conjugate_match(*BILATERAL)
-    exact["c_input"], exact["l_input"] = match.l_network(match.impedance(source, Z0), Z0, CARRIER)
-    target = match.output_target(match.impedance(load, Z0), BOARD["choke"], BOARD["block"], CARRIER)
-    exact["c_output"], exact["l_output"] = match.l_network(target, Z0, CARRIER)
+    values = match.conjugate_board(BILATERAL, BOARD, CARRIER, Z0)
+    exact = exact_board(*match.conjugate_match(*BILATERAL))
+    assert set(exact) == set(values)
 
     embedded = match.embed(two_port(*BILATERAL)[None], exact, [CARRIER], Z0)[0]
     assert abs(embedded[0, 0]) < 1e-9
@@ -96,13 +149,265 @@ def test_l_network_reaches_targets_just_inside():
     assert match.l_network(25 - 24.999j, Z0, CARRIER)[1] > 0
 
 
-def test_output_network_presents_the_load_that_was_asked_for():
-    load = 30 - 12j
+@pytest.mark.parametrize("load, shunt", [(30 - 12j, "c_output"), (90 - 12j, "c_output_chip")])
+def test_output_network_presents_the_load_that_was_asked_for(load, shunt):
     target = match.output_target(load, BOARD["choke"], BOARD["block"], CARRIER)
-    capacitance, inductance = match.l_network(target, Z0, CARRIER)
-    values = {"l_choke": BOARD["choke"], "c_block": BOARD["block"], "l_output": inductance, "c_output": capacitance}
+    at_chip, capacitance, inductance = match.section(target, Z0, CARRIER)
+    assert match.SHUNTS["output"][at_chip] == shunt
+    values = {"l_choke": BOARD["choke"], "c_block": BOARD["block"], "l_output": inductance, shunt: capacitance}
     network = match.output_network(values, CARRIER)
     assert looking_into(network, Z0) == pytest.approx(load, abs=1e-9)
+
+
+# the section with its shunt C at the chip
+
+def test_chip_side_section_from_50_ohm_to_100_ohm_by_hand():
+    capacitance, inductance = match.l_network_chip(100 + 0j, Z0, CARRIER)
+    assert capacitance == pytest.approx(0.83766e-12, rel=1e-4)
+    assert inductance == pytest.approx(4.1883e-9, rel=1e-4)
+    presented = 1j * OMEGA * capacitance + 1 / (Z0 + 1j * OMEGA * inductance)
+    assert presented == pytest.approx(1 / 100, abs=1e-15)
+
+
+def test_chip_side_section_with_a_capacitive_target_by_hand():
+    # 1/(100 - j100) = 5 mS + j5 mS, X = sqrt(50 (200 - 50)) = 86.603 ohm,
+    # C = (5 mS + 86.603 x 5 mS / 50) / w = 1.1443 pF, L = 86.603 / w = 7.2543 nH
+    capacitance, inductance = match.l_network_chip(100 - 100j, Z0, CARRIER)
+    assert capacitance == pytest.approx(1.1443e-12, rel=1e-4)
+    assert inductance == pytest.approx(7.2543e-9, rel=1e-4)
+    presented = 1 / (1j * OMEGA * capacitance + 1 / (Z0 + 1j * OMEGA * inductance))
+    assert presented == pytest.approx(100 - 100j, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "target, reason",
+    [(1 / (1 / 49.999 + 4e-3j), "parallel resistance not above 50"), (-1 - 10j, "parallel resistance not above 50"), (49.999 + 30j, "shunt C not positive")],
+)
+def test_chip_side_section_refuses_targets_out_of_reach(target, reason):
+    with pytest.raises(MatchError, match=reason):
+        match.l_network_chip(target, Z0, CARRIER)
+
+
+@pytest.mark.parametrize(
+    "target, at_chip",
+    [
+        (1 / (1 / 50.001 + 4e-3j), True),
+        (1 / (1 / 49.999 + 4e-3j), False),
+        (50.001 + 30j, True),
+        (49.999 + 30j, False),
+        (50.001 + 0j, True),
+        (49.999 + 0j, False),
+    ],
+)
+def test_orientation_on_each_side_of_z0(target, at_chip):
+    chosen, capacitance, inductance = match.section(target, Z0, CARRIER)
+    assert chosen is at_chip
+    if at_chip:
+        presented = 1 / (1j * OMEGA * capacitance + 1 / (Z0 + 1j * OMEGA * inductance))
+    else:
+        presented = 1j * OMEGA * inductance + parallel(Z0, 1 / (1j * OMEGA * capacitance))
+    assert presented == pytest.approx(target, abs=1e-9)
+
+
+# the load-line match
+
+@pytest.mark.parametrize("collector, shunt", [(60.0, "c_output_chip"), (30.0, "c_output")])
+def test_load_line_board_gives_r_at_the_collector_read_back_with_scikit_rf(collector, shunt):
+    skrf = scikit_rf()
+    values = exact_board(*match.load_line_match(BILATERAL, collector, Z0))
+    assert shunt in values
+    frequency, board_input, board_output = scikit_rf_board(skrf, values)
+    chip = skrf.Network(frequency=frequency, s=two_port(*BILATERAL)[None])
+
+    # the chip on the board's source, and the board's output on its 50 ohm load, both seen from RFOUT
+    chip_side = (board_input ** chip).s[0, 1, 1]
+    board_side = board_output.s[0, 0, 0]
+    total = (1 - chip_side) / (Z0 * (1 + chip_side)) + (1 - board_side) / (Z0 * (1 + board_side))
+    assert total == pytest.approx(1 / collector, abs=1e-12)
+
+    # and the input is matched under that load
+    assert abs((board_input ** chip ** board_output).s[0, 0, 0]) < 1e-9
+    assert match.collector_resistance(BILATERAL, values, CARRIER, Z0) == pytest.approx(collector, rel=1e-9)
+
+
+def test_load_line_board_with_the_shunt_at_the_chip_read_back_with_embed():
+    collector = 150.0
+    values = exact_board(*match.load_line_match(UNILATERAL, collector, Z0))
+    assert "c_output_chip" in values
+
+    # the chip's output admittance on the board's source, from the cascade's ABCD terms
+    a, b, c, d = match.cascade(match.input_network(values, CARRIER), match.s_to_abcd(two_port(*UNILATERAL), Z0)).ravel()
+    chip_side = (c * Z0 + a) / (d * Z0 + b)
+    board_side = 1 / looking_into(match.output_network(values, CARRIER), Z0)
+    assert chip_side + board_side == pytest.approx(1 / collector, abs=1e-12)
+    assert abs(match.embed(two_port(*UNILATERAL)[None], values, [CARRIER], Z0)[0, 0, 0]) < 1e-9
+
+
+def test_iteration_reaches_the_conjugate_input_match_under_the_load():
+    collector = 60.0
+    source, load = match.load_line_match(BILATERAL, collector, Z0)
+    assert source == pytest.approx(match.input_reflection(BILATERAL, load).conjugate(), abs=1e-12)
+    chip = match.admittance(match.output_reflection(BILATERAL, source), Z0)
+    assert match.admittance(load, Z0) + chip == pytest.approx(1 / collector, abs=1e-12)
+
+    # the first step alone, from a 50 ohm source, is still far from it
+    first = match.collector_load(BILATERAL, 0j, collector, Z0)
+    assert abs(match.input_reflection(BILATERAL, first).conjugate() - source) > 0.05
+
+
+def test_without_reverse_transmission_the_input_match_is_the_conjugate_of_s11():
+    source, load = match.load_line_match(UNILATERAL, 60.0, Z0)
+    assert source == pytest.approx(UNILATERAL[0].conjugate(), abs=1e-15)
+
+
+def test_a_slow_input_match_settles_within_the_step_count(monkeypatch):
+    source, load = match.load_line_match(SLOW, 50.0, Z0)
+    assert source == pytest.approx(match.input_reflection(SLOW, load).conjugate(), abs=1e-12)
+
+    monkeypatch.setattr(match, "ITERATIONS", 100)
+    with pytest.raises(MatchError) as caught:
+        match.load_line_match(SLOW, 50.0, Z0)
+    assert str(caught.value).startswith("the input match under the load for 50 ohm at the collector moved ")
+    assert str(caught.value).endswith("in its last of 100 steps, not below 1e-12")
+
+
+def test_an_input_match_that_does_not_settle_fails_in_one_line():
+    with pytest.raises(MatchError) as caught:
+        match.load_line_match(DRIVER, 1e5, Z0)
+    message = str(caught.value)
+    assert message.startswith("the input match under the load for 100000 ohm at the collector moved ")
+    assert message.endswith(f"in its last of {match.ITERATIONS} steps, not below 1e-12")
+    assert float(message.split(" moved ")[1].split()[0]) > 1e-3
+    assert "\n" not in message
+
+
+def test_r_just_out_of_reach_of_a_passive_board_fails_in_one_line():
+    bound = 1 / match.admittance(UNILATERAL[3], Z0).real
+    with pytest.raises(ReachError) as caught:
+        match.load_line_match(UNILATERAL, bound * (1 + 1e-9), Z0)
+    assert "not above the chip's output conductance" in str(caught.value)
+    assert "\n" not in str(caught.value)
+
+    values = exact_board(*match.load_line_match(UNILATERAL, bound * (1 - 1e-6), Z0))
+    assert match.collector_resistance(UNILATERAL, values, CARRIER, Z0) == pytest.approx(bound * (1 - 1e-6), rel=1e-6)
+
+
+def reaches(s, collector):
+    try:
+        match.load_line_match(s, collector, Z0)
+    except ReachError:
+        return False
+    return True
+
+
+def test_r_is_bounded_by_the_output_conductance_on_the_settled_source():
+    # from a 50 ohm source the bilateral two-port's output resistance is 110 ohm,
+    # and R may exceed it because the settled source lowers the conductance
+    first = 1 / match.admittance(BILATERAL[3], Z0).real
+    assert first == pytest.approx(110.467, rel=1e-5)
+    values = exact_board(*match.load_line_match(BILATERAL, 1.5 * first, Z0))
+    assert match.collector_resistance(BILATERAL, values, CARRIER, Z0) == pytest.approx(1.5 * first, rel=1e-9)
+
+    low, high = 1.5 * first, 10 * first
+    assert reaches(BILATERAL, low) and not reaches(BILATERAL, high)
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if reaches(BILATERAL, middle) else (low, middle)
+    source, _ = match.load_line_match(BILATERAL, low, Z0)
+    assert 1 / match.admittance(match.output_reflection(BILATERAL, source), Z0).real == pytest.approx(low, rel=1e-9)
+    assert reaches(BILATERAL, low * (1 - 1e-6))
+    assert not reaches(BILATERAL, low * (1 + 1e-6))
+
+
+def made_up_specification(collector):
+    return SimpleNamespace(
+        path=CASES / "collector_60.toml",
+        collector=collector,
+        board=BOARD,
+        frequency=CARRIER,
+        impedance=Z0,
+        match_corner="tt",
+        knee=0.4,
+        vce_max=1.6,
+        output_power_dbm=0.0,
+    )
+
+
+def test_r_out_of_reach_names_the_specification_and_the_field(monkeypatch):
+    corners = [SimpleNamespace(vdd=1.14), SimpleNamespace(vdd=1.26)]
+    monkeypatch.setattr(match, "simulate", lambda specification, work: (UNILATERAL, corners))
+    bound = 1 / match.admittance(UNILATERAL[3], Z0).real
+    with pytest.raises(MatchError) as caught:
+        match.designed(made_up_specification(bound * (1 + 1e-9)), None)
+    assert str(caught.value).startswith("tests/cases/match/collector_60.toml: board.collector_ohm: 1/R for R = ")
+
+    # without the field, R is the load line's 0.34^2 / (2 x 1 mW) = 57.8 ohm
+    values, collector = match.designed(made_up_specification(None), None)
+    assert collector == pytest.approx(57.8, rel=1e-12)
+    assert match.collector_resistance(UNILATERAL, values, CARRIER, Z0) == pytest.approx(57.8, rel=0.02)
+
+    # an S22 of -0.5 leaves the chip 16.7 ohm of its own, below the load line's
+    low = (UNILATERAL[0], 0j, UNILATERAL[2], -0.5 + 0j)
+    monkeypatch.setattr(match, "simulate", lambda specification, work: (low, corners))
+    with pytest.raises(MatchError) as caught:
+        match.designed(made_up_specification(None), None)
+    assert str(caught.value).startswith(
+        "tests/cases/match/collector_60.toml: board.collector_ohm: not given, so R is the load line's optimum load, and 1/R for R = 57.8 ohm "
+    )
+
+
+def test_match_with_an_unreachable_r_writes_nothing(tmp_path, capsys):
+    board = tmp_path / "board.inc"
+    status = match.main(["--specification", str(CASES / "collector_unreachable.toml"), "--output", str(board), "--work", str(tmp_path / "work")])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.out == ""
+    assert captured.err.count("\n") == 1
+    assert captured.err.startswith("match: tests/cases/match/collector_unreachable.toml: board.collector_ohm: 1/R for R = 500 ohm ")
+    assert not board.exists()
+
+
+def test_match_with_a_zero_r_fails_before_any_run(tmp_path, capsys):
+    board = tmp_path / "board.inc"
+    status = match.main(["--specification", str(CASES / "collector_zero.toml"), "--output", str(board), "--work", str(tmp_path / "work")])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.err == "match: tests/cases/match/collector_zero.toml: board.collector_ohm: 0 is not a positive number\n"
+    assert not board.exists()
+    assert not (tmp_path / "work").exists()
+
+
+def test_match_writes_the_board_for_the_r_given(tmp_path, capsys):
+    board = tmp_path / "board.inc"
+    assert match.main(["--specification", str(CASES / "collector_60.toml"), "--output", str(board), "--work", str(tmp_path / "work")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["collector_ohm"] == "60"
+    values = match.read_board(board)
+    assert set(printed) - {"collector_ohm"} == set(values)
+    assert "load-line match at 1.9 GHz that gives 60 ohm at the" in board.read_text()
+
+    # the rounded board still gives R within a per cent
+    s = match.chip_at_carrier(tmp_path / "work" / "match" / "tt" / "match.dat", CARRIER)
+    assert match.collector_resistance(s, values, CARRIER, Z0) == pytest.approx(60, rel=0.01)
+
+
+def test_compare_prints_both_boards_and_writes_nothing(tmp_path, capsys):
+    board = tmp_path / "board.inc"
+    assert match.main(["--compare", "--specification", str(CASES / "collector_60.toml"), "--output", str(board), "--work", str(tmp_path / "work")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["gain_load_line_db", "gain_conjugate_db", "collector_load_line_ohm", "collector_conjugate_ohm"]
+    printed = {name: float(line.split(" = ")[1]) for name, line in zip(names, lines)}
+    assert not board.exists()
+
+    # the conjugate board gives the greatest gain, and R as defined is half the chip's own output resistance
+    s = match.chip_at_carrier(tmp_path / "work" / "match" / "tt" / "match.dat", CARRIER)
+    source, _ = match.conjugate_match(*s)
+    own = 1 / match.admittance(match.output_reflection(s, source), Z0).real
+    assert printed["collector_load_line_ohm"] == pytest.approx(60, rel=0.01)
+    assert printed["collector_conjugate_ohm"] == pytest.approx(own / 2, rel=0.01)
+    assert printed["gain_conjugate_db"] == pytest.approx(10 * math.log10(maximum_available_gain(*s)), abs=0.05)
+    assert printed["gain_load_line_db"] < printed["gain_conjugate_db"] + 0.01
 
 
 def rollett(s11, s12, s21, s22):
@@ -148,17 +453,76 @@ def test_abcd_round_trip_and_a_series_resistor_by_hand():
     assert resistor[0, 0] == pytest.approx(20 / 120)
 
 
-def test_board_text_reads_back_the_same_values(tmp_path):
-    values = match.board_values(BILATERAL, BOARD, CARRIER, Z0)
+# the board include
+
+def chip_side_values():
+    values = match.load_line_board(UNILATERAL, BOARD, CARRIER, Z0, 150.0)
+    values["c_input_chip"] = values.pop("c_input")
+    return values
+
+
+@pytest.mark.parametrize("made", [lambda: match.load_line_board(BILATERAL, BOARD, CARRIER, Z0, 60.0), chip_side_values])
+def test_board_text_reads_back_the_same_values(tmp_path, made):
+    values = made()
     path = tmp_path / "board.inc"
-    path.write_text(match.board_text(values, "design/specification.toml", "cells/driver.spice", "tt", CARRIER))
+    path.write_text(match.board_text(values, 60.0, "design/specification.toml", "cells/driver.spice", "tt", CARRIER, Z0))
     assert match.read_board(path) == pytest.approx(values, rel=1e-12)
-    assert path.read_text().startswith("* generated by python -m gigdrive.match")
+    text = path.read_text()
+    assert text.startswith("* generated by python -m gigdrive.match from design/specification.toml, not to be edited by hand\n")
+    assert "load-line match at 1.9 GHz that gives 60 ohm at the" in text
+    assert ".subckt board_input source chip\n" in text and ".subckt board_output chip load supply\n" in text
+
+
+def test_board_text_puts_each_shunt_where_its_name_says(tmp_path):
+    # ngspice reads the include, and each port seen from the chip must be what the networks give
+    values = chip_side_values()
+    assert "c_output_chip" in values and "c_input_chip" in values
+    for made in (values, match.load_line_board(BILATERAL, BOARD, CARRIER, Z0, 60.0)):
+        (tmp_path / "board.inc").write_text(match.board_text(made, 60.0, "design/specification.toml", "cells/driver.spice", "tt", CARRIER, Z0))
+        (tmp_path / "deck.sp").write_text(
+            "board seen from the chip\n.include board.inc\n"
+            "xoutput chip load supply board_output\nvsupply supply 0 0\nrload load 0 50\nioutput 0 chip dc 0 ac 1\n"
+            "xinput source pin board_input\nrsource source 0 50\niinput 0 pin dc 0 ac 1\n"
+            f".control\nset wr_singlescale\nac lin 1 {CARRIER:g} {CARRIER:g}\nwrdata presented.dat v(chip) v(pin)\n.endc\n.end\n"
+        )
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout + run.stderr
+        frequency, *parts = (float(field) for field in (tmp_path / "presented.dat").read_text().split())
+        assert frequency == pytest.approx(CARRIER)
+        output = match.looking_into(match.output_network(made, CARRIER), Z0)
+        source = match.looking_back(match.input_network(made, CARRIER), Z0)
+        assert complex(parts[0], parts[1]) == pytest.approx(output, rel=1e-6)
+        assert complex(parts[2], parts[3]) == pytest.approx(source, rel=1e-6)
 
 
 def test_committed_board_reads():
     values = match.read_board()
-    assert set(values) == set(match.BOARD_PARAMETERS)
+    assert set(values) == set(match.board_parameters(values))
+
+
+def test_a_board_with_its_shunts_at_the_chip_follows_them():
+    values = match.read_board(CASES / "chip_side.inc")
+    z = Z0 + 1j * OMEGA * 7.25e-9
+    z = parallel(z, 1 / (1j * OMEGA * 1.14e-12)) + 1 / (1j * OMEGA * 100e-12)
+    z = parallel(z, 1j * OMEGA * 100e-9)
+    assert looking_into(match.output_network(values, CARRIER), Z0) == pytest.approx(z, rel=1e-12)
+    source = parallel(Z0 + 1j * OMEGA * 4.2e-9, 1 / (1j * OMEGA * 0.84e-12))
+    assert match.looking_back(match.input_network(values, CARRIER), Z0) == pytest.approx(source, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("both_output_shunts.inc", ": both .param c_output and .param c_output_chip, where the output has one shunt C"),
+        ("no_input_shunt.inc", ": no .param c_input or .param c_input_chip"),
+        ("garbled_output_shunt.inc", ", line 7: c_output_chip reads '1.06x', not a number"),
+    ],
+)
+def test_a_board_with_a_shunt_twice_missing_or_garbled_fails_naming_it(case, message):
+    path = CASES / case
+    with pytest.raises(MatchError) as caught:
+        match.read_board(path)
+    assert str(caught.value) == f"{path}{message}"
 
 
 @pytest.mark.parametrize(

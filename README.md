@@ -17,11 +17,12 @@ Hdl21 and ihp-hdl21 pin an old pydantic, so the package runs in a virtual enviro
 
 | Command | What it does |
 |---|---|
-| `python -m gigdrive size` | the sizing equations (load line, current budget, reference resistor, emitter area, mirror spread) against design/driver.toml, and benches/board.inc written from the simultaneous conjugate match |
+| `python -m gigdrive size` | the sizing equations (load line, current budget, reference resistor, emitter area, mirror spread) against design/driver.toml, and benches/board.inc written from the load-line match |
 | `python -m gigdrive predict` | hand predictions of gain, K, determinant and currents at every corner |
 | `python -m gigdrive report` | the predictions against gigdrive.sim runs of the schematic, with the miss of each figure at each corner |
 | `python -m gigdrive.sim` | ngspice runs of the benches over the kit's corner libraries, one folder and one thread per run |
 | `python -m gigdrive.match` | benches/board.inc alone |
+| `python -m gigdrive.match --compare` | the transducer gain and the resistance at the collector of the load-line board and of the conjugate-match board, with no board written |
 | `python -m gigdrive.wires netlist` | build/cells/driver_wires.spice, the schematic with Q1's base bar and emitter fingers drawn in as resistors from build/gds/driver_wires.toml, which the layout script writes. The wires bench, `signoff sim signoff/driver.toml wires --schematic`, runs it beside the plain schematic. |
 
 `make predictions` writes doc/predictions.md and its plots from a report run at a clean commit, which the document then names.
