@@ -23,15 +23,38 @@ BOARD = {"choke": 100e-9, "block": 100e-12, "return_max": 0.1e-9}
 # a two-port with no reverse transmission, whose output admittance is that of S22 alone
 UNILATERAL = (0.5 * cmath.exp(-2.0j), 0j, 3.0 * cmath.exp(2.2j), 0.7 * cmath.exp(-0.3j))
 
-# a conditionally stable two-port on which the input match settles only after some 500 steps
-SLOW = (0.74 - 0.2j, 0.05 - 0.16j, -1.87 - 0.07j, 0.035 - 0.1j)
+# a made-up chip by its Y-matrix in siemens, from a base branch, a feedback
+# branch from base to collector, a transconductance and a collector branch
+BASE_BRANCH = (4 + 6j) * 1e-3
+FEEDBACK_BRANCH = (1 + 0.6j) * 1e-3
+TRANSCONDUCTANCE = 80e-3
+COLLECTOR_BRANCH = (4 + 2.4j) * 1e-3
+CHIP_Y = np.array(
+    [[BASE_BRANCH + FEEDBACK_BRANCH, -FEEDBACK_BRANCH], [TRANSCONDUCTANCE - FEEDBACK_BRANCH, COLLECTOR_BRANCH + FEEDBACK_BRANCH]]
+)
 
-# the driver's S-parameters at tt to three digits
-DRIVER = (0.092 - 0.203j, 0.053 + 0.019j, -5.78 + 3.69j, 0.168 - 0.370j)
+# With RFIN shorted the base branch and the transconductance carry nothing, so
+# RFOUT sees the collector and feedback branches, 5 mS + j3 mS, and no passive
+# board gives more than 200 ohm at the collector.
+CHIP_Y22 = COLLECTOR_BRANCH + FEEDBACK_BRANCH
+CHIP_BOUND = 200.0
 
 
 def two_port(s11, s12, s21, s22):
     return np.array([[s11, s12], [s21, s22]], dtype=complex)
+
+
+def s_from_y(y):
+    # S = (I - z0 Y)(I + z0 Y)^-1
+    unit = np.eye(2)
+    return tuple(complex(value) for value in ((unit - Z0 * y) @ np.linalg.inv(unit + Z0 * y)).ravel())
+
+
+CHIP = s_from_y(CHIP_Y)
+
+
+def admittance(reflection):
+    return (1 - reflection) / (Z0 * (1 + reflection))
 
 
 def looking_into(abcd, termination):
@@ -211,23 +234,38 @@ def test_orientation_on_each_side_of_z0(target, at_chip):
 
 # the load-line match
 
+def test_output_admittance_is_y22_of_the_made_up_chip():
+    skrf = scikit_rf()
+    assert two_port(*CHIP) == pytest.approx(skrf.network.y2s(CHIP_Y[None], z0=Z0)[0], abs=1e-12)
+    assert match.output_admittance(CHIP, Z0) == pytest.approx(CHIP_Y22, rel=1e-12)
+    assert CHIP_Y22 == pytest.approx((5 + 3j) * 1e-3, rel=1e-12)
+
+
 @pytest.mark.parametrize("collector, shunt", [(60.0, "c_output_chip"), (30.0, "c_output")])
 def test_load_line_board_gives_r_at_the_collector_read_back_with_scikit_rf(collector, shunt):
     skrf = scikit_rf()
-    values = exact_board(*match.load_line_match(BILATERAL, collector, Z0))
+    values = exact_board(*match.load_line_match(CHIP, collector, Z0))
     assert shunt in values
+    _, _, board_output = scikit_rf_board(skrf, values)
+
+    # the board's output on its 50 ohm load, seen from RFOUT beside the chip's y22
+    total = admittance(board_output.s[0, 0, 0]) + CHIP_Y22
+    assert total.real == pytest.approx(1 / collector, abs=1e-12)
+    assert abs(total.imag) < 1e-12
+    assert match.collector_resistance(CHIP, values, CARRIER, Z0) == pytest.approx(collector, rel=1e-9)
+
+
+@pytest.mark.parametrize("collector", [60.0, 30.0])
+def test_input_is_conjugately_matched_under_the_load_embedded_with_scikit_rf(collector):
+    skrf = scikit_rf()
+    values = exact_board(*match.load_line_match(CHIP, collector, Z0))
     frequency, board_input, board_output = scikit_rf_board(skrf, values)
-    chip = skrf.Network(frequency=frequency, s=two_port(*BILATERAL)[None])
+    chip = skrf.Network(frequency=frequency, s=two_port(*CHIP)[None])
 
-    # the chip on the board's source, and the board's output on its 50 ohm load, both seen from RFOUT
-    chip_side = (board_input ** chip).s[0, 1, 1]
-    board_side = board_output.s[0, 0, 0]
-    total = (1 - chip_side) / (Z0 * (1 + chip_side)) + (1 - board_side) / (Z0 * (1 + board_side))
-    assert total == pytest.approx(1 / collector, abs=1e-12)
-
-    # and the input is matched under that load
+    # the source that the board presents at RFIN against the chip's input on the board's load
+    presented = board_input.s[0, 1, 1]
+    assert presented == pytest.approx((chip ** board_output).s[0, 0, 0].conjugate(), abs=1e-12)
     assert abs((board_input ** chip ** board_output).s[0, 0, 0]) < 1e-9
-    assert match.collector_resistance(BILATERAL, values, CARRIER, Z0) == pytest.approx(collector, rel=1e-9)
 
 
 def test_load_line_board_with_the_shunt_at_the_chip_read_back_with_embed():
@@ -235,7 +273,7 @@ def test_load_line_board_with_the_shunt_at_the_chip_read_back_with_embed():
     values = exact_board(*match.load_line_match(UNILATERAL, collector, Z0))
     assert "c_output_chip" in values
 
-    # the chip's output admittance on the board's source, from the cascade's ABCD terms
+    # without reverse transmission the chip's output admittance on the board's source is its y22
     a, b, c, d = match.cascade(match.input_network(values, CARRIER), match.s_to_abcd(two_port(*UNILATERAL), Z0)).ravel()
     chip_side = (c * Z0 + a) / (d * Z0 + b)
     board_side = 1 / looking_into(match.output_network(values, CARRIER), Z0)
@@ -243,42 +281,24 @@ def test_load_line_board_with_the_shunt_at_the_chip_read_back_with_embed():
     assert abs(match.embed(two_port(*UNILATERAL)[None], values, [CARRIER], Z0)[0, 0, 0]) < 1e-9
 
 
-def test_iteration_reaches_the_conjugate_input_match_under_the_load():
-    collector = 60.0
-    source, load = match.load_line_match(BILATERAL, collector, Z0)
-    assert source == pytest.approx(match.input_reflection(BILATERAL, load).conjugate(), abs=1e-12)
-    chip = match.admittance(match.output_reflection(BILATERAL, source), Z0)
-    assert match.admittance(load, Z0) + chip == pytest.approx(1 / collector, abs=1e-12)
-
-    # the first step alone, from a 50 ohm source, is still far from it
-    first = match.collector_load(BILATERAL, 0j, collector, Z0)
-    assert abs(match.input_reflection(BILATERAL, first).conjugate() - source) > 0.05
-
-
 def test_without_reverse_transmission_the_input_match_is_the_conjugate_of_s11():
     source, load = match.load_line_match(UNILATERAL, 60.0, Z0)
     assert source == pytest.approx(UNILATERAL[0].conjugate(), abs=1e-15)
 
 
-def test_a_slow_input_match_settles_within_the_step_count(monkeypatch):
-    source, load = match.load_line_match(SLOW, 50.0, Z0)
-    assert source == pytest.approx(match.input_reflection(SLOW, load).conjugate(), abs=1e-12)
+# stability.rollett divides by |S12 S21|, so K comes out infinite here with a
+# RuntimeWarning, which is expected and not a fault
+@pytest.mark.filterwarnings("ignore:divide by zero:RuntimeWarning")
+def test_without_reverse_transmission_both_boards_give_the_same_r():
+    # The conjugate board presents conj(y22) at RFOUT, so R = 1 / (2 Re y22) by hand.
+    y22 = admittance(UNILATERAL[3])
+    conjugate = exact_board(*match.conjugate_match(*UNILATERAL))
+    collector = match.collector_resistance(UNILATERAL, conjugate, CARRIER, Z0)
+    assert collector == pytest.approx(1 / (2 * y22.real), rel=1e-12)
 
-    monkeypatch.setattr(match, "ITERATIONS", 100)
-    with pytest.raises(MatchError) as caught:
-        match.load_line_match(SLOW, 50.0, Z0)
-    assert str(caught.value).startswith("the input match under the load for 50 ohm at the collector moved ")
-    assert str(caught.value).endswith("in its last of 100 steps, not below 1e-12")
-
-
-def test_an_input_match_that_does_not_settle_fails_in_one_line():
-    with pytest.raises(MatchError) as caught:
-        match.load_line_match(DRIVER, 1e5, Z0)
-    message = str(caught.value)
-    assert message.startswith("the input match under the load for 100000 ohm at the collector moved ")
-    assert message.endswith(f"in its last of {match.ITERATIONS} steps, not below 1e-12")
-    assert float(message.split(" moved ")[1].split()[0]) > 1e-3
-    assert "\n" not in message
+    load_line = exact_board(*match.load_line_match(UNILATERAL, collector, Z0))
+    assert match.collector_resistance(UNILATERAL, load_line, CARRIER, Z0) == pytest.approx(collector, rel=1e-12)
+    assert load_line == pytest.approx(conjugate, rel=1e-9)
 
 
 def test_r_just_out_of_reach_of_a_passive_board_fails_in_one_line():
@@ -292,31 +312,33 @@ def test_r_just_out_of_reach_of_a_passive_board_fails_in_one_line():
     assert match.collector_resistance(UNILATERAL, values, CARRIER, Z0) == pytest.approx(bound * (1 - 1e-6), rel=1e-6)
 
 
-def reaches(s, collector):
-    try:
-        match.load_line_match(s, collector, Z0)
-    except ReachError:
-        return False
-    return True
+def test_r_is_bounded_by_the_output_conductance_with_rfin_shorted():
+    assert 1 / CHIP_Y22.real == pytest.approx(CHIP_BOUND, rel=1e-12)
+    below, above = CHIP_BOUND * (1 - 1e-6), CHIP_BOUND * (1 + 1e-6)
+    values = exact_board(*match.load_line_match(CHIP, below, Z0))
+    assert match.collector_resistance(CHIP, values, CARRIER, Z0) == pytest.approx(below, rel=1e-9)
+
+    with pytest.raises(ReachError) as caught:
+        match.load_line_match(CHIP, above, Z0)
+    message = str(caught.value)
+    assert message.endswith("not above the chip's output conductance of 5 mS, so no passive board gives R")
+    assert "\n" not in message
 
 
-def test_r_is_bounded_by_the_output_conductance_on_the_settled_source():
-    # from a 50 ohm source the bilateral two-port's output resistance is 110 ohm,
-    # and R may exceed it because the settled source lowers the conductance
-    first = 1 / match.admittance(BILATERAL[3], Z0).real
-    assert first == pytest.approx(110.467, rel=1e-5)
-    values = exact_board(*match.load_line_match(BILATERAL, 1.5 * first, Z0))
-    assert match.collector_resistance(BILATERAL, values, CARRIER, Z0) == pytest.approx(1.5 * first, rel=1e-9)
+def test_r_beyond_the_bound_through_the_command_names_the_file_and_the_field(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(match, "simulate", lambda specification, work: (CHIP, []))
+    below, above = tmp_path / "below.inc", tmp_path / "above.inc"
+    assert match.main(["--specification", str(CASES / "collector_below_bound.toml"), "--output", str(below), "--work", str(tmp_path / "work")]) == 0
+    assert capsys.readouterr().err == ""
+    assert below.exists()
 
-    low, high = 1.5 * first, 10 * first
-    assert reaches(BILATERAL, low) and not reaches(BILATERAL, high)
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if reaches(BILATERAL, middle) else (low, middle)
-    source, _ = match.load_line_match(BILATERAL, low, Z0)
-    assert 1 / match.admittance(match.output_reflection(BILATERAL, source), Z0).real == pytest.approx(low, rel=1e-9)
-    assert reaches(BILATERAL, low * (1 - 1e-6))
-    assert not reaches(BILATERAL, low * (1 + 1e-6))
+    assert match.main(["--specification", str(CASES / "collector_above_bound.toml"), "--output", str(above), "--work", str(tmp_path / "work")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.count("\n") == 1
+    assert captured.err.startswith("match: tests/cases/match/collector_above_bound.toml: board.collector_ohm: 1/R for R = 200.001 ohm ")
+    assert "output conductance of 5 mS" in captured.err
+    assert not above.exists()
 
 
 def made_up_specification(collector):
@@ -400,12 +422,18 @@ def test_compare_prints_both_boards_and_writes_nothing(tmp_path, capsys):
     printed = {name: float(line.split(" = ")[1]) for name, line in zip(names, lines)}
     assert not board.exists()
 
-    # the conjugate board gives the greatest gain, and R as defined is half the chip's own output resistance
+    # each board read back with scikit-rf beside the chip's y22 from scikit-rf's Y-matrix
+    skrf = scikit_rf()
     s = match.chip_at_carrier(tmp_path / "work" / "match" / "tt" / "match.dat", CARRIER)
-    source, _ = match.conjugate_match(*s)
-    own = 1 / match.admittance(match.output_reflection(s, source), Z0).real
+    boards = {"load_line": match.load_line_board(s, BOARD, CARRIER, Z0, 60.0), "conjugate": match.conjugate_board(s, BOARD, CARRIER, Z0)}
+    for name, values in boards.items():
+        frequency, _, board_output = scikit_rf_board(skrf, values)
+        chip = skrf.Network(frequency=frequency, s=two_port(*s)[None])
+        conductance = chip.y[0, 1, 1].real + admittance(board_output.s[0, 0, 0]).real
+        assert printed[f"collector_{name}_ohm"] == pytest.approx(1 / conductance, rel=1e-5)
+
+    # the rounded load-line board still gives R within a per cent, and the conjugate board the greatest gain
     assert printed["collector_load_line_ohm"] == pytest.approx(60, rel=0.01)
-    assert printed["collector_conjugate_ohm"] == pytest.approx(own / 2, rel=0.01)
     assert printed["gain_conjugate_db"] == pytest.approx(10 * math.log10(maximum_available_gain(*s)), abs=0.05)
     assert printed["gain_load_line_db"] < printed["gain_conjugate_db"] + 0.01
 
