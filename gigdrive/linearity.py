@@ -73,6 +73,7 @@ class TwoTone:
     tones_out_dbm: tuple
     im3_dbm: tuple
     oip3_dbm: tuple
+    segment: Segment = None
 
 
 @dataclass
@@ -248,11 +249,13 @@ def whole_periods(length, frequencies, what):
 
 # spectra
 
+def phasors(samples):
+    # the complex amplitude of each component with a whole number of periods in the window
+    return 2 * np.fft.rfft(samples) / samples.size
+
+
 def phasor(samples, cycles):
-    # the complex amplitude of the component with CYCLES periods in the window
-    count = samples.size
-    spectrum = np.fft.rfft(samples)
-    return 2 * spectrum[cycles] / count
+    return phasors(samples)[cycles]
 
 
 def dbm(amplitude, resistance=LOAD_OHM):
@@ -330,10 +333,15 @@ def interpolated(x, x0, x1, y0, y1):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+def phase_shift(steps):
+    # AM-PM of each step in degrees against the first, unwrapped across steps
+    phases = np.unwrap(np.radians([step.phase_deg for step in steps]))
+    return np.degrees(phases - phases[0])
+
+
 def compression(steps, path="the single-tone steps"):
     powers = np.array([step.power_dbm for step in steps])
     gains = np.array([step.gain_db for step in steps])
-    phases = np.unwrap(np.radians([step.phase_deg for step in steps]))
     small = gains[0]
     drop = gains - small
 
@@ -388,7 +396,7 @@ def compression(steps, path="the single-tone steps"):
         return interpolated(ip1db, powers[first - 1], powers[first], values[first - 1], values[first])
 
     icc = np.array([step.icc_ma for step in steps])
-    shift = np.degrees(phases - phases[0])
+    shift = phase_shift(steps)
     shift_at = at_crossing(shift)
     up_to = np.append(shift[:first], shift_at)
     signed = float(up_to[int(np.argmax(np.abs(up_to)))])
@@ -415,17 +423,23 @@ def compression(steps, path="the single-tone steps"):
 
 # two tones
 
-def two_tone(waveforms, segment, settle, frequencies):
+def pair_window(waveforms, segment, settle, frequencies):
+    # the pair's window of whole periods of both tones, their bins, and the drive's interpolation loss
     low, high = sorted(frequencies)
-    step = math.gcd(round(low), round(high))
-    length = 1 / step
+    length = 1 / math.gcd(round(low), round(high))
     whole_periods(length, (low, high), f"{(high - low) / 1e6:g} MHz two-tone")
     where = window(waveforms, segment, length, settle)
     cycles = [round(frequency * length) for frequency in (low, high)]
-    lower_im3 = 2 * cycles[0] - cycles[1]
-    upper_im3 = 2 * cycles[1] - cycles[0]
     emf = [phasor(waveforms.columns["v(drive)"][where], count) for count in cycles]
     loss = interpolation_loss(waveforms.path, segment, *emf)
+    return where, length, cycles, loss
+
+
+def two_tone(waveforms, segment, settle, frequencies):
+    low, high = sorted(frequencies)
+    where, _, cycles, loss = pair_window(waveforms, segment, settle, frequencies)
+    lower_im3 = 2 * cycles[0] - cycles[1]
+    upper_im3 = 2 * cycles[1] - cycles[0]
     load = waveforms.columns["v(load)"][where]
     tones = [dbm(phasor(load, count)) + loss for count in cycles]
     im3 = [dbm(phasor(load, count)) + loss for count in (lower_im3, upper_im3)]
@@ -437,7 +451,21 @@ def two_tone(waveforms, segment, settle, frequencies):
         tones_out_dbm=tuple(tones),
         im3_dbm=tuple(im3),
         oip3_dbm=oip3,
+        segment=segment,
     )
+
+
+def spectrum(waveforms, segment, settle, frequencies, band):
+    # each line of the pair's window inside BAND in dBm at the load, corrected as the tones are
+    where, length, _, loss = pair_window(waveforms, segment, settle, frequencies)
+    amplitudes = phasors(waveforms.columns["v(load)"][where])
+    first = math.ceil(band[0] * length - GRID_TOLERANCE)
+    last = math.floor(band[1] * length + GRID_TOLERANCE)
+    if last >= amplitudes.size:
+        raise LinearityError(f"{waveforms.path}: {band[1] / 1e9:g} GHz lies above half the "
+                             f"{1 / waveforms.step / 1e9:.6g} GHz sampling rate")
+    lines = np.arange(first, last + 1)
+    return lines / length, np.array([dbm(amplitudes[line]) + loss for line in lines])
 
 
 def slopes(first, second):
@@ -457,7 +485,11 @@ class Result:
 
 
 def analysed(path, settle, periods, feed_ohm):
-    waveforms = read(path)
+    return analyse(read(path), settle, periods, feed_ohm)
+
+
+def analyse(waveforms, settle, periods, feed_ohm):
+    path = waveforms.path
     found = segments(waveforms)
     steps = single_steps(waveforms, found, settle, periods, feed_ohm)
     curve = compression(steps, str(path))
