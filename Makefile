@@ -12,7 +12,7 @@ endif
 
 SIZES := design/driver.toml gigdrive/sizes.py gigdrive/files.py
 
-.PHONY: design test netlist board layout picture environment datasheet predictions clean
+.PHONY: design test netlist board layout picture environment datasheet linearity-plots predictions clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -77,6 +77,11 @@ datasheet:
 		--report build/signoff/driver_crossings/report.json \
 		--values build/signoff/driver_crossings/spec/values.csv --config signoff/driver_crossings.toml \
 		--run "commit $$(git rev-parse --short HEAD), \`signoff run signoff/driver_crossings.toml\`"
+
+# gain, AM-PM and two-tone spectrum of the tt linearity run, after a sign-off run
+linearity-plots:
+	$(VENV_PYTHON) -m gigdrive.plots linearity --data build/signoff/driver/spec/linearity/tt/linearity.dat \
+		--output-folder doc
 
 # prediction report with its plots, at a clean commit
 predictions:

@@ -27,6 +27,8 @@ Hdl21 and ihp-hdl21 pin an old pydantic, so the package runs in a virtual enviro
 
 `make predictions` writes doc/predictions.md and its plots from a report run at a clean commit, which the document then names.
 
+`make linearity-plots` draws doc/linearity_gain.png and doc/linearity_spectrum.png with `python -m gigdrive.plots linearity` from the tt run of the linearity bench that the last `signoff run signoff/driver.toml` left. The gain plot shows the transducer gain and the AM-PM of each single-tone step, with the 1 dB crossing and the monotonic window marked. The spectrum plot shows the output lines of the 1 MHz two-tone window with the tones and the IM3 products labelled. Every number comes from gigdrive.linearity, as in the bench's post script, and each PNG names its generator and its run file in the Description field of its metadata.
+
 The row tables of doc/driver.md are written by `make datasheet` from the report.json and values.csv of the last `signoff run signoff/driver.toml` and `signoff run signoff/driver_crossings.toml`, made at a clean commit, which the tables then name. Each row's status is signoff's. The crossings run is not part of CI.
 
 ## Tools the project needs
