@@ -16,22 +16,24 @@ bdrive drive 0 v = v(amplitude) * (v(tone) * sin(2 * pi * 1.9e9 * time) + v(lowe
 + + v(wide) * (sin(2 * pi * 1.895e9 * time) + sin(2 * pi * 1.905e9 * time)))
 rsource drive source 50
 
-* Single-tone steps of 37 ns, each a 1 ns ramp, 25 ns of settling (five
-* thermal time constants of a Q1 instance) and a 10 ns window of 19 periods.
-* Then the 1 MHz pair at -42 dBm per tone (1 ns, 25 ns and a 1 us window),
-* the 10 MHz pair at the same power (200 ns window), and a second 1 MHz pair
-* 5 dB lower for the IM3 slope, which only the nominal run reaches.
+* Every segment is a 1 ns ramp, 45 ns of settling and its window, with 1 ns
+* to spare. The 1 MHz pair at -42 dBm per tone (1 us window) and the 10 MHz
+* pair (200 ns) run first, from the operating point. The single tone then
+* steps down from +1 dBm to -44 dBm, 1 dB apart from +1 dBm to -20 dBm, with a
+* 10 ns window of 19 periods, so that no step follows a much stronger one.
+* A second 1 MHz pair at -37 dBm for the IM3 slope comes last, at 1.2 V and
+* 27 C only.
 vpower power 0 pwl(
-+ 0n -44 37n -44 38n -36 74n -36 75n -30 111n -30 112n -27 148n -27
-+ 149n -24 185n -24 186n -23 222n -23 223n -22 259n -22 260n -21 296n -21
-+ 297n -20 333n -20 334n -19 370n -19 371n -18 407n -18 408n -17 444n -17
-+ 445n -16 481n -16 482n -15 518n -15 519n -14 555n -14 556n -13 592n -13
-+ 593n -12 629n -12 630n -11 666n -11 667n -10 703n -10 704n -9 740n -9
-+ 741n -8 777n -8 778n -7 814n -7 815n -6 851n -6 852n -5 888n -5
-+ 889n -4 925n -4 926n -42 2179n -42 2180n -47 3206n -47)
-vtone tone 0 pwl(0n 1 1952n 1 1953n 0 2179n 0 2180n 1 3206n 1)
-vlower lower 0 pwl(0n 0 925n 0 926n 1 1952n 1 1953n 0 2179n 0 2180n 1 3206n 1)
-vwide wide 0 pwl(0n 0 1952n 0 1953n 1 2179n 1 2180n 0 3206n 0)
++ 0n -42 1294n -42 1295n 1 1351n 1 1352n 0 1408n 0 1409n -1 1465n -1
++ 1466n -2 1522n -2 1523n -3 1579n -3 1580n -4 1636n -4 1637n -5 1693n -5
++ 1694n -6 1750n -6 1751n -7 1807n -7 1808n -8 1864n -8 1865n -9 1921n -9
++ 1922n -10 1978n -10 1979n -11 2035n -11 2036n -12 2092n -12 2093n -13 2149n -13
++ 2150n -14 2206n -14 2207n -15 2263n -15 2264n -16 2320n -16 2321n -17 2377n -17
++ 2378n -18 2434n -18 2435n -19 2491n -19 2492n -20 2548n -20 2549n -24 2605n -24
++ 2606n -28 2662n -28 2663n -34 2719n -34 2720n -44 2776n -44 2777n -37 3823n -37)
+vtone tone 0 pwl(0n 1 1047n 1 1048n 0 1294n 0 1295n 1 3823n 1)
+vlower lower 0 pwl(0n 1 1047n 1 1048n 0 2776n 0 2777n 1 3823n 1)
+vwide wide 0 pwl(0n 0 1047n 0 1048n 1 1294n 1 1295n 0 3823n 0)
 
 * the run's temperature as a node, to find the nominal run
 btemperature temperature 0 v = temper
@@ -45,12 +47,12 @@ set wr_vecnames
 option numdgt=9
 op
 
-* the slope pair runs only at 1.2 V and 27 C
+* fixed 20 ps steps, which agree with 2 ps within the budget of doc/driver.md
 let nominal = (abs(v(temperature) - 27) lt 0.01) & (abs(v(supply) - 1.2) lt 0.001)
 if nominal
-  tran 20p 3206n 0 20p
+  tran 20p 3823n 0 20p
 else
-  tran 20p 2179n 0 20p
+  tran 20p 2776n 0 20p
 end
 linearize
 wrdata linearity.dat v(power) v(tone) v(lower) v(wide) v(drive) v(load) v(rfout) i(vdd) v(xdut.ref) v(xdut.qb)

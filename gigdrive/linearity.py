@@ -309,9 +309,11 @@ def single_steps(waveforms, found, settle, periods, feed_ohm, carrier=CARRIER_HZ
         ))
     if len(steps) < 2:
         raise LinearityError(f"{waveforms.path}: {len(steps)} single-tone step(s), too few for a compression curve")
+    # the bench steps the power downwards, so the curve is put in rising order
+    steps.sort(key=lambda step: step.power_dbm)
     powers = [step.power_dbm for step in steps]
-    if any(later <= earlier for earlier, later in zip(powers, powers[1:])):
-        raise LinearityError(f"{waveforms.path}: the single-tone powers do not rise step by step")
+    if any(later == earlier for earlier, later in zip(powers, powers[1:])):
+        raise LinearityError(f"{waveforms.path}: two single-tone steps share {powers[0]:g} dBm")
     return steps
 
 

@@ -83,12 +83,6 @@ LINEARITY_BENCH = "linearity"
 RUN_FOLDERS = ROOT / "build" / "signoff" / "driver" / "spec" / LINEARITY_BENCH
 GENERATOR = "python -m gigdrive.plots linearity"
 
-# The settling and the single-tone window are read from the linearity
-# bench's post line in the sign-off configuration. These stand in while the
-# bench is not there.
-SETTLE_S = 90e-9
-PERIODS = 19
-
 # single_steps needs the feed's resistance for Q1's base current, which is
 # not drawn, so any positive value does.
 UNDRAWN_FEED_OHM = 1.0
@@ -108,7 +102,7 @@ def post_option(tokens, name):
 
 
 def post_timing(configuration):
-    # settling and carrier periods from the bench's post line, or None where the bench is not configured
+    # settling and carrier periods from the bench's post line
     try:
         tables = read_configs([configuration], ROOT, shown)
     except FileError as error:
@@ -138,6 +132,7 @@ def post_timing(configuration):
                 except argparse.ArgumentTypeError as error:
                     raise PlotError(f"{shown(path)}: bench {LINEARITY_BENCH}: post {name} {error}") from None
             return tuple(timing)
+    raise PlotError(f"{shown(configuration)}: no bench {LINEARITY_BENCH} to take the settling and the window from")
     return None
 
 
@@ -275,17 +270,17 @@ def main(argv=None):
                          help="netlist named in the titles (default rc-extracted netlist)")
     command.add_argument("--settle", type=measure.duration,
                          help="settling of each step in seconds "
-                              f"(default the bench's post line, else {SETTLE_S * 1e9:g}e-9)")
+                              "(default the bench's post line)")
     command.add_argument("--periods", type=measure.whole,
                          help="carrier periods in each single-tone window "
-                              f"(default the bench's post line, else {PERIODS})")
+                              "(default the bench's post line)")
     command.add_argument("--configuration", type=Path, default=CONFIGURATION, help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
 
     try:
-        timing = (SETTLE_S, PERIODS)
+        timing = (arguments.settle, arguments.periods)
         if arguments.settle is None or arguments.periods is None:
-            timing = post_timing(arguments.configuration) or timing
+            timing = post_timing(arguments.configuration)
         settle = timing[0] if arguments.settle is None else arguments.settle
         periods = timing[1] if arguments.periods is None else arguments.periods
         data = arguments.data or RUN_FOLDERS / arguments.corner / linearity.DATA_FILE

@@ -106,12 +106,12 @@ def test_timing_from_the_post_line(tmp_path, run_file, output):
     assert sorted(path.name for path in output.iterdir()) == sorted(NAMES)
 
 
-def test_timing_defaults_without_the_bench(tmp_path, run_file, output):
-    # the synthetic steps hold 11.1 ns, which the 90 ns default settling refuses
-    assert plots.post_timing(plots.CONFIGURATION) is None
-    result = run_plots("--data", str(run_file), "--output-folder", str(output), folder=tmp_path)
-    refused(result, f"plots linearity: {run_file}: the single segment at -30 dBm")
-    assert "less than 90 ns of settling" in result.stderr
+def test_a_configuration_without_the_bench_fails(tmp_path, run_file, output):
+    settings = tmp_path / "driver.toml"
+    settings.write_text('[[bench]]\nname = "dc"\ndeck = "benches/dc.sp"\n')
+    result = run_plots("--data", str(run_file), "--output-folder", str(output), "--configuration", str(settings),
+                       folder=tmp_path)
+    refused(result, f"plots linearity: {settings}: no bench linearity")
     assert list(output.iterdir()) == []
 
 
