@@ -185,6 +185,19 @@ def test_synthetic_run_reads_back(tmp_path):
     assert "im3_slope_lower" not in figures
 
 
+def test_steps_stepped_down_read_as_stepped_up(tmp_path):
+    # the bench steps the power down, so the same curve in falling order must give the same figures
+    rising = analysed(standard().write(tmp_path / "rising.dat"))
+    falling = analysed(Run().narrow(TONE_DBM).wide(TONE_DBM).curve(CURVE[::-1]).write(tmp_path / "falling.dat"))
+    assert falling == pytest.approx(rising, abs=1e-4)
+
+
+def test_two_steps_at_one_power_fail(tmp_path):
+    path = Run().curve(CURVE + [(-3, -2.8)]).narrow(TONE_DBM).wide(TONE_DBM).write(tmp_path / "linearity.dat")
+    with pytest.raises(LinearityError, match="two single-tone steps share"):
+        analysed(path)
+
+
 # -10 dBm tones with products 80 dB and 70 dB down give 30 dBm and 25 dBm
 @pytest.mark.parametrize(
     "narrow_im3, wide_im3, lower, upper",
