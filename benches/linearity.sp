@@ -17,20 +17,20 @@ bdrive drive 0 v = v(amplitude) * (v(tone) * sin(2 * pi * 1.9e9 * time) + v(lowe
 rsource drive source 50
 
 * Every segment is a 1 ns ramp, 45 ns of settling and its window, with 1 ns
-* to spare. The 1 MHz pair at -42 dBm per tone (1 us window) and the 10 MHz
+* to spare. The 1 MHz pair at -47 dBm per tone (1 us window) and the 10 MHz
 * pair (200 ns) run first, from the operating point. The single tone then
 * steps down from +1 dBm to -44 dBm, 1 dB apart from +1 dBm to -20 dBm, with a
 * 10 ns window of 19 periods, so that no step follows a much stronger one.
-* A second 1 MHz pair at -37 dBm for the IM3 slope comes last, at 1.2 V and
+* A second 1 MHz pair at -42 dBm for the IM3 slope comes last, at 1.2 V and
 * 27 C only.
 vpower power 0 pwl(
-+ 0n -42 1294n -42 1295n 1 1351n 1 1352n 0 1408n 0 1409n -1 1465n -1
++ 0n -47 1294n -47 1295n 1 1351n 1 1352n 0 1408n 0 1409n -1 1465n -1
 + 1466n -2 1522n -2 1523n -3 1579n -3 1580n -4 1636n -4 1637n -5 1693n -5
 + 1694n -6 1750n -6 1751n -7 1807n -7 1808n -8 1864n -8 1865n -9 1921n -9
 + 1922n -10 1978n -10 1979n -11 2035n -11 2036n -12 2092n -12 2093n -13 2149n -13
 + 2150n -14 2206n -14 2207n -15 2263n -15 2264n -16 2320n -16 2321n -17 2377n -17
 + 2378n -18 2434n -18 2435n -19 2491n -19 2492n -20 2548n -20 2549n -24 2605n -24
-+ 2606n -28 2662n -28 2663n -34 2719n -34 2720n -44 2776n -44 2777n -37 3823n -37)
++ 2606n -28 2662n -28 2663n -34 2719n -34 2720n -44 2776n -44 2777n -42 3823n -42)
 vtone tone 0 pwl(0n 1 1047n 1 1048n 0 1294n 0 1295n 1 3823n 1)
 vlower lower 0 pwl(0n 1 1047n 1 1048n 0 2776n 0 2777n 1 3823n 1)
 vwide wide 0 pwl(0n 0 1047n 0 1048n 1 1294n 1 1295n 0 3823n 0)
