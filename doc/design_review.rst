@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings against the driver plan, the cases found in a second reading of it, the cases found when the first core was run again on its extracted netlist, those found while the sizing tool was built (rows 19 and 20), and findings 18 to 22 of the review of the repaired core (rows 20 to 24). Rows 13 to 17 answer findings 11, 12 and 13 of the review of the linearity changes (Design review of the driver plan, section Review of the linearity changes). Each row names the failing case, its severity, the fix in the design and the test or run that covers it. A row whose covering run needs a part that is not built yet names that part, and the part stands in signoff/pending.
+The table carries the findings against the driver plan, the cases found in a second reading of it, the cases found when the first core was run again on its extracted netlist, those found while the sizing tool was built (rows 19 and 20), findings 18 to 22 of the review of the repaired core (rows 20 to 24), and findings 9, 10, 14 to 17, 23 and 28 of the linearity reviews (rows 25 to 32), which the linearity bench answers. Rows 13 to 17 answer findings 11, 12 and 13 of the review of the linearity changes (Design review of the driver plan, section Review of the linearity changes). Each row names the failing case, its severity, the fix in the design and the test or run that covers it. A row whose covering run needs a part that is not built yet names that part, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The table carries the findings against the driver plan, the cases found in a sec
      - The current budget had no workable nominal once the driven rise and the linearizer's lift were counted.
      - high
      - Q1 is biased at 5 mA to 5.5 mA at tt from the two budget inequalities.
-     - dc bench at every CI corner (supply_current, supply_current_mismatch). The driven rise waits for the linearity bench.
+     - dc bench at every CI corner (supply_current, supply_current_mismatch), and the linearity bench at every CI corner (supply_current_driven), whose driven rise and misses are in doc/linearity.md and signoff/pending.
    * - 3
      - A diode-connected pMOS stacked on a diode-connected HBT needs 1.31 V or more at slow_cold and starves.
      - high
@@ -41,7 +41,7 @@ The table carries the findings against the driver plan, the cases found in a sec
      - The load line breaks the 1.6 V collector limit at the high supply.
      - medium
      - The load line takes the smaller of VCC_min minus Vknee and 1.6 V minus VCC_max.
-     - tests/test_loadline.py, with the swing on each side of the bound and each bound just passed. The sizing table of python -m gigdrive size gives the 0.34 V collector bound and a 57.8 ohm optimum load, against about 142 ohm that the conjugate match puts at the collector, and doc/predictions.md gives the hand peak collector voltage at every corner. The simulated peak and the least base current wait for the linearity bench, whose rows stand in signoff/pending.
+     - tests/test_loadline.py, with the swing on each side of the bound and each bound just passed. The sizing table of python -m gigdrive size gives the 0.34 V collector bound and a 57.8 ohm optimum load, against about 142 ohm that the conjugate match puts at the collector, and doc/predictions.md gives the hand peak collector voltage at every corner. The linearity bench prints the simulated peak at OP1dB (vce_peak, a stretch row) and the least mean base current over the compression window at every CI corner, in doc/linearity.md.
    * - 7
      - The leakage budget held only for short switches, since a longer sg13_lv_nmos leaks more when off.
      - medium
@@ -51,7 +51,7 @@ The table carries the findings against the driver plan, the cases found in a sec
      - The linearity bench could not meet its time budget on a driver-size netlist.
      - high
      - The plan asks for every time constant of the bias network and the board below 10 ns, and the board's choke loop is slower. A transient at tt on the schematic of commit a2cc685, with a 1.9 GHz tone of -25 dBm switched on at 10 ns and an ngspice deck outside the project, raised the mean supply current from 6.06 mA to 6.68 mA. Taken over ten carrier periods, it came within 10 % of that step 27 ns after the tone started and within 1 % after 55 ns, and it overshot by 13 % of the step at 25 ns. REF and Q1's base moved by at most 1 mV and the reference's PG node by about 0.01 mV. The slow part is the choke current. With l_choke at 30 nH the same figures were 7 ns and 38 ns, and at 300 nH they were 58 ns and 106 ns. The choke and the DC block are chosen in the linearity study.
-     - The transient above for the time constants. The budget waits for the linearity bench, whose first run is timed and recorded in it.
+     - The transient above for the time constants, and the settling study and the timed runs of the linearity bench in doc/linearity.md (section Bench) and doc/driver.md (section Linearity). The board's choke is 30 nH, with which the mean supply current settles within 4 ns of a 1 dB step.
    * - 9
      - No corner ran fast process cold, slow process hot, or the MOS skews sf and fs, where gm and gain reach their extremes.
      - medium
@@ -132,3 +132,43 @@ The table carries the findings against the driver plan, the cases found in a sec
      - low
      - A 'tool:' row in signoff/pending keeps the item open. The wires bench stands in. It rewrites Q1's instances of the schematic onto their own base-bar nodes and emitter-finger resistors, from the geometry that the layout script writes beside the GDS and the kit's sheet and via resistances, and runs sparam_return on that netlist beside the plain schematic.
      - The wires bench at slow_hot and fast_hot (signoff sim signoff/driver.toml wires --schematic), in the datasheet, section Wire resistance at the npn13G2 terminals, and tests/test_wires.py.
+   * - 25
+     - The spacing rule could pass and fail the same core, and intercepts taken 11 dB below OP1dB with no slope check were not small-signal figures. Finding 9.
+     - high
+     - The row's OIP3 is read at 1 MHz spacing (1.899 GHz and 1.900 GHz, a 1 us window) with a tone power at least 20 dB below the corner's own OP1dB, and at 1.2 V and 27 °C a second pair 5 dB higher checks the IM3 slope against 3 within 0.3. A failed check, a tone too close to OP1dB or a window that is not whole periods fails the run. The 10 MHz pair is printed and gates nothing.
+     - The linearity bench at every CI corner (oip3_minus_op1db) and tests/test_linearity.py, with slopes of 2.69, 2.71, 3.29 and 3.31 on each side, tones 19.9 dB and 20.1 dB below OP1dB, and windows one sample short.
+   * - 26
+     - The behavioural linearizer's conclusion would have driven its strength to zero, since a lift that follows the envelope cancels the memoryless IM3 at 1 MHz as well. Finding 10.
+     - high
+     - The linearizer study steps the strength and the envelope phase at both spacings. The linearity bench prints both spacings' intercepts for it.
+     - Waits for the linearizer, its study and its removal fault, which stand in signoff/pending.
+   * - 27
+     - No single load keeps the collector within 1.6 V up to OP1dB at every corner and meets op1db. Finding 14.
+     - high
+     - The load-line match holds 57.8 ohm at the collector, sized for the 1.6 V limit at 1.26 V. vce_peak is a stretch row and is printed. The base feed must keep the mean base current from reversing at fast_hot.
+     - The linearity bench at every CI corner prints vce_peak and the least mean base current over the window. VCEPEAK
+   * - 28
+     - A 5 dB compression window passed the core that motivated it, and a late or absent crossing left the window unsimulated. Finding 15.
+     - high
+     - OP1dB is the first downward crossing of 1 dB below small signal. The single tone covers 8 dB of input past it in steps of at most 1 dB, and a run with no crossing or a window not covered fails.
+     - tests/test_linearity.py: a curve that dips and returns, one that stays down, one with no crossing, a window cut short, steps of 1.0 dB and 1.1 dB across the crossing and inside the window, and a curve stepped down against the same curve stepped up.
+   * - 29
+     - The base feed decides the return past OP1dB, and the feed was bounded only at OP1dB. Finding 16.
+     - high
+     - The least mean base current over the whole window is printed at every corner. A split feed that softened the base was studied and not taken, because the base's capacitance made it a 40 ns time constant (doc/linearity.md, section The base feed).
+     - The linearity bench at every CI corner (base_min_ua). BASEMIN
+   * - 30
+     - A row that only asks for -1 dB is one-sided: a dip that stops at -0.96 dB, or one that returns to -1.02 dB, passes with no margin.
+     - medium
+     - compression_monotonic: once the gain has fallen 0.5 dB below small signal it may rise by at most 0.1 dB, up to 8 dB of input past OP1dB. Finding 17.
+     - compression_monotonic at every CI corner and at the crossings, and tests/test_linearity.py with rises of 0.09 dB and 0.11 dB.
+   * - 31
+     - The gain re-expanded at every corner and OP1dB jumped to the hard compression, because the conjugate match put about 140 ohm at the collector from the board alone. Finding 23.
+     - high
+     - gigdrive.match writes a load-line match. The collector sees 57.8 ohm with the chip's own output admittance counted, and the input is matched under that load. The gain given up is 0.56 dB at tt against the conjugate match.
+     - compression_monotonic at every CI corner, and tests/test_match.py for the load-line board against a second method. MONOTONIC
+   * - 32
+     - The load-line match alone left OP1dB short at the slow corners, and Q1's current spread over the corners and the climbing mean current decide the linearity rows. Finding 28.
+     - high
+     - The study of doc/linearity.md maps the load, the base feed, Q1's current, the choke, the second-harmonic termination and the feedback. With the stiff mirror feed OP1dB has a wide margin at every corner, and OIP3 minus OP1dB and the supply current at OP1dB miss, which the linearizer is to mend. Q1's current spread stays a budget row in signoff/pending.
+     - The linearity bench at every CI corner (op1db, oip3_minus_op1db, supply_current_driven), with the misses in signoff/pending.

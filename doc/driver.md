@@ -178,16 +178,18 @@ The margin on K cost 0.48 dB of gain at slow_hot on the board, and 0.37 dB with 
 
 ## Evaluation board
 
-The sparam, sparam_return, dc, startup, enable and wires benches include benches/board.inc unchanged, at every corner and mismatch sample. The sparam_chip and sparam_wide benches read the chip at its pins instead, with a feed and a block large enough to vanish from their bands. The board's parts are ideal and lossless. The choke, the DC block and the greatest return inductance are given in design/specification.toml. The match is written by gigdrive.match. It is the simultaneous conjugate match at 1.9 GHz (Fundamentals of RF amplifier design, chapter 1, equations 3 and 4) of the schematic netlist at tt, simulated by benches/match.sp with half of the greatest VSS return inductance, with the choke and the DC block taken into the output network and each value rounded to three digits. Sign-off rebuilds the file and compares it with the committed one.
+The sparam, sparam_return, dc, startup, enable, linearity and wires benches include benches/board.inc unchanged, at every corner and mismatch sample. The sparam_chip and sparam_wide benches read the chip at its pins instead, with a feed and a block large enough to vanish from their bands. The board's parts are ideal and lossless. The choke, the DC block and the greatest return inductance are given in design/specification.toml. The match is written by gigdrive.match from the schematic netlist at tt, simulated by benches/match.sp with half of the greatest VSS return inductance, and each value is rounded to three digits. Sign-off rebuilds the file and compares it with the committed one.
+
+The output network is a load-line match. It presents at RFOUT the admittance that, beside the chip's own output admittance with RFIN shorted (the feedback branch and Q1's output conductance and capacitance), leaves 57.8 ohm at the collector, the load line for the 0.34 V that the 1.6 V collector limit leaves at 1.26 V and 0 dBm. The input is then conjugately matched under that load. The load-line board gives up 0.56 dB of gain at tt against the simultaneous conjugate match, which put 78 ohm at the collector (`python -m gigdrive.match --compare`), and the output is no longer matched to 50 ohm (output_return_loss, a stretch row). doc/linearity.md gives the reasons for the load and for the 30 nH choke.
 
 | Part | Value | Place |
 |---|---|---|
-| l_choke | 100 nH | VCC to RFOUT |
+| l_choke | 30 nH | VCC to RFOUT |
 | c_block | 100 pF | RFOUT to the output match |
-| l_output | 6.71 nH | series, output match |
-| c_output | 1.16 pF | shunt at the 50 ohm output port |
-| c_input | 1.36 pF | shunt at the 50 ohm input port |
-| l_input | 5.16 nH | series, input port to RFIN |
+| c_output_chip | 0.512 pF | shunt at the chip side of the output match, after the block |
+| l_output | 3.28 nH | series, to the 50 ohm output port |
+| c_input | 0.742 pF | shunt at the 50 ohm input port |
+| l_input | 3.67 nH | series, input port to RFIN |
 | l_return_max | 0.1 nH | VSS to board ground, in the sparam_return bench |
 
 The determinant with the board comes close to 1 because the match reflects nearly all power far from 1.9 GHz. A lossless board cannot make an unconditionally stable chip conditionally stable, and the chip's own determinant stays below 0.49 at every CI corner (stability_delta_chip).
