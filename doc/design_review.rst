@@ -146,7 +146,7 @@ The table carries the findings against the driver plan, the cases found in a sec
      - No single load keeps the collector within 1.6 V up to OP1dB at every corner and meets op1db. Finding 14.
      - high
      - The load-line match holds 57.8 ohm at the collector, sized for the 1.6 V limit at 1.26 V. vce_peak is a stretch row and is printed. The base feed must keep the mean base current from reversing at fast_hot.
-     - The linearity bench at every CI corner prints vce_peak and the least mean base current over the window. VCEPEAK
+     - The linearity bench at every CI corner prints vce_peak and the least mean base current over the window. At commit bf5c455 the peak was 2.37 V to 2.60 V at tt, slow_cold and slow_hot, and fast_hot gave no figure.
    * - 28
      - A 5 dB compression window passed the core that motivated it, and a late or absent crossing left the window unsimulated. Finding 15.
      - high
@@ -156,7 +156,7 @@ The table carries the findings against the driver plan, the cases found in a sec
      - The base feed decides the return past OP1dB, and the feed was bounded only at OP1dB. Finding 16.
      - high
      - The least mean base current over the whole window is printed at every corner. A split feed that softened the base was studied and not taken, because the base's capacitance made it a 40 ns time constant (doc/linearity.md, section The base feed).
-     - The linearity bench at every CI corner (base_min_ua). BASEMIN
+     - The linearity bench at every CI corner (base_min_ua). At commit bf5c455 the least mean base current was -11.2 uA at tt and -8.4 uA at slow_cold, and fast_hot gave no figure, which stands in signoff/pending.
    * - 30
      - A row that only asks for -1 dB is one-sided: a dip that stops at -0.96 dB, or one that returns to -1.02 dB, passes with no margin.
      - medium
@@ -166,7 +166,7 @@ The table carries the findings against the driver plan, the cases found in a sec
      - The gain re-expanded at every corner and OP1dB jumped to the hard compression, because the conjugate match put about 140 ohm at the collector from the board alone. Finding 23.
      - high
      - gigdrive.match writes a load-line match. The collector sees 57.8 ohm with the chip's own output admittance counted, and the input is matched under that load. The gain given up is 0.56 dB at tt against the conjugate match.
-     - compression_monotonic at every CI corner, and tests/test_match.py for the load-line board against a second method. MONOTONIC
+     - compression_monotonic at every CI corner, and tests/test_match.py for the load-line board against a second method. At commit bf5c455 the gain never rose after the 0.5 dB point at tt, slow_cold and slow_hot.
    * - 32
      - The load-line match alone left OP1dB short at the slow corners, and Q1's current spread over the corners and the climbing mean current decide the linearity rows. Finding 28.
      - high

@@ -28,7 +28,7 @@ def test_committed_specification_reads():
     assert loaded.vce_max == 1.6
     assert loaded.output_power_dbm == 0
     assert loaded.gain_db == 15
-    assert loaded.board == {"choke": pytest.approx(100e-9), "block": pytest.approx(100e-12), "return_max": pytest.approx(0.1e-9)}
+    assert loaded.board == {"choke": pytest.approx(30e-9), "block": pytest.approx(100e-12), "return_max": pytest.approx(0.1e-9)}
     assert loaded.collector is None
 
 
@@ -70,8 +70,8 @@ def test_no_pdk_root_fails(tmp_path, monkeypatch):
         ("knee_v = 0.4", "knee_v = 0", "load_line.knee_v: 0 is not a positive number"),
         ("knee_v = 0.4", 'knee_v = "0.4"', "load_line.knee_v: '0.4' is not a positive number"),
         ("knee_v = 0.4", "knee_v = nan", "load_line.knee_v: nan is not a positive number"),
-        ("choke_nh = 100\n", "", "board.choke_nh: missing"),
-        ("choke_nh = 100", "choke_nh = 100\nchoke_uh = 0.1", "board.choke_uh: not a field of the specification"),
+        ("choke_nh = 30\n", "", "board.choke_nh: missing"),
+        ("choke_nh = 30", "choke_nh = 30\nchoke_uh = 0.1", "board.choke_uh: not a field of the specification"),
         ('match_corner = "tt"', "match_corner = 1", "board.match_corner: 1 is not a str"),
         ('sizes = "design/driver.toml"', 'sizes = "design/absent.toml"', "sizes: no file design/absent.toml"),
         ("configurations = [", "configurations = [1, ", "configurations: [1, "),
