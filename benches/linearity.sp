@@ -46,7 +46,7 @@ set wr_vecnames
 option numdgt=9
 op
 
-* fixed 20 ps steps, which agree with 2 ps within the budget of doc/driver.md
+* fixed 20 ps steps, compared with 10 ps and 5 ps in doc/linearity.md
 let nominal = (abs(v(temperature) - 27) lt 0.01) & (abs(v(supply) - 1.2) lt 0.001)
 if nominal
   tran 20p 3614n 0 20p

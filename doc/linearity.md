@@ -112,7 +112,7 @@ The split feed was not taken, for three reasons found when it was drawn and extr
 
 ### Q1's current over the corners
 
-Q1's current at tt is 5.31 mA. Over the CI corners it runs from 4.33 mA at slow_cold (-18.5 %) to 6.60 mA at fast_hot (+24.2 %), against the plan's budget of ±18 %, and the budget row stays in signoff/pending. The dc bench at the crossings splits the spread (schematic, design sizes):
+Q1's current at tt is 5.31 mA. Over the CI corners it runs from 4.33 mA at slow_cold (-18.5 %) to 6.60 mA at fast_hot (+24.2 %), against the plan's budget of ±18 %, and the budget row stays in signoff/pending. The dc bench at the crossings splits the spread (schematic, with the split feed of the section above and r_feedback at 8 um, whose currents lie about 4 % below the design's):
 
 | Cause | Crossings compared | Change of Q1's current |
 |---|---|---|
@@ -150,11 +150,11 @@ The feedback moves the linearity little.
 
 ### AM-PM
 
-AM-PM at OP1dB was 3.3 degrees at tt, 4.5 degrees at slow_cold, 6.7 degrees (a lag) at fast_hot and 3.3 degrees at slow_hot on the design's schematic, against the 1.5 degree stretch row. It grows with the collector load: the 45 ohm load gave 0.4 degrees at tt and 1.2 degrees at slow_cold, and the second-harmonic trap 0.3 degrees to 1.8 degrees away from fast_hot. The phase change comes with the swing at the collector, through Q1's base-collector capacitance, and the linearizer's junction is the plan's means to offset it.
+AM-PM at OP1dB was 3.3 degrees at tt, 4.5 degrees at slow_cold, 6.7 degrees (a lag) at fast_hot and 3.3 degrees at slow_hot on the schematic with the split feed and r_feedback at 8 um, against the 1.5 degree stretch row. The design's extracted figures are in the table of section Design. It grows with the collector load: the 45 ohm load gave 0.4 degrees at tt and 1.2 degrees at slow_cold, and the second-harmonic trap 0.3 degrees to 1.8 degrees away from fast_hot. The phase change comes with the swing at the collector, through Q1's base-collector capacitance, and the linearizer's junction is the plan's means to offset it.
 
 ## Current and the core alone
 
-Q1's current was moved by the width of the reference's m_mirror, 13 % each way, on the design's schematic.
+Q1's current was moved by the width of the reference's m_mirror, 13 % each way, on the schematic with the split feed and r_feedback at 8 um.
 
 | Q1 current at tt | Corner | OP1dB | OIP3 minus OP1dB | VCC current at OP1dB | Least base current |
 |---|---|---|---|---|---|
@@ -162,7 +162,7 @@ Q1's current was moved by the width of the reference's m_mirror, 13 % each way, 
 | 4.62 mA | slow_cold | +1.30 dBm | 9.04 dB | 6.17 mA | +45.0 uA |
 | 4.62 mA | fast_hot | +9.60 dBm | 9.14 dB | 15.10 mA | +49.4 uA |
 | 4.62 mA | slow_hot | -1.09 dBm | 10.10 dB | 5.26 mA | +128.1 uA |
-| 5.31 mA, the design | tt | +4.01 dBm | 9.43 dB | 8.62 mA | +65.8 uA |
+| 5.31 mA | tt | +4.01 dBm | 9.43 dB | 8.62 mA | +65.8 uA |
 | 5.31 mA | slow_cold | +1.86 dBm | 9.33 dB | 6.73 mA | +51.7 uA |
 | 5.31 mA | fast_hot | +9.99 dBm | 10.17 dB | 16.49 mA | -5.8 uA |
 | 5.31 mA | slow_hot | -0.28 dBm | 10.21 dB | 5.90 mA | +147.7 uA |
@@ -171,8 +171,17 @@ Q1's current was moved by the width of the reference's m_mirror, 13 % each way, 
 | 6.00 mA | fast_hot | +10.40 dBm | 9.89 dB | 84.3 mA | -537 uA |
 | 6.00 mA | slow_hot | +0.55 dBm | 10.29 dB | 6.57 mA | +167.4 uA |
 
-No current in these runs meets every row at every CI corner. 13 % less current still draws 15.1 mA at OP1dB at fast_hot and leaves OP1dB at slow_hot at -1.09 dBm, and 13 % more lifts OP1dB at slow_hot to +0.55 dBm but lets the collector reach the avalanche at fast_hot, where the supply current runs away. The core alone therefore has no least current that meets every row. The best figures reached are those of the design above, at 5.31 mA, and the linearizer's saving is stated against them.
+No current in these runs meets every row at every CI corner. 13 % less current still draws 15.1 mA at OP1dB at fast_hot and leaves OP1dB at slow_hot at -1.09 dBm, and 13 % more lifts OP1dB at slow_hot to +0.55 dBm but lets the collector reach the avalanche at fast_hot, where the supply current runs away. No current of the split feed meets every row. The same current steps were not run on the design's stiff feed, whose OIP3 minus OP1dB stands 3 dB short at slow_cold. No least current of the core alone that meets every row was found, and the best figures reached are the design's, at 5.31 mA, against which the linearizer's saving is to be stated.
 
 ## Runs
 
-The study's figures come from `signoff sim` runs of benches/linearity.sp on the schematic, on copies of the project with the core of commit c29ebd7 and the change named in each table. Two versions of the bench were used. The feed table's 100 nH rows and the conjugate and first load-line rows used 90 ns of settling and pairs at -47 dBm and -42 dBm, with the single tone stepped up; every other row used the committed bench. The design's own figures come from the sign-off runs named above.
+The study's figures come from `signoff sim` runs of benches/linearity.sp on the schematic, on copies of the project with the core of commit c29ebd7 and the change named in each table. Earlier versions of the bench were used, and none of them is the committed one:
+
+| Rows | Settling | Single tone | Pairs |
+|---|---|---|---|
+| conjugate board | 25 ns at tt, 90 ns at slow_cold | stepped up to -4 dBm | -42 dBm, slope pair at -47 dBm |
+| load-line board with the first feed, 100 nH and 30 nH choke | 90 ns | stepped up to +2 dBm | -42 dBm, slope pair at -37 dBm |
+| split feed with the 100 nH choke | 90 ns | stepped down from 0 dBm | -42 dBm, slope pair at -37 dBm |
+| every other row of the study | 45 ns | stepped down from +1 dBm | -42 dBm, slope pair at -37 dBm |
+
+The design's own figures come from the sign-off runs named above, with the committed bench.
