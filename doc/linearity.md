@@ -1,6 +1,6 @@
 # Linearity of the driver
 
-The driver's compression and third-order products are set by three things: the load that the board presents at Q1's collector, how stiffly Q1's base is fed at DC and at the envelope frequencies, and Q1's current at each corner. The design that came out of this study puts a load-line match of 58 ohm at the collector and takes a 30 nH choke on the board, and keeps the stiff base feed of the mirror. With it the compression is monotonic at every CI corner and OP1dB has a wide margin, but OIP3 minus OP1dB stays far below 9 dB and the supply current at OP1dB passes 15 mA at fast_hot. The core has no linearizer yet, and those rows stand in signoff/pending with their figures.
+The driver's compression and third-order products are set by three things: the load that the board presents at Q1's collector, how stiffly Q1's base is fed at DC and at the envelope frequencies, and Q1's current at each corner. The design that came out of this study puts a load-line match of 58 ohm at the collector and takes a 30 nH choke on the board, and keeps the stiff base feed of the mirror. With it the compression is monotonic at every CI corner and OP1dB has a wide margin, but OIP3 minus OP1dB stays far below 9 dB, and fast_hot gives no figure on the extracted netlist, where the schematic draws 16.8 mA at OP1dB. The core has no linearizer yet, and those rows stand in signoff/pending with their figures.
 
 ## Design
 
@@ -28,8 +28,6 @@ The design's figures on the rc-extracted netlist, from `signoff run signoff/driv
 
 At fast_hot the transient stops at the +2 dBm step, where ngspice finds no time step for a Q1 instance, and the compression window there reaches past +1.5 dBm, so the run gives no figure. The same happens at fast_hot_low, fast_cold and hbt_fast_res_slow_cold in the crossings run. On the schematic fast_hot gave OP1dB +10.1 dBm, OIP3 minus OP1dB 9.34 dB and 16.8 mA at OP1dB. At the least supply current of 30 mismatch samples at slow_cold (sample 5, 4.20 mA against 4.70 mA), a run made from the sign-off deck with that sample's libraries and seed gave OP1dB +9.39 dBm, OIP3 minus OP1dB 5.46 dB and 13.93 mA.
 
-
-
 ## Bench
 
 benches/linearity.sp drives the chip on the evaluation board from a 50 ohm source and runs one transient with a fixed 20 ps step. The 1 MHz pair at -37 dBm per tone and the 10 MHz pair at the same power run first, from the operating point. The single tone then steps down from +2 dBm to -44 dBm, 1 dB apart from +2 dBm to -14 dBm. Every segment starts with a 1 ns ramp, the first single-tone step with a 20 ns one, and settles for 45 ns before its window. A single-tone window is 19 carrier periods (10 ns), a 1 MHz window 1 us and a 10 MHz window 200 ns. At 1.2 V and 27 °C a second 1 MHz pair at -32 dBm follows, for the IM3 slope. The post script, `python -m gigdrive.measure linearity`, prints these figures:
@@ -50,9 +48,9 @@ benches/linearity.sp drives the chip on the evaluation board from a 50 ohm sourc
 
 A run fails, and gives no figure, when the IM3 slope lies more than 0.3 from 3, when a tone leaves less than 20 dB below the corner's own OP1dB, when the gain never falls 1 dB, when the sweep ends short of 8 dB past the crossing, when the steps around the crossing or inside that window are more than 1 dB apart, when the small-signal step lies less than 20 dB below the crossing, and when a segment does not hold its settling and its window in whole carrier periods and whole samples. The output is corrected for the few hundredths of a dB that linearize takes off a 1.9 GHz tone, by the same loss read on the source EMF, and a loss above 0.2 dB fails the run.
 
-The 45 ns of settling is nine thermal time constants of a Q1 instance (about 5 ns on the kit's card) and many of the 30 nH choke's loop. With the 100 nH choke the mean supply current took 21 ns to 29 ns to come within 0.5 % after a 1 dB step, against 4 ns with 30 nH. A weak slower mode remains, the feedback branch's r_feedback and c_feedback (about 15 ns at tt and 18 ns at slow_cold): after a 1 dB step near compression the gain stood 0.009 dB above its final value at 25 ns and 0.004 dB at 42 ns (slow_cold, schematic, 30 nH). The settling is therefore taken from the measured tail and not from five times that constant, which would not fit the bench's time budget.
+The 45 ns of settling is nine thermal time constants of a Q1 instance (about 5 ns on the kit's card) and many of the 30 nH choke's loop. With the 100 nH choke the mean supply current took 21 ns to 29 ns to come within 0.5 % after a 1 dB step, against 4 ns with 30 nH. A weak slower mode remains, most likely the feedback branch's r_feedback and c_feedback (about 15 ns at tt and 18 ns at slow_cold): after a 1 dB step near compression the gain stood 0.009 dB above its final value at 25 ns and 0.004 dB at 42 ns (slow_cold, schematic, 30 nH). The settling is therefore taken from the measured tail and not from five times that constant, which would not fit the bench's time budget.
 
-The fixed step and the tone power were chosen on the extracted netlist of the core before the study, at tt. Against 10 ps, a 20 ps step moved the 1 MHz intercept at -42 dBm by 0.09 dB, the compression curve by at most 0.06 dB and the mean supply current by 0.4 %, and a 25 ps step moved the intercept by 0.21 dB. At -47 dBm per tone the IM3 product lay near -108 dBm, where the 20 ps run's numerical floor moved the intercept by 2.2 dB against 10 ps, so the pairs run at -42 dBm and -37 dBm.
+The fixed step and the tone power were chosen on the extracted netlist of the core before the study, at tt. Against 10 ps, a 20 ps step moved the 1 MHz intercept at -42 dBm by 0.09 dB, the compression curve by at most 0.06 dB and the mean supply current by 0.4 %, and a 25 ps step moved the intercept by 0.21 dB. At -47 dBm per tone the IM3 product lay near -108 dBm, where the 20 ps run's numerical floor moved the intercept by 2.2 dB against 10 ps, so the pairs were moved to -42 dBm. On the design's load-line board the products at -47 dBm fell near -120 dBm and the slope between -42 dBm and -37 dBm missed 3 by more than 0.3 at tt, so the pairs run at -37 dBm and -32 dBm, where the products lie near -94 dBm and the slope at tt was 3.12.
 
 On the design's extracted netlist at tt, with the committed bench, 5 ps and 10 ps runs were compared with the 20 ps run of the sign-off. Against 5 ps the 20 ps step moved OP1dB by 0.17 dB, OIP3 by 0.05 dB, OIP3 minus OP1dB by 0.22 dB and the supply current at OP1dB by 1.7 %, while 10 ps moved OIP3 by 0.37 dB. The 2 ps run was not made, so the step's agreement with 2 ps within 0.2 dB is not shown and stands in signoff/pending. On the schematic, with pairs at -47 dBm, the intercept moved by up to 1.35 dB between 20 ps, 10 ps and 5 ps, and a reltol of 1e-5 made OP1dB and the supply current agree between 20 ps and 10 ps to 0.001 dB at 3.6 times the run time.
 
