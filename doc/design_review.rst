@@ -158,9 +158,9 @@ The table carries the findings against the driver plan, the cases found in a sec
      - The least mean base current over the whole window is printed at every corner. A split feed that softened the base was studied and not taken, because the base's capacitance made it a 40 ns time constant (doc/linearity.md, section The base feed).
      - The linearity bench at every CI corner (base_min_ua). At commit bf5c455 the least mean base current was -11.2 uA at tt and -8.4 uA at slow_cold, and fast_hot gave no figure, which stands in signoff/pending.
    * - 30
-     - A row that only asks for -1 dB is one-sided: a dip that stops at -0.96 dB, or one that returns to -1.02 dB, passes with no margin.
+     - A row that only asks for -1 dB is one-sided: a dip that stops at -0.96 dB, or one that returns to -1.02 dB, passes with no margin. Finding 17.
      - medium
-     - compression_monotonic: once the gain has fallen 0.5 dB below small signal it may rise by at most 0.1 dB, up to 8 dB of input past OP1dB. Finding 17.
+     - compression_monotonic: once the gain has fallen 0.5 dB below small signal it may rise by at most 0.1 dB, up to 8 dB of input past OP1dB.
      - compression_monotonic at every CI corner and at the crossings, and tests/test_linearity.py with rises of 0.09 dB and 0.11 dB.
    * - 31
      - The gain re-expanded at every corner and OP1dB jumped to the hard compression, because the conjugate match put about 140 ohm at the collector from the board alone. Finding 23.
@@ -170,5 +170,5 @@ The table carries the findings against the driver plan, the cases found in a sec
    * - 32
      - The load-line match alone left OP1dB short at the slow corners, and Q1's current spread over the corners and the climbing mean current decide the linearity rows. Finding 28.
      - high
-     - The study of doc/linearity.md maps the load, the base feed, Q1's current, the choke, the second-harmonic termination and the feedback. With the stiff mirror feed OP1dB has a wide margin at every corner, and OIP3 minus OP1dB and the supply current at OP1dB miss, which the linearizer is to mend. Q1's current spread stays a budget row in signoff/pending.
+     - The study of doc/linearity.md maps the load, the base feed, Q1's current, the choke, the second-harmonic termination and the feedback. With the stiff mirror feed OP1dB has a wide margin at tt, slow_cold and slow_hot, OIP3 minus OP1dB misses there, and the supply current at OP1dB reaches 15.7 mA at a crossing, which the linearizer is to mend. fast_hot and three fast crossings give no linearity figure. Q1's current spread stays a budget row in signoff/pending.
      - The linearity bench at every CI corner (op1db, oip3_minus_op1db, supply_current_driven), with the misses in signoff/pending.
