@@ -248,12 +248,20 @@ def read_items(report, items, figures, configuration):
             raise DatasheetError(f"{shown(report)}: {where}: a second item")
         seen.add(name)
         status, text, pending = entry.get("status"), entry.get("text"), entry.get("pending", "")
-        if status not in ("pass", "fail"):
-            raise DatasheetError(f"{shown(report)}: {where}: status is {status!r}, not 'pass' or 'fail'")
+        if status not in ("pass", "fail", "error"):
+            raise DatasheetError(f"{shown(report)}: {where}: status is {status!r}, not 'pass', 'fail' or 'error'")
         if not isinstance(text, str):
             raise DatasheetError(f"{shown(report)}: {where}: text is {text!r}, not words")
         if not isinstance(pending, str):
             raise DatasheetError(f"{shown(report)}: {where}: pending is {pending!r}, not a reason")
+
+        # signoff gives a row whose run failed at some corner no worst figure
+        if status == "error":
+            if f"spec.{name}" in figures:
+                raise DatasheetError(f"{shown(report)}: figures: spec.{name} is {figures[f'spec.{name}']!r}, but {where} has a run that gave no value")
+            row.word = "error, a run gave no value"
+            row.pending = pending
+            continue
         settle(report, where, row, figures, text, status == "pass")
         row.pending = pending
 

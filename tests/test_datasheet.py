@@ -215,6 +215,19 @@ def drop_items(report):
     del report["checks"]["spec"]["items"]
 
 
+def test_a_row_with_a_run_that_gave_no_value(tmp_path):
+    def change(report):
+        item(report, "gain").update(status="error", text="1 of 4 runs gave no value: at fast_hot, ngspice stopped")
+        report["figures"].pop("spec.gain")
+
+    # signoff leaves no values of such a row
+    values = tmp_path / "values.csv"
+    values.write_text("".join(line for line in VALUES.read_text().splitlines(keepends=True) if not line.startswith("gain,")))
+    seen = statuses(values, changed(tmp_path, change))
+    assert seen["gain"] == "error, a run gave no value"
+    assert seen["current"] == "met"
+
+
 def drop_item(name):
     return lambda report: report["checks"]["spec"]["items"].remove(item(report, name))
 
@@ -251,6 +264,7 @@ def add_item(entry):
         (add_item({"name": "gian", "status": "pass", "text": "18.5 dB (at least 15) at tt; 1 values from 18.5 to 18.5"}), r"checks\.spec item gian: no such row"),
         (add_item({"name": "phase", "status": "fail", "text": "there is no [[bench]] named linearity yet"}), r"checks\.spec item phase: a binding item, but .* makes it a stretch row"),
         (set_item("gain", status="waived"), r"checks\.spec item gain: status is 'waived'"),
+        (set_item("gain", status="error", text="1 of 4 runs gave no value: at tt, ngspice stopped"), r"figures: spec\.gain is .*, but checks\.spec item gain has a run that gave no value"),
         (set_item("gain", text="gain is met"), r"checks\.spec item gain: text 'gain is met' gives no worst figure and place"),
         (set_item("gain", text="15 dB (at least 14) at slow_cold; 3 values from 15 to 18.6"), r"checks\.spec item gain: judged 'at least 14', where .* gives 'at least 15'"),
         (set_item("gain", text="15 mB (at least 15) at slow_cold; 3 values from 15 to 18.6"), r"checks\.spec item gain: in 'mB', where .* gives 'dB'"),
@@ -342,16 +356,16 @@ def spec_names(*files):
     return names
 
 
-# The fixtures are the report and values of the sign-off runs of commit 2d00a06.
+# The fixtures are the report and values of the sign-off runs of commits 5529089 (driver) and b68d785 (crossings).
 def test_every_spec_row_of_the_driver_appears():
     rows = rows_of(FIXTURES / "driver" / "values.csv", FIXTURES / "driver" / "report.json", datasheet.CONFIG)
     assert list(rows) == spec_names("driver.spec.toml", "driver.limits.toml", "driver.toml")
     assert rows["gain"]["Status"] == "met"
-    assert [rows["gain"][column] for column in ("slow_hot", "Worst", "Where")] == ["17.07", "17.07", "slow_hot"]
-    assert rows["op1db"]["Status"] == "not measured, pending: the linearity bench is not built yet; it comes with the linearizer"
+    assert [rows["gain"][column] for column in ("slow_hot", "Worst", "Where")] == ["16.09", "16.09", "slow_hot"]
+    assert rows["op1db"]["Status"].startswith("error, a run gave no value, pending: +9.69 dBm at tt")
     assert rows["am_pm"]["Status"] == "not measured (stretch)"
     assert rows["input_return_loss"]["Status"] == "met (stretch)"
-    assert [rows["gain_mismatch_slow_hot"][corner] for corner in ("tt", "slow_hot")] == ["", "least 16.48, greatest 17.56, 30 samples"]
+    assert [rows["gain_mismatch_slow_hot"][corner] for corner in ("tt", "slow_hot")] == ["", "least 15.56, greatest 16.57, 30 samples"]
 
 
 def test_every_spec_row_of_the_crossings_appears():
@@ -362,7 +376,7 @@ def test_every_spec_row_of_the_crossings_appears():
         "tt", "fast_hot_low", "slow_cold_high", "hbt_slow_passive_fast", "hbt_fast_passive_slow", "hbt_fast_res_slow_cold",
         "fast_cold", "slow_hot", "mos_sf_cold", "mos_sf_hot", "mos_fs_cold", "mos_fs_hot",
     ]
-    assert [rows["output_return_loss"][column] for column in ("fast_cold", "Worst", "Where", "Status")] == ["-11.13", "-11.13", "fast_cold", "met (stretch)"]
+    assert [rows["output_return_loss"][column] for column in ("fast_cold", "Worst", "Where", "Status")] == ["-8.956", "-8.027", "slow_cold_high", "missed (stretch)"]
     assert rows["stability_k_mismatch_crossing"]["hbt_fast_res_slow_cold"] == "least 1.025, greatest 1.039, 30 samples"
 
 

@@ -53,5 +53,5 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/driver.toml` is signe
 | layout/ | KLayout scripts for the layout and its picture, drawn from the sizes alone |
 | benches/ | ngspice decks, and the evaluation board's parts written by gigdrive.match |
 | signoff/ | sign-off configuration, locked specification and pending list |
-| doc/ | datasheet, linearity study, prediction report, design review, layout picture |
+| doc/ | datasheet, linearity study and its plots, prediction report, design review, layout picture |
 | tests/ | unit tests, with their inputs in tests/cases, inputs copied from sign-off runs in tests/fixtures, and planted faults in tests/faults |
